@@ -1,0 +1,74 @@
+VDIBA bulk junction current at vcm +- 150 mV, codes 0 and 15
+* ============================================================================
+* bulk.sp  Driven-bulk junction current against the tail
+* ============================================================================
+
+.include circuits/vdiba.spice
+.include circuits/tune_dac.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+.param dp=0.15
+.param dn=0.15
+
+* ---- Device under test -----------------------------------------------------
+* VDIBA1 with its DAC legs. Both inputs are forced to a corner of the input
+* range, z is held at vcm, and w drives the next stage's load. The ammeter
+* in the tail leg reads the DAC current that the VDIBA multiplies by four.
+xdac    iref b0 b1 b2 b3 itail1_dac itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+Vtail   itail1_dac itail1 0
+xdut    vp vn z w itail1 ibuf1 ibias1 rst b0 b1 b2 b3 vdd 0 vdiba
+Cload   w      0      0.5p
+Ez      z      0      vcm 0 1
+
+* ---- Unused DAC legs -------------------------------------------------------
+xl1     itail2 itail2 vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2     ibuf2  ibuf2  0   0   sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl3     ibias2 ibias2 0   0   sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- Supplies, code and inputs ---------------------------------------------
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
+Ebuf       vcmbuf    0     vcm 0 1
+Vvp        vp        vcmbuf {dp}
+Vvn        vn        vcmbuf {dn}
+
+* ---- Analysis --------------------------------------------------------------
+* The input pins take no DC but the n-well currents of the pair and its
+* degeneration devices, so each pin's current is the bulk junction current.
+.control
+set num_threads=1
+set worst = 0
+
+foreach c 0 15
+  foreach p 0.15 -0.15
+    foreach n 0.15 -0.15
+      alterparam code=$c
+      alterparam dp=$p
+      alterparam dn=$n
+      reset
+      op
+      let tail = 4*abs(i(Vtail))
+      let junction = max(abs(i(Vvp)), abs(i(Vvn)))
+      let pct = 100*junction/tail
+      echo "code $c vp $p vn $n: tail $&tail A, junction $&junction A, $&pct %"
+      if pct > $worst
+        set worst = $&pct
+      end
+    end
+  end
+end
+
+let junction_pct = $worst
+print junction_pct
+.endc
+
+.end

@@ -1,0 +1,96 @@
+VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
+* ============================================================================
+* headroom.sp  Buffer swing before the gain halves
+* ============================================================================
+
+.include circuits/vdiba.spice
+.include circuits/tune_dac.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+.param zbias=0.6
+
+* ---- Device under test -----------------------------------------------------
+* VDIBA2 with its own DAC legs. z is held by a source, which takes the
+* transconductor's current, and w carries the real out load: this VDIBA's
+* own vp input, the 2 pF sampling capacitor and 0.3 pF for VDIBA1's vp input
+xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
+Cload   w      0      2p
+Cnext   w      0      0.3p
+Vz      z      0      DC {zbias} AC 1
+
+* ---- Unused DAC legs -------------------------------------------------------
+* VDIBA1's legs land on diodes like its own inputs
+xl1     itail1 itail1 vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2     ibuf1  ibuf1  0   0   sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl3     ibias1 ibias1 0   0   sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- Supplies and code -----------------------------------------------------
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
+Ebuf       vcmbuf    0     vcm 0 1
+
+* ---- Analysis --------------------------------------------------------------
+* The quiescent point is where w equals vcm, as the filter loop holds it.
+* The swing is the smaller of the down and up excursions of w from there
+* before the incremental gain falls to half its quiescent value.
+.control
+set num_threads=1
+
+foreach c 0 15
+  alterparam code=$c
+  reset
+  dc Vz 0.2 1.0 1m
+
+  let gain = -deriv(v(w))
+  let vcm_level = v(vcm)
+  meas dc vcm_code{$c} find vcm_level at=0.6
+  let level = vcm_code{$c}
+  meas dc zq_code{$c} when v(w)=$&level
+  let zq = zq_code{$c}
+  meas dc gain_code{$c} find gain at=$&zq
+  let half = gain_code{$c}/2
+
+  meas dc zdown_code{$c} when gain=$&half fall=last
+  meas dc zup_code{$c} when gain=$&half rise=1
+  let zd = zdown_code{$c}
+  let zu = zup_code{$c}
+  meas dc wdown_code{$c} find v(w) at=$&zd
+  meas dc wup_code{$c} find v(w) at=$&zu
+  let down_code{$c}_mv = 1000*(level - wdown_code{$c})
+  let up_code{$c}_mv = 1000*(wup_code{$c} - level)
+  let swing_code{$c}_mv = min(down_code{$c}_mv, up_code{$c}_mv)
+  print down_code{$c}_mv up_code{$c}_mv swing_code{$c}_mv
+  let swing_now = swing_code{$c}_mv
+  set swing{$c} = $&swing_now
+  set zq_now = $&zq
+
+  * Branch current and bandwidth at the quiescent point
+  alterparam zbias=$zq_now
+  reset
+  op
+  let branch_code{$c}_ua = 1e6*(2+$c)*abs(@n.xdut.xs0a.xl.nsg13_lv_pmos[ids])
+  print branch_code{$c}_ua
+  ac dec 50 1k 100meg
+  let beta = mag(v(w))
+  meas ac beta_code{$c} find beta at=1k
+  let corner = beta_code{$c}/sqrt(2)
+  meas ac bw_code{$c}_hz when beta=$&corner fall=1
+  let bw_code{$c}_khz = bw_code{$c}_hz/1000
+  print bw_code{$c}_khz
+end
+
+let swing_mv = min($swing0, $swing15)
+print swing_mv
+.endc
+
+.end

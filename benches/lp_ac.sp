@@ -1,0 +1,59 @@
+Biquad LP response at codes 0, 8 and 15
+* ============================================================================
+* lp_ac.sp  LP response, f0 and Q over code
+* ============================================================================
+
+.include circuits/biquad.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+
+* ---- Device under test -----------------------------------------------------
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+Cload   out    0          2p
+
+* ---- Supplies and code -----------------------------------------------------
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
+
+* ---- Source ----------------------------------------------------------------
+Ebuf    vcmbuf 0      vcm 0 1
+Vsig    src    vcmbuf DC 0 AC 1
+Rsource src    in_lp  10k
+
+* ---- Analysis --------------------------------------------------------------
+* f0 is the -90 degree point of h. Q is |h| there over |h| at 1 kHz, which
+* stands for the DC gain and lies a decade below f0 at code 0.
+.control
+set num_threads=1
+save v(out) v(in_lp)
+
+foreach c 0 8 15
+  alterparam code=$c
+  reset
+  ac dec 100 100 10meg
+
+  let h = v(out)/v(in_lp)
+  let gain = mag(h)
+  let phase = 180/pi*cph(h)
+  meas ac f0_code{$c}_hz when phase=-90 cross=1
+  let f0 = f0_code{$c}_hz
+  meas ac gain_f0_code{$c} find gain at=$&f0
+  meas ac gain_ref_code{$c} find gain at=1k
+
+  let f0_code{$c}_khz = f0_code{$c}_hz/1000
+  let q_code{$c} = gain_f0_code{$c}/gain_ref_code{$c}
+  print f0_code{$c}_khz
+  print q_code{$c}
+end
+.endc
+
+.end

@@ -1,0 +1,81 @@
+VDIBA quasi-floating-gate corner and DC error at codes 0 and 15
+* ============================================================================
+* qfg.sp  QF-gate low-frequency corner and DC error
+* ============================================================================
+
+.include circuits/vdiba.spice
+.include circuits/capbank.spice
+.include circuits/tune_dac.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+
+* ---- Device under test -----------------------------------------------------
+* VDIBA2 as the damped integrator of the filter, with Cf2 of the array on z
+* and the output fed back to vp, so every node sits at its loop level. The
+* input comes from vcm through 10 kOhm
+xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+xdut    w in z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
+xcap    0 0 z 0 0 capbank
+Cload   w      0      2p
+
+* ---- Unused DAC legs -------------------------------------------------------
+xl1     itail1 itail1 vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2     ibuf1  ibuf1  0   0   sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl3     ibias1 ibias1 0   0   sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- Supplies, code and source ---------------------------------------------
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
+Ebuf       vcmbuf    0     vcm 0 1
+Vsig       src       vcmbuf DC 0 AC 1
+Rsource    src       in    10k
+
+* ---- Analysis --------------------------------------------------------------
+* Each QF gate sees its input through a high-pass. The corner is where the
+* coupling falls 3 dB below its value at 10 kHz. The DC error is the gate's
+* offset from the bias that its pseudo-resistor holds it to (vqb).
+.control
+set num_threads=1
+save v(in) v(w) v(xdut.gp) v(xdut.gn) v(xdut.vqb)
+
+foreach c 0 15
+  alterparam code=$c
+  reset
+  op
+  let error_p = 1000*(v(xdut.gp) - v(xdut.vqb))
+  let error_n = 1000*(v(xdut.gn) - v(xdut.vqb))
+  print error_p error_n
+  let error_code{$c}_mv = max(abs(error_p), abs(error_n))
+  let error_now = error_code{$c}_mv
+  set error{$c} = $&error_now
+
+  ac dec 50 0.01 1meg
+  let coupling_n = mag(v(xdut.gn)/v(in))
+  let coupling_p = mag(v(xdut.gp)/v(w))
+  meas ac kn_code{$c} find coupling_n at=10k
+  meas ac kp_code{$c} find coupling_p at=10k
+  let limit_n = kn_code{$c}/sqrt(2)
+  let limit_p = kp_code{$c}/sqrt(2)
+  meas ac fn_code{$c} when coupling_n=$&limit_n rise=1
+  meas ac fp_code{$c} when coupling_p=$&limit_p rise=1
+  let corner_code{$c}_hz = max(fn_code{$c}, fp_code{$c})
+  print corner_code{$c}_hz error_code{$c}_mv
+  let corner_now = corner_code{$c}_hz
+  set corner{$c} = $&corner_now
+end
+
+let lf_corner_hz = max($corner0, $corner15)
+let qfg_error_mv = max($error0, $error15)
+print lf_corner_hz qfg_error_mv
+.endc
+
+.end

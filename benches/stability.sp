@@ -1,0 +1,71 @@
+Biquad loop gain by double injection at out, codes 0 and 15
+* ============================================================================
+* stability.sp  Filter loop gain by double injection
+* ============================================================================
+
+.include circuits/biquad.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+.param vinj=1
+.param iinj=0
+
+* ---- Device under test -----------------------------------------------------
+xdut    in_lp 0 0 outw out vcm iref b0 b1 b2 b3 vdd 0 biquad_loop
+Cload   out    0          2p
+
+* ---- Injection -------------------------------------------------------------
+* Vinj closes the loop from the buffer output (outw) to the loop input (out).
+Vinj    out    outw  DC 0 AC {vinj}
+Iinj    0      out   DC 0 AC {iinj}
+
+* ---- Supplies and code -----------------------------------------------------
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
+
+* ---- Source ----------------------------------------------------------------
+Ebuf    vcmbuf 0      vcm 0 1
+Vsig    src    vcmbuf DC 0
+Rsource src    in_lp  10k
+
+* ---- Analysis --------------------------------------------------------------
+* Each file holds the frequency, then tv and ti as real and imaginary pairs:
+*   tv = -v(outw)/v(out)                        Vinj on, Iinj off
+*   ti = -i_y/i_x = i(Vinj)/(1 - i(Vinj))       Iinj on, Vinj off
+* where i_x = 1 - i(Vinj) is the injected current that enters the loop input
+* on out and i_y = -i(Vinj) is the current that leaves the buffer at outw.
+* The loop gain is T = (tv*ti - 1)/(tv + ti + 2).
+.control
+set num_threads=1
+save v(out) v(outw) i(Vinj)
+set wr_singlescale
+set wr_vecnames
+
+foreach c 0 15
+  alterparam code=$c
+  alterparam vinj=1
+  alterparam iinj=0
+  reset
+  ac dec 50 10 100meg
+  let tv = -v(outw)/v(out)
+  set voltage_plot = $curplot
+
+  alterparam vinj=0
+  alterparam iinj=1
+  reset
+  ac dec 50 10 100meg
+  let ti = i(Vinj)/(1 - i(Vinj))
+  let tv = {$voltage_plot}.tv
+  wrdata stability_code{$c}.txt tv ti
+end
+.endc
+
+.end

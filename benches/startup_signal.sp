@@ -1,0 +1,52 @@
+Biquad start-up with a 5 kHz tone, code 0
+* ============================================================================
+* startup_signal.sp  DC error after start-up under signal
+* ============================================================================
+
+.include circuits/biquad.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+.param ramp=10u
+.param gate_start=0
+
+* ---- Device under test -----------------------------------------------------
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+Cload   out    0          2p
+
+* ---- Supplies and code -----------------------------------------------------
+Vdd        vdd       0     PWL(0 0 {ramp} {vdd})
+Vrefsupply refsupply 0     PWL(0 0 {ramp} {vdd})
+Iref       refsupply iref  200n
+Vb0        b0        0     PWL(0 0 10n {bit0})
+Vb1        b1        0     PWL(0 0 10n {bit1})
+Vb2        b2        0     PWL(0 0 10n {bit2})
+Vb3        b3        0     PWL(0 0 10n {bit3})
+
+* ---- Source ----------------------------------------------------------------
+Ebuf    vcmbuf 0      vcm 0 1
+Vsig    src    vcmbuf DC 0 SIN(0 100m 5k)
+Rsource src    in_lp  10k
+
+* ---- Quasi-floating gates at start -----------------------------------------
+.ic v(xdut.xloop.xv1.gp)={gate_start} v(xdut.xloop.xv1.gn)={gate_start}
+.ic v(xdut.xloop.xv2.gp)={gate_start} v(xdut.xloop.xv2.gn)={gate_start}
+
+.options method=gear reltol=1e-4
+
+* ---- Analysis --------------------------------------------------------------
+* Mean error over four whole periods from 1.2 ms
+.control
+set num_threads=1
+save v(out) v(in_lp)
+tran 1u 2m 0 1u uic
+let error = v(out) - v(in_lp)
+meas tran error_mean avg error from=1.2m to=2m
+let start_offset_mv = 1000*error_mean
+print start_offset_mv
+.endc
+
+.end

@@ -1,0 +1,58 @@
+Biquad start-up from a 10 ms supply ramp, code 0
+* ============================================================================
+* startup_slow.sp  Start-up from a slow supply ramp
+* ============================================================================
+
+.include circuits/biquad.spice
+
+.param code=0
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*floor(code/8)}
+.param ramp=10m
+.param gate_start=0
+.csparam ramp={ramp}
+
+* ---- Device under test -----------------------------------------------------
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+Cload   out    0          2p
+
+* ---- Supplies and code -----------------------------------------------------
+Vdd        vdd       0     PWL(0 0 {ramp} {vdd})
+Vrefsupply refsupply 0     PWL(0 0 {ramp} {vdd})
+Iref       refsupply iref  200n
+Vb0        b0        0     PWL(0 0 10n {bit0})
+Vb1        b1        0     PWL(0 0 10n {bit1})
+Vb2        b2        0     PWL(0 0 10n {bit2})
+Vb3        b3        0     PWL(0 0 10n {bit3})
+
+* ---- Source ----------------------------------------------------------------
+Ebuf    vcmbuf 0      vcm 0 1
+Vsig    src    vcmbuf DC 0
+Rsource src    in_lp  10k
+
+* ---- Quasi-floating gates at start -----------------------------------------
+.ic v(xdut.xloop.xv1.gp)={gate_start} v(xdut.xloop.xv1.gn)={gate_start}
+.ic v(xdut.xloop.xv2.gp)={gate_start} v(xdut.xloop.xv2.gn)={gate_start}
+
+.options method=gear reltol=1e-4
+
+* ---- Analysis --------------------------------------------------------------
+* The settle time runs from the end of the ramp to the last sample at which
+* |v(out) - v(in_lp)| is 10 mV or more. A run still outside 10 mV at its end
+* reports the run length.
+.control
+set num_threads=1
+save v(out) v(in_lp)
+tran 2u 11.5m 0 2u uic
+let error = abs(v(out) - v(in_lp))
+let outside = (error ge 10m)*(time ge ramp)
+let last_outside = vecmax(outside*time) - ramp
+let unsettled = outside[length(outside)-1]
+let settled_at = (last_outside + abs(last_outside))/2
+let settle_slow_us = 1e6*(unsettled*11.5m + (1 - unsettled)*settled_at)
+print settle_slow_us
+.endc
+
+.end

@@ -1,0 +1,187 @@
+* ==============================================================================
+* tune_dac.spice
+* 4-bit tuning current DAC, vcm replica and power-up pulse
+* ==============================================================================
+.subckt tune_dac iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst
++ vcm vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Every NMOS current source is a thick-oxide finger of 1u/8u at 2.67 nA. A
+* thin-oxide 1u/8u NMOS gains 20% of drain current from 0.2 to 0.7 V of drain
+* voltage, while sg13_hv_nmos stays within 2% over the pin range.
+XMref    iref   iref   vss  vss  sg13_hv_nmos  w=75u  l=8u  ng=75  as=14.4p ad=14.4p ps=105u  pd=105u
+
+* PMOS reference, 200 nA into 16 fingers of 12.5 nA
+XMpfeed  pbias  iref   vss  vss  sg13_hv_nmos  w=75u  l=8u  ng=75  as=14.4p ad=14.4p ps=105u  pd=105u
+XMpref   pbias  pbias  vdd  vdd  sg13_lv_pmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+XMoffn0  off0   b0     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffp0  off0   b0     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn0   on0    off0   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMonp0   on0    off0   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XMoffn1  off1   b1     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffp1  off1   b1     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn1   on1    off1   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMonp1   on1    off1   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XMoffn2  off2   b2     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffp2  off2   b2     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn2   on2    off2   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMonp2   on2    off2   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XMoffn3  off3   b3     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffp3  off3   b3     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn3   on3    off3   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMonp3   on3    off3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Transconductor tails
+* ------------------------------------------------------------------------------
+* The switches sit on the drain side, so the shared gate lines never move with
+* the code. The base legs keep a switch held on to match the drain drop.
+* The switches are thick oxide, because an off leg pulls the switch source to
+* vss and a thin-oxide switch then leaks 10 nA a leg at ff_hot. Their 10u
+* width keeps the Vgs low, and they still set the lowest supply of the DAC.
+
+* itail2, 6 fingers a unit (16 nA)
+XMt2b    tail2_base  iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.58p ad=2.28p ps=19.2u pd=16.6u
+XMt2l1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.44p ad=1.14p ps=10.9u pd=8.28u
+XMt2l2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.58p ad=2.28p ps=19.2u pd=16.6u
+XMt2l4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=24u  l=8u  ng=24  as=4.86p ad=4.56p ps=35.7u pd=33.1u
+XMt2l8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=48u  l=8u  ng=48  as=9.42p ad=9.12p ps=68.8u pd=66.2u
+
+XMt2sb   itail2 vdd  tail2_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s1   itail2 on0  tail2_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s2   itail2 on1  tail2_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s4   itail2 on2  tail2_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s8   itail2 on3  tail2_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* itail1, 5 fingers a unit (13.3 nA). Whole fingers set the 5/6 ratio to VDIBA2,
+* because a narrower finger carries more current per width.
+XMt1b    tail1_base  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMt1l1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
+XMt1l2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMt1l4   tail1_leg4  iref  vss  vss  sg13_hv_nmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u
+XMt1l8   tail1_leg8  iref  vss  vss  sg13_hv_nmos  w=40u  l=8u  ng=40  as=7.9p  ad=7.6p  ps=57.8u pd=55.2u
+
+XMt1sb   itail1 vdd  tail1_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt1s1   itail1 on0  tail1_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt1s2   itail1 on1  tail1_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt1s4   itail1 on2  tail1_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt1s8   itail1 on3  tail1_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* ------------------------------------------------------------------------------
+* Buffer tails
+* ------------------------------------------------------------------------------
+* PMOS units of 5 fingers (62.5 nA). NMOS pass switches, because the pins sit
+* at 0.15 to 0.45 V where a PMOS switch would barely turn on. The switch width
+* trades supply headroom at ss_cold against gate and off-state leakage into
+* the pin at ff_hot (6% at code 0).
+
+* ibuf1
+XMb1b    buf1_base   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMb1l1   buf1_leg1   pbias  vdd  vdd  sg13_lv_pmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
+XMb1l2   buf1_leg2   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMb1l4   buf1_leg4   pbias  vdd  vdd  sg13_lv_pmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u
+XMb1l8   buf1_leg8   pbias  vdd  vdd  sg13_lv_pmos  w=40u  l=8u  ng=40  as=7.9p  ad=7.6p  ps=57.8u pd=55.2u
+
+XMb1sb   buf1_base  vdd  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1s1   buf1_leg1  on0  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1s2   buf1_leg2  on1  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1s4   buf1_leg4  on2  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1s8   buf1_leg8  on3  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ibuf2
+XMb2b    buf2_base   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMb2l1   buf2_leg1   pbias  vdd  vdd  sg13_lv_pmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
+XMb2l2   buf2_leg2   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+XMb2l4   buf2_leg4   pbias  vdd  vdd  sg13_lv_pmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u
+XMb2l8   buf2_leg8   pbias  vdd  vdd  sg13_lv_pmos  w=40u  l=8u  ng=40  as=7.9p  ad=7.6p  ps=57.8u pd=55.2u
+
+XMb2sb   buf2_base  vdd  ibuf2  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2s1   buf2_leg1  on0  ibuf2  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2s2   buf2_leg2  on1  ibuf2  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2s4   buf2_leg4  on2  ibuf2  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2s8   buf2_leg8  on3  ibuf2  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Fixed biases
+* ------------------------------------------------------------------------------
+XMbias1  ibias1  pbias  vdd  vdd  sg13_lv_pmos  w=4u  l=8u  ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMbias2  ibias2  pbias  vdd  vdd  sg13_lv_pmos  w=4u  l=8u  ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* ------------------------------------------------------------------------------
+* Common-mode replica
+* ------------------------------------------------------------------------------
+* Two buffer load units at 125 nA each
+XMvcm1   vcm  vcm  vdd  vdd  sg13_lv_pmos  w=1u  l=8u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMvcm2   vcm  vcm  vdd  vdd  sg13_lv_pmos  w=1u  l=8u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* 94 fingers give 250.7 nA
+XMvsink  vcm  iref  vss  vss  sg13_hv_nmos  w=94u  l=8u  ng=94  as=18.2p ad=17.9p ps=132u pd=130u
+
+* ------------------------------------------------------------------------------
+* Power-up pulse
+* ------------------------------------------------------------------------------
+* Bias detector. The thick-oxide tail switches need the most supply of all the
+* DAC paths, so a replica switch at about 100 times their current density
+* and a 37 nA sink work against a 25 nA PMOS share. bias_low stays high
+* until the supply clears the switch Vgs with margin.
+XMshare  bias_low  pbias  vdd       vdd  sg13_lv_pmos  w=2u   l=8u  ng=2  as=0.68p  ad=0.38p  ps=5.36u pd=2.76u
+XMrepsw  bias_low  vdd    rep_tail  vss  sg13_hv_nmos  w=0.3u l=8u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrepsnk rep_tail  iref   vss       vss  sg13_hv_nmos  w=14u  l=8u  ng=14 as=2.96p  ad=2.66p  ps=21.9u pd=19.3u
+
+XMrdyn   ready  bias_low  vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrdyp   ready  bias_low  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Discharge switch, on while the bias is not valid. Thick oxide, because a
+* thin-oxide switch leaks about 10 nA at ff_hot against the 12.5 nA charge.
+XMarmn   arm    ready  vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMarmp   arm    ready  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdis    timer  arm    vss  vss  sg13_hv_nmos  w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Timer, 12.5 nA into 1.2 pF
+XMcharge timer  pbias  vdd  vdd  sg13_lv_pmos  w=1u   l=8u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCtimer  timer  vss  cap_cmim  w=28u  l=28u
+
+* Threshold. A thick-oxide NMOS against a 12.5 nA PMOS share ends the count
+* at one Vgs (0.4 to 0.65 V), which does not move with the supply, so a slow
+* ramp that releases at 0.65 V gets the same pulse as a fast one.
+XMcmp    running  timer  vss  vss  sg13_hv_nmos  w=1u   l=8u   ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMcmpld  running  pbias  vdd  vdd  sg13_lv_pmos  w=1u   l=8u   ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* Latch the timer high once it crosses. Weak enough for the discharge switch
+* to win at re-arm.
+XMlatch  timer  running  vdd  vdd  sg13_lv_pmos  w=0.3u l=2u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Output gate. arm also holds rst, because running is not driven until pbias
+* settles during a fast supply ramp.
+XMnorn1  stage   running  vss      vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMnorn2  stage   arm      vss      vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMnorp1  nor_mid running  vdd      vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMnorp2  stage   arm      nor_mid  vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMst2n   rst     stage    vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMst2p   rst     stage    vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Estimated wiring load
+* ------------------------------------------------------------------------------
+Xpar_iref   iref    vss  cparasitic  c=20f
+Xpar_pbias  pbias   vss  cparasitic  c=20f
+Xpar_on0    on0     vss  cparasitic  c=10f
+Xpar_on1    on1     vss  cparasitic  c=10f
+Xpar_on2    on2     vss  cparasitic  c=10f
+Xpar_on3    on3     vss  cparasitic  c=10f
+Xpar_vcm    vcm     vss  cparasitic  c=10f
+Xpar_ready  ready   vss  cparasitic  c=5f
+Xpar_timer  timer   vss  cparasitic  c=5f
+Xpar_run    running vss  cparasitic  c=5f
+Xpar_rst    rst     vss  cparasitic  c=20f
+
+.ends tune_dac

@@ -1,0 +1,166 @@
+* ============================================================================
+* vdiba.spice  BD-QFG VDIBA with code-sliced inverting buffer
+* ============================================================================
+.subckt vdiba vp vn z w itail ibuf ibias rst b0 b1 b2 b3 vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias from ibias
+* ----------------------------------------------------------------------------
+* 50 nA in, 25 nA a unit device. L of 16 um holds the copies within a few
+* percent over their 0.1 to 0.9 V of drain voltage
+XBD1  ibias ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBD2  ibias ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Common-mode replica sink, 125 nA, and QF-gate replica sink, 1.5 nA
+XBS1  vcml  ibias vss   vss  sg13_lv_nmos w=5u    l=16u  ng=5 as=1.02p ad=0.85p ps=8.04u pd=6.7u
+XBS5  vqb   ibias vss   vss  sg13_lv_nmos w=0.15u l=40u  ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+
+* Level-shift follower sinks, 100 nA each
+XBS2  ga    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XBS3  gb    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+
+* Pseudo-resistor replica sink, 1.25 nA (1/20 of a unit)
+XBS4  vprc  ibias vss   vss  sg13_lv_nmos w=0.15u l=48u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* ----------------------------------------------------------------------------
+* Common-mode and QF-gate bias replica
+* ----------------------------------------------------------------------------
+* One buffer load unit at its quiescent 125 nA, so vcml sits at vcm
+XRL   vcml  vcml  vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Input-pair replica at zero source-bulk bias and 1.5 nA, some 40x below the
+* pair's density at mid code, so the pair's sources settle about 0.15 V
+* above the bulks. That keeps the pair saturated over the level-shifted
+* mirror at 1.08 V and -40 C, and leaves vqb room for the pseudo-resistor bias
+XQR   vqb   vqb   vcml  vcml sg13_lv_pmos w=16u   l=1u   ng=2 as=3.4p  ad=2.72p ps=22.7u pd=19.4u
+
+* Pseudo-resistor gate bias: 250x the pseudo-resistor's W/L at 1.25 nA, so
+* each pseudo-resistor passes about 5 pA at zero Vds at every temperature
+XPRR  vprc  vprc  vqb   vqb  sg13_lv_pmos w=5u    l=0.5u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
+* ----------------------------------------------------------------------------
+* Reset control
+* ----------------------------------------------------------------------------
+XRI1  rstb  rst   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p ad=0.1p  ps=1.28u pd=1.28u
+XRI2  rstb  rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* ----------------------------------------------------------------------------
+* Quasi-floating gates
+* ----------------------------------------------------------------------------
+* Coupling capacitors, 3 pF: sized with the gate leakage at ff and 85 C so
+* that the pseudo-resistors still hold the input corner below 100 Hz
+XCP   gp    cip   cap_cmim w=44.5u l=44.5u
+XCN   gn    cin   cap_cmim w=44.5u l=44.5u
+
+* Capacitor inputs: the inputs in use, vcml while rst is high. The gates then
+* store no input difference when rst falls
+XSP1  vp    rstb  cip   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSP2  vp    rst   cip   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSP3  vcml  rst   cip   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSN1  vn    rstb  cin   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSN2  vn    rst   cin   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSN3  vcml  rst   cin   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Pseudo-resistors, bias-controlled, in the replica's n-well on vqb
+XPRP  gp    vprc  vqb   vqb  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPRN  gn    vprc  vqb   vqb  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* Reset switches, long so that their off leakage stays under the pseudo-resistors'
+XRSP  gp    rst   vqb   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRSN  gn    rst   vqb   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* ----------------------------------------------------------------------------
+* Transconductor
+* ----------------------------------------------------------------------------
+* Tail: itail into a diode, x2 into each half
+XTD   itail itail vdd   vdd  sg13_lv_pmos w=2u    l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTA   sa    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+
+* Bulk-driven pair, each device in its own n-well on its input. 32 um2 keeps
+* the offset, referred through the bulk alone at DC, inside the budget
+XPA   da    gp    sa    vp   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
+XPB   db    gn    sb    vn   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
+
+* Source degeneration on the QF gates, degeneration factor about 1.3 at every code
+XDA   sa    gp    mid   vp   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
+XDB   mid   gn    sb    vn   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
+
+* Level-shifted mirrors: the follower lifts each input device's drain by one
+* Vgs, nearer the output copies' drain level
+XMA   da    ga    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XLA   vdd   da    ga    vss  sg13_lv_nmos w=20u   l=1u   ng=4 as=3.4p  ad=2.72p ps=25.4u pd=22.7u
+XMA2  z     ga    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XMB   db    gb    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XLB   vdd   db    gb    vss  sg13_lv_nmos w=20u   l=1u   ng=4 as=3.4p  ad=2.72p ps=25.4u pd=22.7u
+XMB2  pm    gb    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+
+* Output mirror, turns the vn side around into z
+XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+
+* ----------------------------------------------------------------------------
+* Inverting buffer
+* ----------------------------------------------------------------------------
+* Tail: ibuf into a diode, x10
+XBFD  ibuf  ibuf  vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBFT  tail  ibuf  vss   vss  sg13_lv_nmos w=20u   l=4u   ng=10 as=3.74p ad=3.4p ps=27.48u pd=24.8u
+
+* Reference side, one fixed load
+XBL2  dref  dref  vdd   vdd  sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+
+* Slices: a base of two units always on, then 1, 2, 4 and 8 units switched
+* with the code, so every unit keeps its density and the swing holds at every
+* code. A unit is one input device, one reference device and one load. The
+* switches sit in sources, where they carry DC but see no signal swing
+Xs0a  w     z     vcml  dref  tail  vdd   vss   vdiba_unit
+Xs0b  w     z     vcml  dref  tail  vdd   vss   vdiba_unit
+XI0a  en0b b0    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+XI0b  en0b b0    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+Xs1a  w     z     vcml  dref  tail  b0    en0b  vdd   vss   vdiba_unit_switched
+XI1a  en1b b1    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+XI1b  en1b b1    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+Xs2a  w     z     vcml  dref  tail  b1    en1b  vdd   vss   vdiba_unit_switched
+Xs2b  w     z     vcml  dref  tail  b1    en1b  vdd   vss   vdiba_unit_switched
+XI2a  en2b b2    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+XI2b  en2b b2    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+Xs4a  w     z     vcml  dref  tail  b2    en2b  vdd   vss   vdiba_unit_switched
+Xs4b  w     z     vcml  dref  tail  b2    en2b  vdd   vss   vdiba_unit_switched
+Xs4c  w     z     vcml  dref  tail  b2    en2b  vdd   vss   vdiba_unit_switched
+Xs4d  w     z     vcml  dref  tail  b2    en2b  vdd   vss   vdiba_unit_switched
+XI3a  en3b b3    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+XI3b  en3b b3    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+Xs8a  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8b  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8c  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8d  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8e  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8f  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8g  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+Xs8h  w     z     vcml  dref  tail  b3    en3b  vdd   vss   vdiba_unit_switched
+.ends vdiba
+
+* ----------------------------------------------------------------------------
+* Buffer unit, always on
+* ----------------------------------------------------------------------------
+.subckt vdiba_unit w z ref dref tail vdd vss
+* Moderate inversion sets the gain near one against the load
+XN1   w     z     tail  vss  sg13_lv_nmos w=0.5u  l=6u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN2   dref  ref   tail  vss  sg13_lv_nmos w=2u    l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 125 nA at about 0.15 V overdrive, for 120 mV of down swing
+XL    w     w     vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends vdiba_unit
+
+* ----------------------------------------------------------------------------
+* Buffer unit, switched by one code bit
+* ----------------------------------------------------------------------------
+.subckt vdiba_unit_switched w z ref dref tail en enb vdd vss
+XN1   w     z     s1    vss  sg13_lv_nmos w=0.5u  l=6u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN2   dref  ref   s2    vss  sg13_lv_nmos w=2u    l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL    w     w     sl    vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Switches, a few mV of drop at the unit's current
+XS1   s1    en    tail  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2   s2    en    tail  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSL   sl    enb   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends vdiba_unit_switched
