@@ -55,6 +55,7 @@ foreach c 0 15
   let error_n = 1000*(v(xdut.gn) - v(xdut.vqb))
   print error_p error_n
   let error_code{$c}_mv = max(abs(error_p), abs(error_n))
+  print error_code{$c}_mv
   let error_now = error_code{$c}_mv
   set error{$c} = $&error_now
 
@@ -68,7 +69,7 @@ foreach c 0 15
   meas ac fn_code{$c} when coupling_n=$&limit_n rise=1
   meas ac fp_code{$c} when coupling_p=$&limit_p rise=1
   let corner_code{$c}_hz = max(fn_code{$c}, fp_code{$c})
-  print corner_code{$c}_hz error_code{$c}_mv
+  print corner_code{$c}_hz
   let corner_now = corner_code{$c}_hz
   set corner{$c} = $&corner_now
 end

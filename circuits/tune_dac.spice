@@ -137,8 +137,21 @@ XMshare  bias_low  pbias  vdd       vdd  sg13_lv_pmos  w=2u   l=8u  ng=2  as=0.6
 XMrepsw  bias_low  vdd    rep_tail  vss  sg13_hv_nmos  w=0.3u l=8u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMrepsnk rep_tail  iref   vss       vss  sg13_hv_nmos  w=14u  l=8u  ng=14 as=2.96p  ad=2.66p  ps=21.9u pd=19.3u
 
-XMrdyn   ready  bias_low  vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrdyp   ready  bias_low  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS side. bias_low also falls while pbias has not settled, because its
+* PMOS share is then off, so a second node checks the PMOS side on its own:
+* a 25 nA share against a 13.3 nA sink holds pvalid high only once the PMOS
+* mirror carries more than half of its current (pbias slews its 12 pF of
+* mirror gates for some 20 us after a fast ramp).
+XMshq    pvalid  pbias  vdd  vdd  sg13_lv_pmos  w=2u   l=8u  ng=2  as=0.68p  ad=0.38p  ps=5.36u pd=2.76u
+XMsnq    pvalid  iref   vss  vss  sg13_hv_nmos  w=5u   l=8u  ng=5  as=1.1p   ad=1.1p   ps=8.2u  pd=8.2u
+XMpwn    pweak   pvalid vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMpwp    pweak   pvalid vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* ready = NOR(bias_low, pweak): both sides of the bias are valid
+XMrdyn1  ready   bias_low vss     vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrdyn2  ready   pweak    vss     vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrdyp1  rdy_mid bias_low vdd     vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrdyp2  ready   pweak    rdy_mid vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Discharge switch, on while the bias is not valid. Thick oxide, because a
 * thin-oxide switch leaks about 10 nA at ff_hot against the 12.5 nA charge.
@@ -180,6 +193,7 @@ Xpar_on2    on2     vss  cparasitic  c=10f
 Xpar_on3    on3     vss  cparasitic  c=10f
 Xpar_vcm    vcm     vss  cparasitic  c=10f
 Xpar_ready  ready   vss  cparasitic  c=5f
+Xpar_pval   pvalid  vss  cparasitic  c=5f
 Xpar_timer  timer   vss  cparasitic  c=5f
 Xpar_run    running vss  cparasitic  c=5f
 Xpar_rst    rst     vss  cparasitic  c=20f

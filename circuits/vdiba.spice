@@ -38,6 +38,25 @@ XQR   vqb   vqb   vcml  vcml sg13_lv_pmos w=16u   l=1u   ng=2 as=3.4p  ad=2.72p 
 * each pseudo-resistor passes about 5 pA at zero Vds at every temperature
 XPRR  vprc  vprc  vqb   vqb  sg13_lv_pmos w=5u    l=0.5u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
+* QF-gate level buffer. vqb carries 2.75 nA and cannot pull 8 pF of gates
+* and coupling plates down from vdd within the reset, nor take the
+* pseudo-resistors' current while the gates are far off. A PMOS-input
+* follower copies it to vqf, which holds the pseudo-resistors and is the
+* reset level. Its offset moves both gates alike, so it sets no input
+* offset. One itail unit keeps it live; rst adds eight more so that it
+* slews the gates by 0.7 V within some 20 us of the reset
+XQT   qs    itail vdd   vdd  sg13_lv_pmos w=2u    l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQTB  qsb   itail vdd   vdd  sg13_lv_pmos w=16u   l=8u   ng=8 as=3.06p ad=2.72p ps=23.3u pd=20.6u
+XQTS  qs    rstb  qsb   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Pair in its own well on qs, 8u/1u keeps its offset near 5 mV
+XQ1   qd    vqb   qs    qs   sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XQ2   vqf   vqf   qs    qs   sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+* NMOS mirror, L of 4 um to keep the systematic offset low
+XQ3   qd    qd    vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQ4   vqf   qd    vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5 pF puts the output pole below the mirror pole while rst is low
+XCQ   vqf   vss   cap_cmim w=17.8u l=17.8u
+
 * ----------------------------------------------------------------------------
 * Reset control
 * ----------------------------------------------------------------------------
@@ -61,13 +80,14 @@ XSN1  vn    rstb  cin   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p ad=0.68p
 XSN2  vn    rst   cin   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSN3  vcml  rst   cin   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Pseudo-resistors, bias-controlled, in the replica's n-well on vqb
-XPRP  gp    vprc  vqb   vqb  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XPRN  gn    vprc  vqb   vqb  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Pseudo-resistors, bias-controlled, in an n-well on the buffered level vqf
+XPRP  gp    vprc  vqf   vqf  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPRN  gn    vprc  vqf   vqf  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* Reset switches, long so that their off leakage stays under the pseudo-resistors'
-XRSP  gp    rst   vqb   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XRSN  gn    rst   vqb   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Reset switches to vqf, long so that their off leakage stays under the
+* pseudo-resistors'; on, they still pass microamps, well over the buffer's slew
+XRSP  gp    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRSN  gn    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Transconductor
