@@ -44,6 +44,9 @@ Vvn        vn        vcmbuf {dn}
 * ---- Analysis --------------------------------------------------------------
 * The input pins take no DC but the n-well currents of the pair and its
 * degeneration devices, so each pin's current is the bulk junction current.
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
 set worst = 0
@@ -56,6 +59,10 @@ foreach c 0 15
       alterparam dn=$n
       reset
       op
+      if v(rst) > 0.3
+        echo "bulk: rst is high at the operating point, which is not the released state"
+        quit 1
+      end
       let tail = 4*abs(i(Vtail))
       let junction = max(abs(i(Vvp)), abs(i(Vvn)))
       let pct = 100*junction/tail

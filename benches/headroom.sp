@@ -43,12 +43,20 @@ Ebuf       vcmbuf    0     vcm 0 1
 * The quiescent point is where w equals vcm, as the filter loop holds it.
 * The swing is the smaller of the down and up excursions of w from there
 * before the incremental gain falls to half its quiescent value.
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
 
 foreach c 0 15
   alterparam code=$c
   reset
+  op
+  if v(rst) > 0.3
+    echo "headroom: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
   dc Vz 0.2 1.0 1m
 
   let gain = -deriv(v(w))

@@ -32,13 +32,21 @@ Rsource src    in_lp  10k
 * ---- Analysis --------------------------------------------------------------
 * f0 is the -90 degree point of h. Q is |h| there over |h| at 1 kHz, which
 * stands for the DC gain and lies a decade below f0 at code 0.
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(out) v(in_lp)
+save v(out) v(in_lp) v(xdut.xloop.rst)
 
 foreach c 0 8 15
   alterparam code=$c
   reset
+  op
+  if v(xdut.xloop.rst) > 0.3
+    echo "lp_ac: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
   ac dec 100 100 10meg
 
   let h = v(out)/v(in_lp)

@@ -43,13 +43,25 @@ Rhold_hp   vcmbuf_hp lp_hp     10k
 * ---- Analysis --------------------------------------------------------------
 * The BP phase is unwrapped from -90 degrees at 100 Hz, so it reads near -180
 * at the peak. The HP gain is read a decade either side of the BP peak.
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(bp_out) v(bp_in) v(hp_out) v(hp_in)
+save v(bp_out) v(bp_in) v(hp_out) v(hp_in) v(xbp.xloop.rst) v(xhp.xloop.rst)
 
 foreach c 0 15
   alterparam code=$c
   reset
+  op
+  if v(xbp.xloop.rst) > 0.3
+    echo "modes: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
+  if v(xhp.xloop.rst) > 0.3
+    echo "modes: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
   ac dec 200 100 10meg
 
   let bp = v(bp_out)/v(bp_in)

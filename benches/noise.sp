@@ -32,8 +32,16 @@ Rsource src    in_lp  10k
 * ---- Analysis --------------------------------------------------------------
 * The deck has no save line, because a save list leaves the noise analysis
 * with no data. Keep the default Sparse solver, because KLU breaks .noise.
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
+op
+if v(xdut.xloop.rst) > 0.3
+  echo "noise: rst is high at the operating point, which is not the released state"
+  quit 1
+end
 noise v(out) Vsig dec 20 100 200k
 setplot noise2
 let noise_uvrms = onoise_total*1e6

@@ -30,10 +30,17 @@ Vsig    src    vcmbuf DC 0
 Rsource src    in_lp  10k
 
 * ---- Analysis --------------------------------------------------------------
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(out) v(in_lp)
+save v(out) v(in_lp) v(xdut.xloop.rst)
 op
+if v(xdut.xloop.rst) > 0.3
+  echo "offset: rst is high at the operating point, which is not the released state"
+  quit 1
+end
 let offset_mv = 1000*(v(out) - v(in_lp))
 print offset_mv
 .endc

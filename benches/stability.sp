@@ -43,9 +43,12 @@ Rsource src    in_lp  10k
 * where i_x = 1 - i(Vinj) is the injected current that enters the loop input
 * on out and i_y = -i(Vinj) is the current that leaves the buffer at outw.
 * The loop gain is T = (tv*ti - 1)/(tv + ti + 2).
+* The operating point search can end in ngspice's transient fallback with the
+* power-up pulse still running. The run then stops with an error, so no
+* figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(out) v(outw) i(Vinj)
+save v(out) v(outw) i(Vinj) v(xdut.rst)
 set wr_singlescale
 set wr_vecnames
 
@@ -54,6 +57,11 @@ foreach c 0 15
   alterparam vinj=1
   alterparam iinj=0
   reset
+  op
+  if v(xdut.rst) > 0.3
+    echo "stability: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
   ac dec 50 10 100meg
   let tv = -v(outw)/v(out)
   set voltage_plot = $curplot
@@ -61,6 +69,11 @@ foreach c 0 15
   alterparam vinj=0
   alterparam iinj=1
   reset
+  op
+  if v(xdut.rst) > 0.3
+    echo "stability: rst is high at the operating point, which is not the released state"
+    quit 1
+  end
   ac dec 50 10 100meg
   let ti = i(Vinj)/(1 - i(Vinj))
   let tv = {$voltage_plot}.tv

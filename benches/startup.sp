@@ -37,7 +37,10 @@ Rsource src    in_lp  10k
 .ic v(xdut.xloop.xv1.gp)={gate_start} v(xdut.xloop.xv1.gn)={gate_start}
 .ic v(xdut.xloop.xv2.gp)={gate_start} v(xdut.xloop.xv2.gn)={gate_start}
 
-.options method=gear reltol=1e-4
+* First-order gear: the regenerative edges of the power-up pulse stopped
+* second-order gear for a too small timestep at tt, ss and ff (1.5 ms runs
+* at codes 8, both gate starts, default and tightened tolerances)
+.options method=gear reltol=1e-4 maxord=1
 
 * ---- Analysis --------------------------------------------------------------
 * The run starts with uic, so every node is at 0 V but the gates at their
@@ -46,7 +49,8 @@ Rsource src    in_lp  10k
 *
 * The settle time runs from the end of the ramp to the last sample at which
 * |v(out) - v(in_lp)| is 10 mV or more. A run still outside 10 mV at its end
-* reports the run length.
+* reports the run length. A transient that stops before its end ends the
+* run with an error and prints no figure.
 .control
 set num_threads=1
 save v(out) v(in_lp)
@@ -55,6 +59,11 @@ foreach level 0 1
   alterparam gate_high=$level
   reset
   tran 1u 1.5m 0 1u uic
+  let reached = time[length(time)-1]
+  if reached < 1.499m
+    echo "startup: the transient stopped at $&reached s, before its end"
+    quit 1
+  end
   let error = abs(v(out) - v(in_lp))
   let outside = (error ge 10m)*(time ge ramp)
   let last_outside = vecmax(outside*time) - ramp

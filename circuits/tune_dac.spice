@@ -20,25 +20,42 @@ XMpref   pbias  pbias  vdd  vdd  sg13_lv_pmos  w=16u  l=8u  ng=16  as=3.34p ad=3
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
+* on = b OR rst. Every leg is on while rst is high, so the loop settles on
+* the bulk drive alone at the full-code tails (some 30 us to slew the 16 pF
+* integrator) before the QF gates are released. At code 0 the 27 nA tail
+* needs some 300 us, longer than the pulse, and the released gates would
+* store the loop's unsettled error.
+XMrstbn  rstbd  rst    vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrstbp  rstbd  rst    vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* off = NOT b, on = NAND(off, rstbd). The series NMOS are twice as wide
 XMoffn0  off0   b0     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoffp0  off0   b0     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMonn0   on0    off0   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMonp0   on0    off0   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn0a  on0    off0   ns0   vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn0b  ns0    rstbd  vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp0a  on0    off0   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp0b  on0    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMoffn1  off1   b1     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoffp1  off1   b1     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMonn1   on1    off1   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMonp1   on1    off1   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn1a  on1    off1   ns1   vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn1b  ns1    rstbd  vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp1a  on1    off1   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp1b  on1    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMoffn2  off2   b2     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoffp2  off2   b2     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMonn2   on2    off2   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMonp2   on2    off2   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn2a  on2    off2   ns2   vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn2b  ns2    rstbd  vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp2a  on2    off2   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp2b  on2    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMoffn3  off3   b3     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoffp3  off3   b3     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMonn3   on3    off3   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMonp3   on3    off3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn3a  on3    off3   ns3   vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonn3b  ns3    rstbd  vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp3a  on3    off3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMonp3b  on3    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Transconductor tails
@@ -139,11 +156,13 @@ XMrepsnk rep_tail  iref   vss       vss  sg13_hv_nmos  w=14u  l=8u  ng=14 as=2.9
 
 * PMOS side. bias_low also falls while pbias has not settled, because its
 * PMOS share is then off, so a second node checks the PMOS side on its own:
-* a 25 nA share against a 13.3 nA sink holds pvalid high only once the PMOS
+* a 100 nA share against a 53 nA sink holds pvalid high only once the PMOS
 * mirror carries more than half of its current (pbias slews its 12 pF of
-* mirror gates for some 20 us after a fast ramp).
-XMshq    pvalid  pbias  vdd  vdd  sg13_lv_pmos  w=2u   l=8u  ng=2  as=0.68p  ad=0.38p  ps=5.36u pd=2.76u
-XMsnq    pvalid  iref   vss  vss  sg13_hv_nmos  w=5u   l=8u  ng=5  as=1.1p   ad=1.1p   ps=8.2u  pd=8.2u
+* mirror gates for some 20 us after a fast ramp). At a quarter of these
+* currents ngspice's operating point search failed at ss_cold and fell back
+* to a transient that ended inside the reset.
+XMshq    pvalid  pbias  vdd  vdd  sg13_lv_pmos  w=8u   l=8u  ng=8  as=1.7p   ad=1.36p  ps=12.7u pd=10.4u
+XMsnq    pvalid  iref   vss  vss  sg13_hv_nmos  w=20u  l=8u  ng=20 as=4.1p   ad=3.8p   ps=30.2u pd=27.6u
 XMpwn    pweak   pvalid vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMpwp    pweak   pvalid vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
