@@ -11,34 +11,34 @@ Biquad BP and HP responses at codes 0 and 15
 .param bit2={vdd*(floor(code/4)-2*floor(code/8))}
 .param bit3={vdd*floor(code/8)}
 
-* ---- Devices under test ----------------------------------------------------
-* One filter is driven on in_bp and another on in_hp, so that each keeps its
-* unused capacitor input on vss and one AC run gives both responses.
-xbp     lp_bp  bp_in 0     bp_out vcm_bp iref_bp b0 b1 b2 b3 vdd 0 biquad
-xhp     lp_hp  0     hp_in hp_out vcm_hp iref_hp b0 b1 b2 b3 vdd 0 biquad
-Cload_bp bp_out 0    2p
-Cload_hp hp_out 0    2p
+* ---- Device under test -----------------------------------------------------
+xdut    in_lp  in_bp  in_hp  out  vcm  iref  b0 b1 b2 b3 vdd 0 biquad
+Cload   out    0      2p
 
 * ---- Supplies and code -----------------------------------------------------
-Vdd        vdd       0        {vdd}
-Vrefsupply refsupply 0        {vdd}
-Iref_bp    refsupply iref_bp  200n
-Iref_hp    refsupply iref_hp  200n
-Vb0        b0        0        {bit0}
-Vb1        b1        0        {bit1}
-Vb2        b2        0        {bit2}
-Vb3        b3        0        {bit3}
+Vdd        vdd       0     {vdd}
+Vrefsupply refsupply 0     {vdd}
+Iref       refsupply iref  200n
+Vb0        b0        0     {bit0}
+Vb1        b1        0     {bit1}
+Vb2        b2        0     {bit2}
+Vb3        b3        0     {bit3}
 
 * ---- Sources ---------------------------------------------------------------
-Ebuf_bp    vcmbuf_bp 0         vcm_bp 0 1
-Vsig_bp    src_bp    vcmbuf_bp DC 0 AC 1
-Rsource_bp src_bp    bp_in     10k
-Rhold_bp   vcmbuf_bp lp_bp     10k
-
-Ebuf_hp    vcmbuf_hp 0         vcm_hp 0 1
-Vsig_hp    src_hp    vcmbuf_hp DC 0 AC 1
-Rsource_hp src_hp    hp_in     10k
-Rhold_hp   vcmbuf_hp lp_hp     10k
+* The driven capacitor input sees the source through 10 kOhm, and the other
+* one is tied to vss, so each run gives one response. in_lp is held at vcm.
+.param drive_bp=1
+.param rsource=10k
+.param ropen=1e15
+.param rtie=1m
+Ebuf       vcmbuf  0       vcm 0 1
+Vsig_bp    src_bp  vcmbuf  DC 0 AC {drive_bp}
+Vsig_hp    src_hp  vcmbuf  DC 0 AC {1-drive_bp}
+Rsource_bp src_bp  in_bp   {drive_bp*rsource + (1-drive_bp)*ropen}
+Rtie_bp    in_bp   0       {drive_bp*ropen + (1-drive_bp)*rtie}
+Rsource_hp src_hp  in_hp   {(1-drive_bp)*rsource + drive_bp*ropen}
+Rtie_hp    in_hp   0       {(1-drive_bp)*ropen + drive_bp*rtie}
+Rhold      vcmbuf  in_lp   10k
 
 * ---- Analysis --------------------------------------------------------------
 * The BP phase is unwrapped from -90 degrees at 100 Hz, so it reads near -180
@@ -48,38 +48,38 @@ Rhold_hp   vcmbuf_hp lp_hp     10k
 * figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(bp_out) v(bp_in) v(hp_out) v(hp_in) v(xbp.xloop.rst) v(xhp.xloop.rst)
+save v(out) v(in_bp) v(in_hp) v(xdut.xloop.rst)
 
 foreach c 0 15
   alterparam code=$c
+  alterparam drive_bp=1
   reset
   op
-  if v(xbp.xloop.rst) > 0.3
-    echo "modes: rst is high at the operating point, which is not the released state"
-    quit 1
-  end
-  if v(xhp.xloop.rst) > 0.3
+  if v(xdut.xloop.rst) > 0.3
     echo "modes: rst is high at the operating point, which is not the released state"
     quit 1
   end
   ac dec 200 100 10meg
-
-  let bp = v(bp_out)/v(bp_in)
+  let bp = v(out)/v(in_bp)
   let bp_gain = db(bp)
   let bp_phase = 180/pi*cph(bp)
-  let hp_gain = db(v(hp_out)/v(hp_in))
-
   meas ac bp_peak_code{$c}_hz max_at bp_gain
   meas ac bp_gain_code{$c}_db max bp_gain
   let peak = bp_peak_code{$c}_hz
   let above = 10*peak
   let below = peak/10
+  set above_hz = $&above
+  set below_hz = $&below
   meas ac bp_phase_code{$c}_deg find bp_phase at=$&peak
-  meas ac hp_high_code{$c}_db find hp_gain at=$&above
-  meas ac hp_low_code{$c}_db find hp_gain at=$&below
-
   let bp_peak_code{$c}_khz = bp_peak_code{$c}_hz/1000
   print bp_peak_code{$c}_khz
+
+  alterparam drive_bp=0
+  reset
+  ac dec 200 100 10meg
+  let hp_gain = db(v(out)/v(in_hp))
+  meas ac hp_high_code{$c}_db find hp_gain at=$above_hz
+  meas ac hp_low_code{$c}_db find hp_gain at=$below_hz
 end
 .endc
 

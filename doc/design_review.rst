@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 2 Second Review
 ===============
 
-A second reading of the plan found four cases. Each was run on the transistors at tt. All four held for the plan as it stood.
+A second reading of the plan found four cases. Each was run on the transistors at tt, and all four held for the plan as it stood.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ A second reading of the plan found four cases. Each was run on the transistors a
      - Row
    * - 1
      - The reset stores the loop's unsettled error on the QF gates. At code 0 the integrator needs some 300 us to slew, longer than the pulse.
-     - Open. With a quiet input at code 0, out starts about 90 mV off in_lp at tt and decays over tens of milliseconds. Two fixes were tried and withdrawn (design failure note "Start-up at code 0 leaves the loop's error on the QF gates").
+     - Held for the plan, and still open. While rst is high, every DAC leg and buffer slice is now on, so the loop settles at the full-code tails before the gates are released. A quiet start at code 0 now leaves -3.4 mV at 1.2 ms (tt, 1.08 V, -40 C), against about 90 mV before. Under the tone the row is still missed (-20.8 mV at tt), from the -12.5 mV offset at code 0 and the pseudo-resistors' rectification of the tone (design failure note "Start-up at code 0 left the loop's error on the QF gates").
      - start_offset, from startup_signal (code 0, 200 mVpp 5 kHz tone during power-up, 1.08 V, -40 C)
    * - 2
      - A single buffer load cannot give 120 mV of swing at both code 0 and code 15.
@@ -105,4 +105,4 @@ A second reading of the plan found four cases. Each was run on the transistors a
 3 Open Items
 ============
 
-The offset row is missed at tt: the 40-sample run gives -39.1 to 37.0 mV at 3 sigma against 25 mV. Start-up under signal at code 0 (case 1) is open. The operating point does not converge at ss_cold (design failure note "Operating point at ss_cold"), so the rows read from an operating point are not measured there. The model, the drawn vdiba and capbank and the planted faults are not built yet. All of these are on the pending list, signoff/pending.
+The offset row is missed at tt: the 40-sample run gives -40.4 mV at 3 sigma against 25 mV. THD is missed at ss_cold (-27.9 dB) and ff_hot_lowv (-32.3 dB). The headroom bench does not reach an operating point at ss_cold (design failure note "Operating point at ss_cold"). Start-up under signal at code 0 (case 1) is open. The model, the drawn vdiba and capbank and the planted faults are not built yet. All of these are on the pending list, signoff/pending.

@@ -1,7 +1,7 @@
-# Start-up at code 0 leaves the loop's error on the QF gates (open)
+# Start-up at code 0 left the loop's error on the QF gates
 
-At code 0 the VDIBA1 tail is about 27 nA, so slewing the 16.5 pF integrator by 0.5 V takes some 300 us, while rst ends about 60 us after the bias is valid. The released gates keep the loop's unsettled error. With a quiet input at code 0 and tt, out starts about 90 mV off in_lp and decays over tens of milliseconds.
+At code 0 the VDIBA1 tail is about 27 nA, so slewing the 16.5 pF integrator by 0.5 V takes some 300 us, while rst ends about 60 us after the bias is valid. The released gates kept the loop's unsettled error. With a quiet input at code 0 (tt, 1.2 V, 27 C), out started about 90 mV off in_lp and decayed over tens of milliseconds.
 
-Two fixes were tried and withdrawn. Forcing every DAC leg and buffer slice on while rst is high cut the error to about 3 mV in transient, but ngspice's operating point then failed at tt and at every other corner tried, and fell back to a transient state with rst still high. A second bias detector referenced to a PMOS diode of its own failed the operating point at every corner too. The circuit stays as it was, the start-up under signal is a project row (start_offset), and the case stays on the pending list. A code-dependent pulse, timed by a copy of the tail current so that it tracks the integrator's slew, is the next candidate.
+While rst is high, every DAC leg and every buffer slice is now on (on = b OR rst in tune_dac, en = b OR rst in vdiba), so the loop settles on the bulk drive alone at the full-code tails before the gates are released. With a quiet input at code 0 (tt, 1.08 V, -40 C), the mean error from 1.2 to 2 ms after the ramp is -3.4 mV, on its way to the DC offset of -12.5 mV at that code. The first version of this fix made ngspice's operating point fail at every corner (see the note on the operating point at ss_cold).
 
-The same runs showed a second effect. With a 200 mVpp 5 kHz tone, the DC error kept growing for tens of milliseconds after the gates had settled, to about -36 mV at 40 ms, while the gate differences stayed near 1 mV and both gates' common level fell by some 55 mV. The single-PMOS pseudo-resistors rectify the gate swing, and the shift of the gates' common level moves the transconductors' offset. It is listed with the start_offset row.
+Two effects remain, and the start_offset row, which runs the same start-up under a 200 mVpp 5 kHz tone, is missed (-20.8 mV at tt). The offset at code 0 is -12.5 mV without mismatch, against -1 mV at code 8. With the tone, the DC error also grows for tens of milliseconds after the gates have settled (to about -36 mV at 40 ms at tt, 1.2 V), while the gate differences stay near 1 mV and both gates' common level falls by some 55 mV. The single-PMOS pseudo-resistors rectify the gate swing, and the shift of the gates' common level moves the transconductors' offset. Both are open.

@@ -1,0 +1,88 @@
+# Current-Tuned VDIBA Biquad, IHP SG13G2
+
+A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 18 kHz at code 0 to 115 kHz at code 15 (typical corner) while Q stays near 0.75, within 30 uW from 1.2 V. The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
+
+## 1 Block Diagram
+
+The LP input drives VDIBA1's vn, the output closes both loops, and the BP and HP inputs are the bottom plates of Cf1 and Cf2.
+
+```
+                ┌───────────┐                  ┌───────────┐
+    in_lp ─────►│vn        z├── z1       ┌────►│vn        z├── z2
+          ┌────►│vp  VDIBA1 │   Cf1 to   │ ┌──►│vp  VDIBA2 │   Cf2 to
+          │     │          w├── w1 ──────┘ │   │          w├── out ──┬──► 2 pF
+          │     └───────────┘   in_bp      │   └───────────┘   in_hp │
+          └────────────────────────────────┴─────────────────────────┘
+    iref, b[3:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
+```
+
+The blocks are SPICE subcircuits, one a file.
+
+| File | Subcircuit | Contents |
+|---|---|---|
+| circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, level-shifted NMOS mirror, pseudo-resistors with their bias replica and reset switches, code-sliced inverting buffer |
+| circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, switch drivers, fixed bias legs, vcm replica, power-up pulse |
+| circuits/capbank.spice | capbank | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim, with dummies |
+| circuits/biquad.spice | biquad | two vdiba, one capbank, one tune_dac and estimated wire loads |
+
+## 2 Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | input | 200 nA reference current into the pin |
+| b0 to b3 | input | tuning code, static CMOS levels, b3 is the MSB |
+| in_lp | input | LP input, DC at vcm |
+| in_bp, in_hp | input | BP and HP inputs on the capacitor bottom plates, tied to vss when unused |
+| out | output | filter output, DC at vcm, 2 pF load |
+| vcm | output | common mode for the source that drives the inputs |
+
+## 3 Results
+
+Each figure below comes from the transistor schematic with estimated wire loads (no layout is drawn yet), run by `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the run named in the table. Rows marked at 1.08 V, -40 C or 85 C run at the typical process with that supply or temperature.
+
+| Row | Run | Limit | Typical | Status |
+|---|---|---|---|---|
+| LP f0 at code 0 | lp_ac | at most 30 kHz | 18.07 kHz | met |
+| LP f0 at code 15 | lp_ac | at least 80 kHz | 114.54 kHz | met |
+| Q at code 0 | lp_ac | 0.6 to 0.85 | 0.722 | met |
+| Q at code 15 | lp_ac | 0.6 to 0.85 | 0.774 | met |
+| LP passband gain in transient, 5 kHz | lp_tran | -1 to 1 dB | -0.15 dB | met |
+| THD, 200 mVpp 5 kHz, code 8 | thd | at most -40 dB | -46.9 dB | met (stretch -50 dB missed) |
+| LP output noise, 100 Hz to 200 kHz | noise | at most 400 uVrms | 241 uVrms | met |
+| LP output offset, 3 sigma of 40 samples | offset | within 25 mV | -40.4 mV | missed |
+| Supply power, code 8 | power | at most 30 uW | 23.0 uW | met |
+| Loop phase margin, codes 0 and 15 | stability | at least 45 deg | 55.7 deg | met |
+| Start-up settle, code 8, 1.08 V, -40 C | startup | at most 500 us | 77 us | met |
+| Buffer swing, codes 0 and 15, 1.08 V, -40 C | headroom | at least 120 mV | 139.6 mV | met |
+| QFG low-frequency corner | qfg | at most 100 Hz | 44.2 Hz | met |
+| Bulk junction current over tail, 85 C | bulk | at most 1% | 0.20% | met |
+| Model f0 error | model | at most 5% | not built | pending |
+
+The project's own rows, from the second review of the plan, are listed below with the same runs.
+
+| Row | Run | Limit | Typical | Status |
+|---|---|---|---|---|
+| Start-up after a 10 ms ramp, code 0, 1.08 V, -40 C | startup_slow | at most 500 us | 0 us | met |
+| DC error after power-up under a 5 kHz tone, code 0, 1.08 V, -40 C | startup_signal | within 10 mV | -20.8 mV | missed |
+| BP peak at code 0 / code 15 | modes | at most 30 / at least 80 kHz | 20.2 / 133.4 kHz | met |
+| BP phase at its peak, codes 0 and 15 | modes | -210 to -150 deg | -188 / -191 deg | met |
+| HP gain a decade above the peak, codes 0 and 15 | modes | at least -3 dB | -0.9 / -1.5 dB | met |
+| HP gain a decade below the peak, codes 0 and 15 | modes | at most -30 dB | -37.4 / -37.4 dB | met |
+
+The slow, fast-hot and fast-hot low-supply corners are run by `signoff run` in CI. Their open rows are on the pending list, signoff/pending, with the reason for each.
+
+## 4 Use
+
+The project needs `signoff`, the sign-off command installed on the machine, ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+| Command | Does |
+|---|---|
+| `make main` | runs every bench of the whole filter at tt and prints the results table |
+| `make test` | runs the pytest tests of the measurement package, `signoff run signoff/biquad.toml` and prints the pending list |
+
+On a fresh machine, `.ci/run` installs the Python packages and calls `make test`.
+
+## 5 Documents
+
+The design review table is in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/failures/.
