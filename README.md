@@ -47,14 +47,14 @@ Each figure below comes from the transistor schematic with estimated wire loads 
 | LP f0 at code 15 | lp_ac | at least 80 kHz | 114.54 kHz | met |
 | Q at code 0 | lp_ac | 0.6 to 0.85 | 0.722 | met |
 | Q at code 15 | lp_ac | 0.6 to 0.85 | 0.774 | met |
-| LP passband gain in transient, 5 kHz | lp_tran | -1 to 1 dB | -0.15 dB | met |
+| LP passband gain in transient, 5 kHz | lp_tran | -1 to 1 dB | -0.18 dB | met |
 | THD, 200 mVpp 5 kHz, code 8 | thd | at most -40 dB | -46.9 dB | met (stretch -50 dB missed) |
 | LP output noise, 100 Hz to 200 kHz | noise | at most 400 uVrms | 241 uVrms | met |
 | LP output offset, 3 sigma of 40 samples | offset | within 25 mV | -40.4 mV | missed |
 | Supply power, code 8 | power | at most 30 uW | 23.0 uW | met |
 | Loop phase margin, codes 0 and 15 | stability | at least 45 deg | 55.7 deg | met |
 | Start-up settle, code 8, 1.08 V, -40 C | startup | at most 500 us | 77 us | met |
-| Buffer swing, codes 0 and 15, 1.08 V, -40 C | headroom | at least 120 mV | 139.6 mV | met |
+| Buffer swing, codes 0 and 15, 1.08 V, -40 C | headroom | at least 120 mV | 139.5 mV | met |
 | QFG low-frequency corner | qfg | at most 100 Hz | 44.2 Hz | met |
 | Bulk junction current over tail, 85 C | bulk | at most 1% | 0.20% | met |
 | Model f0 error | model | at most 5% | not built | pending |
