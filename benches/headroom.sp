@@ -15,14 +15,12 @@ VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
 
 * ---- Device under test -----------------------------------------------------
 * VDIBA2 with its own DAC legs. z is held by a source, which takes the
-* transconductor's current, and w carries the real out load: the 2 pF
-* sampling capacitor and two input wells. Both inputs sit on w, so the pair
-* stays balanced over the sweep, and its vn well stands in for VDIBA1's vp.
-* With vn on vcm instead, the pair ran to one side and the operating point
-* search failed at ss_cold.
+* transconductor's current, and w carries the real out load: this VDIBA's
+* own vp input, the 2 pF sampling capacitor and 0.3 pF for VDIBA1's vp input
 xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
-xdut    w w z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
+xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      2p
+Cnext   w      0      0.3p
 Vz      z      0      DC {zbias} AC 1
 
 * ---- Unused DAC legs -------------------------------------------------------

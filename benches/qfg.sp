@@ -42,13 +42,13 @@ Rsource    src       in    10k
 * ---- Analysis --------------------------------------------------------------
 * Each QF gate sees its input through a high-pass. The corner is where the
 * coupling falls 3 dB below its value at 10 kHz. The DC error is the gate's
-* offset from the bias that its pseudo-resistor holds it to (vqb).
+* offset from the level that its pseudo-resistor holds it to (vqf).
 * The operating point search can end in ngspice's transient fallback with the
 * power-up pulse still running. The run then stops with an error, so no
 * figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
-save v(in) v(w) v(xdut.gp) v(xdut.gn) v(xdut.vqb) v(rst)
+save v(in) v(w) v(xdut.gp) v(xdut.gn) v(xdut.vqf) v(rst)
 
 foreach c 0 15
   alterparam code=$c
@@ -58,8 +58,8 @@ foreach c 0 15
     echo "qfg: rst is high at the operating point, which is not the released state"
     quit 1
   end
-  let error_p = 1000*(v(xdut.gp) - v(xdut.vqb))
-  let error_n = 1000*(v(xdut.gn) - v(xdut.vqb))
+  let error_p = 1000*(v(xdut.gp) - v(xdut.vqf))
+  let error_n = 1000*(v(xdut.gn) - v(xdut.vqf))
   print error_p error_n
   let error_code{$c}_mv = max(abs(error_p), abs(error_n))
   print error_code{$c}_mv

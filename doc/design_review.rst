@@ -87,7 +87,7 @@ A second reading of the plan found four cases. Each was run on the transistors a
      - Row
    * - 1
      - The reset stores the loop's unsettled error on the QF gates. At code 0 the integrator needs some 300 us to slew, longer than the pulse.
-     - Held for the plan, and still open. While rst is high, every DAC leg and buffer slice is now on, so the loop settles at the full-code tails before the gates are released. A quiet start at code 0 now leaves -3.4 mV at 1.2 ms (tt, 1.08 V, -40 C), against about 90 mV before. Under the tone the row is still missed (-20.8 mV at tt), from the -12.5 mV offset at code 0 and the pseudo-resistors' rectification of the tone (design failure note "Start-up at code 0 left the loop's error on the QF gates").
+     - Held for the plan, and still open. While rst is high, every DAC leg and buffer slice is now on, so the loop settles at the full-code tails before the gates are released. A quiet start at code 0 now leaves -3.4 mV at 1.2 ms (tt, 1.08 V, -40 C), against about 90 mV at tt, 1.2 V and 27 C before the change (hand runs of the startup_signal deck with the tone set to zero, schematic). Under the tone the row is still missed (-20.8 mV at tt, startup_signal run, schematic), from the -12.5 mV offset at code 0 and the pseudo-resistors' rectification of the tone (design failure note "Start-up at code 0 left the loop's error on the QF gates").
      - start_offset, from startup_signal (code 0, 200 mVpp 5 kHz tone during power-up, 1.08 V, -40 C)
    * - 2
      - A single buffer load cannot give 120 mV of swing at both code 0 and code 15.
@@ -95,7 +95,7 @@ A second reading of the plan found four cases. Each was run on the transistors a
      - buffer_headroom at codes 0 and 15
    * - 3
      - On a slow supply ramp the pulse ends before the bias is valid.
-     - Fixed. The timer is held discharged until a replica of the DAC's tail switch has headroom and the PMOS mirror carries its current. On a 10 ms ramp to 1.08 V at tt and -40 C, rst falls at 7.3 ms with vdd at 0.79 V, and out is within 10 mV of in_lp at the end of the ramp.
+     - Fixed. The timer is held discharged until a replica of the DAC's tail switch has headroom and the PMOS mirror carries its current. On a 10 ms ramp to 1.08 V at tt and -40 C (startup_slow run, schematic), rst falls at 7.3 ms with vdd at 0.79 V, and out is within 10 mV of in_lp at the end of the ramp.
      - settle_slow, from startup_slow (code 0, 10 ms ramp, 1.08 V, -40 C)
    * - 4
      - No transistor bench drives the BP or HP input, so swapped capacitor inputs would pass every row.
@@ -105,4 +105,4 @@ A second reading of the plan found four cases. Each was run on the transistors a
 3 Open Items
 ============
 
-The offset row is missed at tt: the 40-sample run gives -40.4 mV at 3 sigma against 25 mV. THD is missed at ss_cold (-27.9 dB) and ff_hot_lowv (-32.3 dB). The headroom bench does not reach an operating point at ss_cold (design failure note "Operating point at ss_cold"). Start-up under signal at code 0 (case 1) is open. The model, the drawn vdiba and capbank and the planted faults are not built yet. All of these are on the pending list, signoff/pending.
+The offset row is missed at tt: the 40-sample offset run gives -40.4 mV at 3 sigma against 25 mV. THD is missed at ss_cold (-27.9 dB) and ff_hot_lowv (-32.3 dB) in the thd run. All figures here are from the schematic. The headroom bench does not reach an operating point at ss_cold (design failure note "Operating point at ss_cold"). Start-up under signal at code 0 (case 1) is open. The model, the drawn vdiba and capbank and the planted faults are not built yet. All of these are on the pending list, signoff/pending.

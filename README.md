@@ -1,6 +1,6 @@
 # Current-Tuned VDIBA Biquad, IHP SG13G2
 
-A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 18 kHz at code 0 to 115 kHz at code 15 (typical corner) while Q stays near 0.75, within 30 uW from 1.2 V. The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
+A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 18 kHz at code 0 to 115 kHz at code 15 while Q stays near 0.75 (lp_ac run, schematic, typical corner), and the filter draws 23 uW from 1.2 V (power run, schematic). The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
 
 ## 1 Block Diagram
 
@@ -41,34 +41,34 @@ The blocks are SPICE subcircuits, one a file.
 
 Each figure below comes from the transistor schematic with estimated wire loads (no layout is drawn yet), run by `signoff sim signoff/biquad.toml BENCH --corner tt`, where BENCH is the run named in the table. Rows marked at 1.08 V, -40 C or 85 C run at the typical process with that supply or temperature.
 
-| Row | Run | Limit | Typical | Status |
-|---|---|---|---|---|
-| LP f0 at code 0 | lp_ac | at most 30 kHz | 18.07 kHz | met |
-| LP f0 at code 15 | lp_ac | at least 80 kHz | 114.54 kHz | met |
-| Q at code 0 | lp_ac | 0.6 to 0.85 | 0.722 | met |
-| Q at code 15 | lp_ac | 0.6 to 0.85 | 0.774 | met |
-| LP passband gain in transient, 5 kHz | lp_tran | -1 to 1 dB | -0.18 dB | met |
-| THD, 200 mVpp 5 kHz, code 8 | thd | at most -40 dB | -46.9 dB | met (stretch -50 dB missed) |
-| LP output noise, 100 Hz to 200 kHz | noise | at most 400 uVrms | 241 uVrms | met |
-| LP output offset, 3 sigma of 40 samples | offset | within 25 mV | -40.4 mV | missed |
-| Supply power, code 8 | power | at most 30 uW | 23.0 uW | met |
-| Loop phase margin, codes 0 and 15 | stability | at least 45 deg | 55.7 deg | met |
-| Start-up settle, code 8, 1.08 V, -40 C | startup | at most 500 us | 77 us | met |
-| Buffer swing, codes 0 and 15, 1.08 V, -40 C | headroom | at least 120 mV | 139.5 mV | met |
-| QFG low-frequency corner | qfg | at most 100 Hz | 44.2 Hz | met |
-| Bulk junction current over tail, 85 C | bulk | at most 1% | 0.20% | met |
-| Model f0 error | model | at most 5% | not built | pending |
+| Row | Run | Netlist | Limit | Typical | Status |
+|---|---|---|---|---|---|
+| LP f0 at code 0 | lp_ac | schematic | at most 30 kHz | 18.07 kHz | met |
+| LP f0 at code 15 | lp_ac | schematic | at least 80 kHz | 114.54 kHz | met |
+| Q at code 0 | lp_ac | schematic | 0.6 to 0.85 | 0.722 | met |
+| Q at code 15 | lp_ac | schematic | 0.6 to 0.85 | 0.774 | met |
+| LP passband gain in transient, 5 kHz | lp_tran | schematic | -1 to 1 dB | -0.18 dB | met |
+| THD, 200 mVpp 5 kHz, code 8 | thd | schematic | at most -40 dB | -46.9 dB | met (stretch -50 dB missed) |
+| LP output noise, 100 Hz to 200 kHz | noise | schematic | at most 400 uVrms | 241 uVrms | met |
+| LP output offset, 3 sigma of 40 samples | offset | schematic | within 25 mV | -40.4 mV | missed |
+| Supply power, code 8 | power | schematic | at most 30 uW | 23.0 uW | met |
+| Loop phase margin, codes 0 and 15 | stability | schematic | at least 45 deg | 55.7 deg | met |
+| Start-up settle, code 8, 1.08 V, -40 C | startup | schematic | at most 500 us | 77 us | met |
+| Buffer swing, codes 0 and 15, 1.08 V, -40 C | headroom | schematic | at least 120 mV | 139.6 mV | met |
+| QFG low-frequency corner | qfg | schematic | at most 100 Hz | 44.2 Hz | met |
+| Bulk junction current over tail, 85 C | bulk | schematic | at most 1% | 0.20% | met |
+| Model f0 error | model | none | at most 5% | not built | pending |
 
 The project's own rows, from the second review of the plan, are listed below with the same runs.
 
-| Row | Run | Limit | Typical | Status |
-|---|---|---|---|---|
-| Start-up after a 10 ms ramp, code 0, 1.08 V, -40 C | startup_slow | at most 500 us | 0 us | met |
-| DC error after power-up under a 5 kHz tone, code 0, 1.08 V, -40 C | startup_signal | within 10 mV | -20.8 mV | missed |
-| BP peak at code 0 / code 15 | modes | at most 30 / at least 80 kHz | 20.2 / 133.4 kHz | met |
-| BP phase at its peak, codes 0 and 15 | modes | -210 to -150 deg | -188 / -191 deg | met |
-| HP gain a decade above the peak, codes 0 and 15 | modes | at least -3 dB | -0.9 / -1.5 dB | met |
-| HP gain a decade below the peak, codes 0 and 15 | modes | at most -30 dB | -37.4 / -37.4 dB | met |
+| Row | Run | Netlist | Limit | Typical | Status |
+|---|---|---|---|---|---|
+| Start-up after a 10 ms ramp, code 0, 1.08 V, -40 C | startup_slow | schematic | at most 500 us | 0 us | met |
+| DC error after power-up under a 5 kHz tone, code 0, 1.08 V, -40 C | startup_signal | schematic | within 10 mV | -20.8 mV | missed |
+| BP peak at code 0 / code 15 | modes | schematic | at most 30 / at least 80 kHz | 20.2 / 133.4 kHz | met |
+| BP phase at its peak, codes 0 and 15 | modes | schematic | -210 to -150 deg | -188 / -191 deg | met |
+| HP gain a decade above the peak, codes 0 and 15 | modes | schematic | at least -3 dB | -0.9 / -1.5 dB | met |
+| HP gain a decade below the peak, codes 0 and 15 | modes | schematic | at most -30 dB | -37.4 / -37.4 dB | met |
 
 The slow, fast-hot and fast-hot low-supply corners are run by `signoff run` in CI. Their open rows are on the pending list, signoff/pending, with the reason for each.
 
