@@ -5,12 +5,9 @@ VDIBA bulk junction current at vcm +- 150 mV, codes 0 and 15
 
 .include circuits/vdiba.spice
 .include circuits/tune_dac.spice
+.include benches/common.spice
 
 .param code=0
-.param bit0={vdd*(code-2*floor(code/2))}
-.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
-.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
-.param bit3={vdd*floor(code/8)}
 .param dp=0.15
 .param dn=0.15
 
@@ -23,21 +20,9 @@ Vtail   itail1_dac itail1 0
 xdut    vp vn z w itail1 ibuf1 ibias1 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      0.5p
 Ez      z      0      vcm 0 1
+xidle   itail2 ibuf2 ibias2 vdd 0 idle_legs
 
-* ---- Unused DAC legs -------------------------------------------------------
-xl1     itail2 itail2 vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2     ibuf2  ibuf2  0   0   sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl3     ibias2 ibias2 0   0   sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ---- Supplies, code and inputs ---------------------------------------------
-Vdd        vdd       0     {vdd}
-Vrefsupply refsupply 0     {vdd}
-Iref       refsupply iref  200n
-Vb0        b0        0     {bit0}
-Vb1        b1        0     {bit1}
-Vb2        b2        0     {bit2}
-Vb3        b3        0     {bit3}
-Ebuf       vcmbuf    0     vcm 0 1
+* ---- Inputs ----------------------------------------------------------------
 Vvp        vp        vcmbuf {dp}
 Vvn        vn        vcmbuf {dn}
 

@@ -5,12 +5,9 @@ VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
 
 .include circuits/vdiba.spice
 .include circuits/tune_dac.spice
+.include benches/common.spice
 
 .param code=0
-.param bit0={vdd*(code-2*floor(code/2))}
-.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
-.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
-.param bit3={vdd*floor(code/8)}
 .param zbias=0.6
 
 * ---- Device under test -----------------------------------------------------
@@ -22,22 +19,7 @@ xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      2p
 Cnext   w      0      0.3p
 Vz      z      0      DC {zbias} AC 1
-
-* ---- Unused DAC legs -------------------------------------------------------
-* VDIBA1's legs land on diodes like its own inputs
-xl1     itail1 itail1 vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2     ibuf1  ibuf1  0   0   sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl3     ibias1 ibias1 0   0   sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ---- Supplies and code -----------------------------------------------------
-Vdd        vdd       0     {vdd}
-Vrefsupply refsupply 0     {vdd}
-Iref       refsupply iref  200n
-Vb0        b0        0     {bit0}
-Vb1        b1        0     {bit1}
-Vb2        b2        0     {bit2}
-Vb3        b3        0     {bit3}
-Ebuf       vcmbuf    0     vcm 0 1
+xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 
 * ---- Analysis --------------------------------------------------------------
 * The quiescent point is where w equals vcm, as the filter loop holds it.

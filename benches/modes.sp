@@ -4,25 +4,13 @@ Biquad BP and HP responses at codes 0 and 15
 * ============================================================================
 
 .include circuits/biquad.spice
+.include benches/common.spice
 
 .param code=0
-.param bit0={vdd*(code-2*floor(code/2))}
-.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
-.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
-.param bit3={vdd*floor(code/8)}
 
 * ---- Device under test -----------------------------------------------------
 xdut    in_lp  in_bp  in_hp  out  vcm  iref  b0 b1 b2 b3 vdd 0 biquad
 Cload   out    0      2p
-
-* ---- Supplies and code -----------------------------------------------------
-Vdd        vdd       0     {vdd}
-Vrefsupply refsupply 0     {vdd}
-Iref       refsupply iref  200n
-Vb0        b0        0     {bit0}
-Vb1        b1        0     {bit1}
-Vb2        b2        0     {bit2}
-Vb3        b3        0     {bit3}
 
 * ---- Sources ---------------------------------------------------------------
 * The driven capacitor input sees the source through 10 kOhm, and the other
@@ -31,7 +19,6 @@ Vb3        b3        0     {bit3}
 .param rsource=10k
 .param ropen=1e15
 .param rtie=1m
-Ebuf       vcmbuf  0       vcm 0 1
 Vsig_bp    src_bp  vcmbuf  DC 0 AC {drive_bp}
 Vsig_hp    src_hp  vcmbuf  DC 0 AC {1-drive_bp}
 Rsource_bp src_bp  in_bp   {drive_bp*rsource + (1-drive_bp)*ropen}
