@@ -1,41 +1,62 @@
 # ==============================================================================
-# Makefile  Benches, tests and sign-off of the VDIBA biquad
+# Makefile  Benches, layout, tests and sign-off of the VDIBA biquad
 # ==============================================================================
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/biquad.toml
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
 
 # Benches of the whole filter at the typical corner, in the results table
 MAIN_BENCHES := lp_ac lp_tran thd noise offset power stability startup \
                 startup_slow startup_signal headroom qfg bulk modes dac_currents
 
-.PHONY: main test pytest signoff pending clean
+LAYOUTS := capbank
+
+.PHONY: main layout test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
-# Main job: every bench at tt, then one results table
+# Main job: every bench at tt, several at once, then one results table
 # ------------------------------------------------------------------------------
-main:
-	@set -e; for bench in $(MAIN_BENCHES); do \
-	    echo "== $$bench"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
-	done
-	@echo; echo "Results at tt, schematic (signoff sim, one run a bench)"
-	@for bench in $(MAIN_BENCHES); do \
+# signoff sim exits 1 on a missed row, so its status is not used. A bench
+# fails the job only where it left no table or a row that it did not measure.
+main: layout
+	@mkdir -p build/main
+	@printf '%s\n' $(MAIN_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) {} --corner tt > build/main/{}.log 2>&1; echo "== {} done"'
+	@echo; echo "Results at tt (signoff sim, one run a bench; the netlist of each row is in its Status)"
+	@status=0; for bench in $(MAIN_BENCHES); do \
 	    table=build/signoff/biquad.sim.$$bench/spec/table.md; \
-	    if [ -s $$table ]; then echo; echo "$$bench"; tail -n +3 $$table; fi; \
+	    echo; echo "$$bench"; \
+	    if [ ! -s $$table ]; then \
+	        echo "  no table: the run failed, see build/main/$$bench.log"; status=1; continue; \
+	    fi; \
+	    tail -n +3 $$table | sed 's/missed on/MISSED on/'; \
+	    if grep -q 'not measured' $$table; then \
+	        echo "  a row was not measured, see build/main/$$bench.log"; status=1; \
+	    fi; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn blocks, and the kit rules measured on each
+# ------------------------------------------------------------------------------
+layout:
+	@for block in $(LAYOUTS); do \
+	    $(PYTHON) layout/$$block.py || exit 1; \
+	    $(PYTHON) layout/kit_rules.py build/gds/$$block.gds || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	@for block in $(LAYOUTS); do $(SIGNOFF) run signoff/$$block.toml || exit 1; done
 
 pending:
 	@echo "== signoff/pending"

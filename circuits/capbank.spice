@@ -13,7 +13,9 @@
 *     r5    2   1   1   1   2
 *
 * Both capacitors are symmetric about the centre in rows and columns, so a
-* linear gradient cancels in Cf1/Cf2 in either direction.
+* linear gradient cancels in Cf1/Cf2 in either direction. A ring of dummy
+* units (rows and columns 0 and 6) gives every active unit the same
+* neighbours. Every dummy has both plates on vss, as drawn.
 
 .subckt capbank z1 bp z2 hp vss
 
@@ -51,17 +53,30 @@ XC2_r5c5  z2  hp   cap_cmim  w={unit_side}  l={unit_side}
 * Centre dummy
 XCD_r3c3  vss vss  cap_cmim  w={unit_side}  l={unit_side}
 
-* ------------------------------------------------------------------------------
-* Estimated wiring load
-* ------------------------------------------------------------------------------
-* The bottom plates are Metal5 (7.1 aF/um2 and 27.5 aF/um fringe to substrate).
-* A unit plate with 0.6u enclosure, about 27u square, adds 5.2 fF of area and
-* 3.0 fF of fringe, about 8 fF a unit, and 60u of 2u Metal5 wire adds 4 fF.
-* The top plates are strapped in TopMetal1 (5.6 aF/um2, 37 aF/um), about 150u
-* of 2u strap for z1 and 100u for z2 including the run to the transconductor.
-Xpar_bp   bp  vss  cparasitic  c=135f
-Xpar_hp   hp  vss  cparasitic  c=70f
-Xpar_z1   z1  vss  cparasitic  c=13f
-Xpar_z2   z2  vss  cparasitic  c=9f
+* Dummy ring, rows and columns 0 and 6
+XCD_r0c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c1  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c2  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c3  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c4  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c5  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r0c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r1c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r1c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r2c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r2c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r3c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r3c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r4c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r4c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r5c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r5c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c0  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c1  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c2  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c3  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c4  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c5  vss vss  cap_cmim  w={unit_side}  l={unit_side}
+XCD_r6c6  vss vss  cap_cmim  w={unit_side}  l={unit_side}
 
 .ends capbank
