@@ -9,6 +9,7 @@ VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
 
 .param code=0
 .param zbias=0.6
+.param zpeak=0
 
 * ---- Device under test -----------------------------------------------------
 * VDIBA2 with its own DAC legs. z is held by a source, which takes the
@@ -18,7 +19,7 @@ xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 t
 xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      2p
 Cnext   w      0      0.3p
-Vz      z      0      DC {zbias} AC 1
+Vz      z      0      DC {zbias} AC 1 SIN({zbias} {zpeak} 5k)
 xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 
 * ---- Analysis --------------------------------------------------------------
@@ -30,6 +31,8 @@ xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 * figure comes from a state that the filter never holds in use.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 foreach c 0 15
   alterparam code=$c
@@ -39,7 +42,7 @@ foreach c 0 15
     echo "headroom: rst is high at the operating point, which is not the released state"
     quit 1
   end
-  dc Vz 0.2 1.0 1m
+  dc Vz 0 1.0 1m
 
   let gain = -deriv(v(w))
   let vcm_level = v(vcm)
@@ -49,6 +52,8 @@ foreach c 0 15
   let zq = zq_code{$c}
   meas dc gain_code{$c} find gain at=$&zq
   let half = gain_code{$c}/2
+  let peak = 0.1/gain_code{$c}
+  set peak_now = $&peak
 
   meas dc zdown_code{$c} when gain=$&half fall=last
   meas dc zup_code{$c} when gain=$&half rise=1
@@ -64,12 +69,16 @@ foreach c 0 15
   set swing{$c} = $&swing_now
   set zq_now = $&zq
 
-  * Branch current and bandwidth at the quiescent point
+  * Branch current, tail level and bandwidth at the quiescent point
   alterparam zbias=$zq_now
   reset
   op
+  let tail_code{$c}_mv = 1000*v(xdut.tail)
+  let vds_in_code{$c}_mv = 1000*(v(w) - v(xdut.tail))
+  print tail_code{$c}_mv vds_in_code{$c}_mv
   let branch_code{$c}_ua = 1e6*(2+$c)*abs(@n.xdut.xs0a.xl.nsg13_lv_pmos[ids])
-  print branch_code{$c}_ua
+  let tailcur_code{$c}_ua = 1e6*abs(@n.xdut.xbft.nsg13_lv_nmos[ids])
+  print branch_code{$c}_ua tailcur_code{$c}_ua
   ac dec 50 1k 100meg
   let beta = mag(v(w))
   meas ac beta_code{$c} find beta at=1k
@@ -77,6 +86,14 @@ foreach c 0 15
   meas ac bw_code{$c}_hz when beta=$&corner fall=1
   let bw_code{$c}_khz = bw_code{$c}_hz/1000
   print bw_code{$c}_khz
+
+  * The buffer alone at 100 mV peak on w, 5 kHz, for buffer_thd_db. The
+  * post step takes the last four periods of each record
+  alterparam zpeak=$peak_now
+  reset
+  tran 0.5u 1m 0 0.5u
+  wrdata buffer_code{$c}.txt v(w)
+  alterparam zpeak=0
 end
 
 let swing_mv = min($swing0, $swing15)

@@ -124,10 +124,14 @@ XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p 
 * ----------------------------------------------------------------------------
 * Tail: ibuf into a diode, x10
 XBFD  ibuf  ibuf  vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBFT  tail  ibuf  vss   vss  sg13_lv_nmos w=20u   l=4u   ng=10 as=3.74p ad=3.4p ps=27.48u pd=24.8u
+XBFT  tail  ibuf  vss   vss  sg13_lv_nmos w=24u   l=4u   ng=12 as=4.42p ad=4.08p ps=32.8u pd=29.8u
 
 * Reference side, one fixed load
 XBL2  dref  dref  vdd   vdd  sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+
+* Reference input level
+XRB   bref  vcml  vdd   vdd  sg13_lv_pmos w=0.4u  l=8u   ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u
+XRN   bref  bref  vss   vss  sg13_lv_nmos w=0.15u l=16u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * Slices: a base of two units always on, then 1, 2, 4 and 8 units switched
 * with the code, so every unit keeps its density and the swing holds at every
@@ -135,47 +139,47 @@ XBL2  dref  dref  vdd   vdd  sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p 
 * switches sit in sources, where they carry DC but see no signal swing.
 * The DAC runs every leg while rst is high, so every slice is on then too:
 * en = b OR rst, from a NOR (series PMOS twice as wide) and an inverter a bit
-Xs0a  w     z     vcml  dref  tail  vdd   vss   vdiba_unit
-Xs0b  w     z     vcml  dref  tail  vdd   vss   vdiba_unit
+Xs0a  w     z     bref  dref  tail  vdd   vss   vdiba_unit
+Xs0b  w     z     bref  dref  tail  vdd   vss   vdiba_unit
 XI0a  en0m b0    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI0b  en0b rst   en0m  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI0c  en0b b0    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI0d  en0b rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI0e  en0  en0b  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XI0f  en0  en0b  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-Xs1a  w     z     vcml  dref  tail  en0   en0b  vdd   vss   vdiba_unit_switched
+Xs1a  w     z     bref  dref  tail  en0   en0b  vdd   vss   vdiba_unit_switched
 XI1a  en1m b1    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI1b  en1b rst   en1m  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI1c  en1b b1    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI1d  en1b rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI1e  en1  en1b  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XI1f  en1  en1b  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-Xs2a  w     z     vcml  dref  tail  en1   en1b  vdd   vss   vdiba_unit_switched
-Xs2b  w     z     vcml  dref  tail  en1   en1b  vdd   vss   vdiba_unit_switched
+Xs2a  w     z     bref  dref  tail  en1   en1b  vdd   vss   vdiba_unit_switched
+Xs2b  w     z     bref  dref  tail  en1   en1b  vdd   vss   vdiba_unit_switched
 XI2a  en2m b2    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI2b  en2b rst   en2m  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI2c  en2b b2    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI2d  en2b rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI2e  en2  en2b  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XI2f  en2  en2b  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-Xs4a  w     z     vcml  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
-Xs4b  w     z     vcml  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
-Xs4c  w     z     vcml  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
-Xs4d  w     z     vcml  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
+Xs4a  w     z     bref  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
+Xs4b  w     z     bref  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
+Xs4c  w     z     bref  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
+Xs4d  w     z     bref  dref  tail  en2   en2b  vdd   vss   vdiba_unit_switched
 XI3a  en3m b3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI3b  en3b rst   en3m  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XI3c  en3b b3    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI3d  en3b rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XI3e  en3  en3b  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XI3f  en3  en3b  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-Xs8a  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8b  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8c  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8d  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8e  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8f  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8g  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
-Xs8h  w     z     vcml  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8a  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8b  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8c  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8d  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8e  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8f  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8g  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
+Xs8h  w     z     bref  dref  tail  en3   en3b  vdd   vss   vdiba_unit_switched
 .ends vdiba
 
 * ----------------------------------------------------------------------------

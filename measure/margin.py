@@ -4,12 +4,11 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 
 import numpy as np
 
-from measure import MeasureError, print_figure
+from measure import MeasureError, labelled_files, print_figure
 from measure import wrdata
 
 
@@ -44,18 +43,6 @@ def phase_margin(frequency, loop):
     log_f = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
     crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
     return 180 + crossing_phase, 10 ** log_f
-
-
-def labelled_files(pairs):
-    cases = {}
-    for pair in pairs:
-        label, separator, path = pair.partition("=")
-        if not separator or not re.fullmatch(r"\w+", label) or not path:
-            raise MeasureError(f"'{pair}' is not LABEL=FILE")
-        if label in cases:
-            raise MeasureError(f"label '{label}' given twice")
-        cases[label] = path
-    return cases
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, print_figure
+from measure import MeasureError, labelled_files, print_figure
 from measure import wrdata
 
 SAMPLES_PER_PERIOD = 1024
@@ -59,8 +59,10 @@ def thd(time, signal, fundamental_hz, periods=4, harmonics=9):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.thd",
-        description="THD of a transient vector over its last whole periods.")
-    parser.add_argument("file", help="wrdata file with time as the scale")
+        description="THD of a transient vector over its last whole periods. Several records, "
+                    "given as LABEL=FILE, print a figure each and the worst under --name.")
+    parser.add_argument("files", nargs="+", metavar="FILE or LABEL=FILE",
+                        help="wrdata file with time as the scale")
     parser.add_argument("--vector", required=True, help="vector name, for example v(out)")
     parser.add_argument("--fundamental", type=float, required=True, help="fundamental in Hz")
     parser.add_argument("--periods", type=int, default=4)
@@ -68,15 +70,31 @@ def main(argv=None):
     parser.add_argument("--name", default="thd_db", help="name of the printed THD figure")
     args = parser.parse_args(argv)
 
+    lines = []
     try:
-        table = wrdata.read(args.file)
-        thd_db, amplitude = thd(table.scale, table[args.vector], args.fundamental,
-                                args.periods, args.harmonics)
+        if len(args.files) == 1 and "=" not in args.files[0]:
+            cases = {None: args.files[0]}
+        else:
+            cases = labelled_files(args.files)
+        worst = None
+        for label, path in cases.items():
+            table = wrdata.read(path)
+            try:
+                thd_db, amplitude = thd(table.scale, table[args.vector], args.fundamental,
+                                        args.periods, args.harmonics)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            if label is None:
+                lines.append(("fundamental_mv", amplitude * 1e3))
+            else:
+                lines += [(f"thd_{label}_db", thd_db), (f"fundamental_{label}_mv", amplitude * 1e3)]
+            worst = thd_db if worst is None else max(worst, thd_db)
     except MeasureError as error:
         sys.exit(f"measure.thd: {error}")
 
-    print_figure(args.name, thd_db)
-    print_figure("fundamental_mv", amplitude * 1e3)
+    for name, value in lines:
+        print_figure(name, value)
+    print_figure(args.name, worst)
 
 
 if __name__ == "__main__":

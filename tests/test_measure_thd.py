@@ -127,3 +127,36 @@ def test_cli_absent_vector(tmp_path):
 def test_cli_too_many_periods(tmp_path):
     expect_failure([str(write_sine(tmp_path)), "--vector", "v(out)", "--fundamental", "5e3",
                     "--periods", "8"])
+
+
+# several records, the worst under one name
+
+def write_case(tmp_path, name, second_db):
+    time = uneven_time(6)
+    phase = 2 * np.pi * FUNDAMENTAL * time
+    signal = 0.5 + AMPLITUDE * np.sin(phase) + AMPLITUDE * 10 ** (second_db / 20) * np.sin(2 * phase)
+    path = tmp_path / f"{name}.txt"
+    wrdata.write(path, "time", time, {"v(w)": signal})
+    return path
+
+
+@pytest.mark.parametrize("order", [("code0", "code15"), ("code15", "code0")])
+def test_worst_of_labelled_records(tmp_path, capsys, order):
+    paths = {"code0": write_case(tmp_path, "code0", -52), "code15": write_case(tmp_path, "code15", -44)}
+    main([f"{label}={paths[label]}" for label in order]
+         + ["--vector", "v(w)", "--fundamental", "5e3", "--name", "buffer_thd_db"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_code0_db"]) == pytest.approx(-52, abs=0.05)
+    assert float(figures["thd_code15_db"]) == pytest.approx(-44, abs=0.05)
+    assert float(figures["buffer_thd_db"]) == pytest.approx(-44, abs=0.05)
+
+
+def test_labelled_record_missing(tmp_path):
+    present = write_case(tmp_path, "code0", -52)
+    expect_failure([f"code0={present}", f"code15={tmp_path / 'absent.txt'}",
+                    "--vector", "v(w)", "--fundamental", "5e3"])
+
+
+def test_unlabelled_second_record(tmp_path):
+    present = write_case(tmp_path, "code0", -52)
+    expect_failure([f"code0={present}", str(present), "--vector", "v(w)", "--fundamental", "5e3"])
