@@ -16,6 +16,11 @@ Cload   out    0          2p
 Vsig    src    vcmbuf DC 0
 Rsource src    in_lp  10k
 
+* Start the search from the released pulse timer. With the power-up pulse
+* latched on, the QF gates are tied to their bias and the search can settle
+* there, which is a state that the filter leaves within 100 us of power-up
+.nodeset v(xdut.xloop.xdac.timer)={vdd}
+
 * ---- Analysis --------------------------------------------------------------
 * The operating point search can end in ngspice's transient fallback with the
 * power-up pulse still running. The run then stops with an error, so no

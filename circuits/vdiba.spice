@@ -16,8 +16,8 @@ XBS1  vcml  ibias vss   vss  sg13_lv_nmos w=5u    l=16u  ng=5 as=1.02p ad=0.85p 
 XBS5  vqb   ibias vss   vss  sg13_lv_nmos w=0.15u l=40u  ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 
 * Level-shift follower sinks, 100 nA each
-XBS2  ga    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
-XBS3  gb    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XBS2  xa    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+XBS3  xb    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 
 * Pseudo-resistor replica sink, 1.25 nA (1/20 of a unit)
 XBS4  vprc  ibias vss   vss  sg13_lv_nmos w=0.15u l=48u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -66,10 +66,10 @@ XRI2  rstb  rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p
 * ----------------------------------------------------------------------------
 * Quasi-floating gates
 * ----------------------------------------------------------------------------
-* Coupling capacitors, 3 pF: sized with the gate leakage at ff and 85 C so
-* that the pseudo-resistors still hold the input corner below 100 Hz
-XCP   gp    cip   cap_cmim w=44.5u l=44.5u
-XCN   gn    cin   cap_cmim w=44.5u l=44.5u
+* Coupling capacitors, 10 pF, so that the QF gate still follows its input
+* against the gate capacitance of the pair and the degeneration
+XCP   gp    cip   cap_cmim w=81.6u l=81.6u
+XCN   gn    cin   cap_cmim w=81.6u l=81.6u
 
 * Capacitor inputs: the inputs in use, vcml while rst is high. The gates then
 * store no input difference when rst falls
@@ -97,27 +97,54 @@ XTD   itail itail vdd   vdd  sg13_lv_pmos w=2u    l=8u   ng=1 as=0.68p ad=0.68p 
 XTA   sa    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 
-* Bulk-driven pair, each device in its own n-well on its input. 32 um2 keeps
-* the offset, referred through the bulk alone at DC, inside the budget
-XPA   da    gp    sa    vp   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
-XPB   db    gn    sb    vn   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
+* Bulk-driven pair, each device in its own n-well on its input. L stays at
+* 1 um, because the gate tunneling of a longer pair outweighs the
+* pseudo-resistors at -40 C and the operating point search then fails at
+* ss_cold (from L = 1.5 um)
+XPA   da    gp    sa    vp   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  ps=47u   pd=31.4u
+XPB   db    gn    sb    vn   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  ps=47u   pd=31.4u
 
-* Source degeneration on the QF gates, degeneration factor about 1.3 at every code
-XDA   sa    gp    mid   vp   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
-XDB   mid   gn    sb    vn   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
+* Source degeneration on the QF gates. About 1.6 times the pair's W/L gives a
+* factor near 2 at every code, which keeps f0 at code 0 below 30 kHz at ss_cold
+XDA   sa    gp    mid   vp   sg13_lv_pmos w=16u   l=0.3u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XDB   mid   gn    sb    vn   sg13_lv_pmos w=16u   l=0.3u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
 
-* Level-shifted mirrors: the follower lifts each input device's drain by one
-* Vgs, nearer the output copies' drain level
-XMA   da    ga    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
-XLA   vdd   da    ga    vss  sg13_lv_nmos w=20u   l=1u   ng=4 as=3.4p  ad=2.72p ps=25.4u pd=22.7u
-XMA2  z     ga    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
-XMB   db    gb    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
-XLB   vdd   db    gb    vss  sg13_lv_nmos w=20u   l=1u   ng=4 as=3.4p  ad=2.72p ps=25.4u pd=22.7u
-XMB2  pm    gb    vss   vss  sg13_lv_nmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+* NMOS mirrors at W/L of 0.1, where the overdrive rather than the area cuts
+* their share of the offset
+XMA   da    ga    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA2  za    ga    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB   db    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2  zb    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Output mirror, turns the vn side around into z
-XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
-XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
+* Output copies cascoded from the mirror inputs. z and pm sit up to 0.15 V
+* apart, and without the cascodes the copies' output conductance turned that
+* into the code-0 offset
+XCA   z     da    za    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XCB   pm    db    zb    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* Level shift: each input drain sits the difference of two Vgs above its
+* mirror gate, a follower at 75 nA against a diode at 25 nA and 1.5 times its
+* width. Both share one source node, so the thresholds cancel
+XLA   vdd   da    xa    vss  sg13_lv_nmos w=4u    l=2u   ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XKA   ga    ga    xa    vss  sg13_lv_nmos w=6u    l=2u   ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+XLB   vdd   db    xb    vss  sg13_lv_nmos w=4u    l=2u   ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XKB   gb    gb    xb    vss  sg13_lv_nmos w=6u    l=2u   ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+
+* Diode currents, 25 nA
+XJS   lsp   ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XJD   lsp   lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XJA   ga    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XJB   gb    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Bypass from each mirror input to its gates, 0.6 pF against some 0.55 pF on
+* the gates, so that the follower loop acts as a diode near its 2 MHz peak.
+* A larger one loads the mirror input with the gates and lifts Q
+XCBA  da    ga    cap_cmim w=20u l=20u
+XCBB  db    gb    cap_cmim w=20u l=20u
+
+* Output mirror at W/L of 0.1, turns the vn side around into z
+XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=1u    l=10u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=1u    l=10u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Inverting buffer
