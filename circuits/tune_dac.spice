@@ -66,12 +66,12 @@ XMonp3b  on3    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0
 * vss and a thin-oxide switch then leaks 10 nA a leg at ff_hot. Their 10u
 * width keeps the Vgs low, and they still set the lowest supply of the DAC.
 
-* itail2, 6 fingers a unit (16 nA)
-XMt2b    tail2_base  iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.58p ad=2.28p ps=19.2u pd=16.6u
-XMt2l1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.44p ad=1.14p ps=10.9u pd=8.28u
-XMt2l2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.58p ad=2.28p ps=19.2u pd=16.6u
-XMt2l4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=24u  l=8u  ng=24  as=4.86p ad=4.56p ps=35.7u pd=33.1u
-XMt2l8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=48u  l=8u  ng=48  as=9.42p ad=9.12p ps=68.8u pd=66.2u
+* itail2, 7 fingers a unit (18.7 nA)
+XMt2b    tail2_base  iref  vss  vss  sg13_hv_nmos  w=14u  l=8u  ng=14  as=3.01p ad=2.66p ps=22.4u pd=19.3u
+XMt2l1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=7u   l=8u  ng=7   as=1.50p ad=1.33p ps=11.2u pd=9.7u
+XMt2l2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=14u  l=8u  ng=14  as=3.01p ad=2.66p ps=22.4u pd=19.3u
+XMt2l4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=28u  l=8u  ng=28  as=6.02p ad=5.32p ps=44.8u pd=38.6u
+XMt2l8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=56u  l=8u  ng=56  as=12.04p ad=10.64p ps=89.6u pd=77.3u
 
 XMt2sb   itail2 vdd  tail2_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt2s1   itail2 on0  tail2_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -79,8 +79,9 @@ XMt2s2   itail2 on1  tail2_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p a
 XMt2s4   itail2 on2  tail2_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt2s8   itail2 on3  tail2_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* itail1, 5 fingers a unit (13.3 nA). Whole fingers set the 5/6 ratio to VDIBA2,
-* because a narrower finger carries more current per width.
+* itail1, 5 fingers a unit (13.3 nA). Whole fingers set the 5/7 ratio to VDIBA2,
+* because a narrower finger carries more current per width. The ratio centres
+* Q, which the buffers' lag raises most at code 15.
 XMt1b    tail1_base  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
 XMt1l1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
 XMt1l2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
