@@ -9,11 +9,12 @@ JOBS    ?= $(shell nproc)
 
 # Benches of the whole filter at the typical corner, in the results table
 MAIN_BENCHES := lp_ac lp_tran thd noise offset power stability startup \
-                startup_slow startup_signal headroom qfg bulk modes dac_currents
+                startup_slow startup_signal headroom qfg bulk modes dac_currents \
+                mirror_loop
 
 LAYOUTS := capbank
 
-.PHONY: main layout test pytest signoff pending clean
+.PHONY: main layout crossings offset200 thd20 test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at tt, several at once, then one results table
@@ -45,6 +46,18 @@ layout:
 	    $(PYTHON) layout/$$block.py || exit 1; \
 	    $(PYTHON) layout/kit_rules.py build/gds/$$block.gds || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Records too long for CI, committed under doc/
+# ------------------------------------------------------------------------------
+crossings: layout
+	$(PYTHON) scripts/crossings.py
+
+offset200:
+	$(PYTHON) scripts/record.py offset200
+
+thd20:
+	$(PYTHON) scripts/record.py thd20
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -22,6 +22,11 @@ Cnext   w      0      0.3p
 Vz      z      0      DC {zbias} AC 1 SIN({zbias} {zpeak} 5k)
 xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 
+* The power-up pulse has two DC states, released and latched in reset, and
+* at ss_cold, code 15, the search without a start point ends in the second.
+* Start it from the released timer, the state that the filter holds in use
+.nodeset v(xdac.timer)={vdd}
+
 * ---- Analysis --------------------------------------------------------------
 * The quiescent point is where w equals vcm, as the filter loop holds it.
 * The swing is the smaller of the down and up excursions of w from there
