@@ -11,16 +11,21 @@
 XBD1  ibias ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBD2  ibias ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Common-mode replica sink, 125 nA, and QF-gate replica sink, 1.5 nA
+* Common-mode replica sink, 125 nA, and QF-gate replica sinks, 7 nA together
+* at tt (a narrow device carries about 2.5 times its W/L share of a unit)
 XBS1  vcml  ibias vss   vss  sg13_lv_nmos w=5u    l=16u  ng=5 as=1.02p ad=0.85p ps=8.04u pd=6.7u
+XBS4  vqb   ibias vss   vss  sg13_lv_nmos w=0.15u l=48u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XBS5  vqb   ibias vss   vss  sg13_lv_nmos w=0.15u l=40u  ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 
 * Level-shift follower sinks, 100 nA each
 XBS2  ga    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 XBS3  gb    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 
-* Pseudo-resistor replica sink, 1.25 nA (1/20 of a unit)
-XBS4  vprc  ibias vss   vss  sg13_lv_nmos w=0.15u l=48u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Pseudo-resistor bias, three times the sink inside each pseudo-resistor.
+* Same narrow device as that sink, so the ratio holds at every corner
+XBS6  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XBS7  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XBS8  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Common-mode and QF-gate bias replica
@@ -28,17 +33,15 @@ XBS4  vprc  ibias vss   vss  sg13_lv_nmos w=0.15u l=48u  ng=1 as=0.05p ad=0.05p 
 * One buffer load unit at its quiescent 125 nA, so vcml sits at vcm
 XRL   vcml  vcml  vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Input-pair replica at zero source-bulk bias and 1.5 nA, some 40x below the
-* pair's density at mid code, so the pair's sources settle about 0.15 V
-* above the bulks. That keeps the pair saturated over the level-shifted
-* mirror at 1.08 V and -40 C, and leaves vqb room for the pseudo-resistor bias
+* Input-pair replica at zero source-bulk bias, well below the pair's density
+* at mid code, so the pair's sources settle about 0.1 V above the bulks. That
+* keeps the pair saturated over the level-shifted mirror at 1.08 V and -40 C
 XQR   vqb   vqb   vcml  vcml sg13_lv_pmos w=16u   l=1u   ng=2 as=3.4p  ad=2.72p ps=22.7u pd=19.4u
 
-* Pseudo-resistor gate bias: 250x the pseudo-resistor's W/L at 1.25 nA, so
-* each pseudo-resistor passes about 5 pA at zero Vds at every temperature
-XPRR  vprc  vprc  vqb   vqb  sg13_lv_pmos w=5u    l=0.5u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+* Pseudo-resistor bias diode, 17 nA at tt
+XPRB  vprp  vprp  vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* QF-gate level buffer. vqb carries 2.75 nA and cannot pull 8 pF of gates
+* QF-gate level buffer. vqb carries a few nA and cannot pull 20 pF of gates
 * and coupling plates down from vdd within the reset, nor take the
 * pseudo-resistors' current while the gates are far off. A PMOS-input
 * follower copies it to vqf, which holds the pseudo-resistors and is the
@@ -51,9 +54,10 @@ XQTS  qs    rstb  qsb   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p
 * Pair in its own well on qs, 8u/1u keeps its offset near 5 mV
 XQ1   qd    vqb   qs    qs   sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
 XQ2   vqf   vqf   qs    qs   sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
-* NMOS mirror, L of 4 um to keep the systematic offset low
-XQ3   qd    qd    vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQ4   vqf   qd    vss   vss  sg13_lv_nmos w=2u    l=4u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS mirror, narrow and long so the diode keeps its drain above 3 UT at ff
+* and 85 C, which halves the follower's error there
+XQ3   qd    qd    vss   vss  sg13_lv_nmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQ4   vqf   qd    vss   vss  sg13_lv_nmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.5 pF puts the output pole below the mirror pole while rst is low
 XCQ   vqf   vss   cap_cmim w=17.8u l=17.8u
 
@@ -68,8 +72,8 @@ XRI2  rstb  rst   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p
 * ----------------------------------------------------------------------------
 * Coupling capacitors, 3 pF: sized with the gate leakage at ff and 85 C so
 * that the pseudo-resistors still hold the input corner below 100 Hz
-XCP   gp    cip   cap_cmim w=44.5u l=44.5u
-XCN   gn    cin   cap_cmim w=44.5u l=44.5u
+XCP   gp    cip   cap_cmim w=100u l=100u
+XCN   gn    cin   cap_cmim w=100u l=100u
 
 * Capacitor inputs: the inputs in use, vcml while rst is high. The gates then
 * store no input difference when rst falls
@@ -80,9 +84,9 @@ XSN1  vn    rstb  cin   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p ad=0.68p
 XSN2  vn    rst   cin   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSN3  vcml  rst   cin   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Pseudo-resistors, bias-controlled, in an n-well on the buffered level vqf
-XPRP  gp    vprc  vqf   vqf  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XPRN  gn    vprc  vqf   vqf  sg13_lv_pmos w=0.15u l=4u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Pseudo-resistors to the buffered level vqf
+XPRP  gp    vqf   vprp  ibias vdd   vss   vdiba_pr
+XPRN  gn    vqf   vprp  ibias vdd   vss   vdiba_pr
 
 * Reset switches to vqf, long so that their off leakage stays under the
 * pseudo-resistors'; on, they still pass microamps, well over the buffer's slew
@@ -99,12 +103,12 @@ XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p 
 
 * Bulk-driven pair, each device in its own n-well on its input. 32 um2 keeps
 * the offset, referred through the bulk alone at DC, inside the budget
-XPA   da    gp    sa    vp   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
-XPB   db    gn    sb    vn   sg13_lv_pmos w=32u   l=1u   ng=4 as=5.44p ad=4.35p ps=42.6u pd=34.8u
+XPA   da    gp    sa    vp   sg13_lv_pmos w=30u   l=6u   ng=4 as=5.1p  ad=4.08p ps=40u   pd=32.6u
+XPB   db    gn    sb    vn   sg13_lv_pmos w=30u   l=6u   ng=4 as=5.1p  ad=4.08p ps=40u   pd=32.6u
 
 * Source degeneration on the QF gates, degeneration factor about 1.3 at every code
-XDA   sa    gp    mid   vp   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
-XDB   mid   gn    sb    vn   sg13_lv_pmos w=16u   l=0.5u ng=4 as=2.72p ad=2.18p ps=21.3u pd=17.4u
+XDA   sa    gp    mid   vp   sg13_lv_pmos w=7.5u  l=1.5u ng=2 as=1.28p ad=1.02p ps=10.2u pd=8.3u
+XDB   mid   gn    sb    vn   sg13_lv_pmos w=7.5u  l=1.5u ng=2 as=1.28p ad=1.02p ps=10.2u pd=8.3u
 
 * Level-shifted mirrors: the follower lifts each input device's drain by one
 * Vgs, nearer the output copies' drain level
@@ -202,3 +206,27 @@ XS1   s1    en    tail  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p
 XS2   s2    en    tail  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSL   sl    enb   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends vdiba_unit_switched
+
+* ----------------------------------------------------------------------------
+* Pseudo-resistor, symmetric for either sign
+* ----------------------------------------------------------------------------
+.subckt vdiba_pr a b pbias ibias vdd vss
+* Anti-series pair with its own n-well on the middle node. A gate held a
+* fixed Vsg below m gives Is tanh(V / 2 UT) for either sign of V. Wide and
+* short, so that the gate stays above vss at ss and -40 C, where vqf is 0.25 V
+XA    a     g     m     m    sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
+XB    b     g     m     m    sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
+
+* Floating gate bias. Only the gate of XF sits on m, so no DC current is
+* drawn from it. The loop XF, XD1, XD2 sets Vsg(XA) = Vsg(XD1) + Vsg(XD2) -
+* Vsg(XF), so Is follows the sink current. XF runs at some 65 times the
+* density of XD1, which lifts XD2's Vsg above XA's. At ff and 85 C XA runs at
+* -0.1 V of Vsg, and XD2 still at 36 mV
+XF    vss   m     f     f    sg13_lv_pmos w=0.6u  l=1u   ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
+XD1   f2    f2    f     f    sg13_lv_pmos w=20u   l=1u   ng=4 as=5.1p  ad=3.4p  ps=32u   pd=21.4u
+XD2   g     g     f2    f2   sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
+
+* Chain currents, 3 and 1 narrow sink units, 5.4 nA a unit at tt
+XI1   f     pbias vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI2   g     ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+.ends vdiba_pr
