@@ -12,7 +12,7 @@ MAIN_BENCHES := lp_ac lp_tran thd noise offset power stability startup \
                 startup_slow startup_signal headroom qfg bulk modes dac_currents \
                 mirror_loop
 
-LAYOUTS := capbank
+LAYOUTS := capbank vdiba
 
 .PHONY: main layout crossings offset200 thd20 test pytest signoff pending clean
 

@@ -36,18 +36,18 @@ def slice_devices():
         s1, s2, sl = f"{unit}.s1", f"{unit}.s2", f"{unit}.sl"
         if bit is None:
             devices += [
-                (prefix + "XN1", "nmos", 0.5, 10.0, 1, "slice_n", "",    "w z tail vss"),
-                (prefix + "XN2", "nmos", 2.0,  1.0, 1, "slice_n", "",    "dref bref tail vss"),
-                (prefix + "XL",  "pmos", 1.0, 16.0, 1, "slice_p", "vdd", "w w vdd vdd"),
+                (prefix + "XN1", "nmos", 0.5, 6.0, 1, "slice_n", "",    "w z tail vss"),
+                (prefix + "XN2", "nmos", 2.0, 1.0, 1, "slice_n", "",    "dref bref tail vss"),
+                (prefix + "XL",  "pmos", 1.0, 8.0, 1, "slice_p", "vdd", "w w vdd vdd"),
             ]
             continue
         enable, enable_bar = f"en{bit}", f"en{bit}b"
         devices += [
-            (prefix + "XN1", "nmos", 0.5, 10.0, 1, "slice_n", "",    f"w z {s1} vss"),
+            (prefix + "XN1", "nmos", 0.5,  6.0, 1, "slice_n", "",    f"w z {s1} vss"),
             (prefix + "XS1", "nmos", 1.0, 0.13, 1, "slice_n", "",    f"{s1} {enable} tail vss"),
             (prefix + "XS2", "nmos", 1.0, 0.13, 1, "slice_n", "",    f"{s2} {enable} tail vss"),
             (prefix + "XN2", "nmos", 2.0,  1.0, 1, "slice_n", "",    f"dref bref {s2} vss"),
-            (prefix + "XL",  "pmos", 1.0, 16.0, 1, "slice_p", "vdd", f"w w {sl} vdd"),
+            (prefix + "XL",  "pmos", 1.0,  8.0, 1, "slice_p", "vdd", f"w w {sl} vdd"),
             (prefix + "XSL", "pmos", 1.0, 0.13, 1, "slice_p", "vdd", f"{sl} {enable_bar} vdd vdd"),
         ]
     return devices
@@ -72,6 +72,34 @@ def enable_pmos(bit, well):
 
 
 # ------------------------------------------------------------------------------
+# Pseudo-resistors
+# ------------------------------------------------------------------------------
+# The anti-series pair, the floating bias and its diode each get a well on
+# their own source net. The left element is drawn mirrored, so that both
+# elements start with their pair next to the input pair.
+def pseudo_resistor(name, gate_end, mirrored):
+    middle, follower, diode, bias = (f"{name}.{node}" for node in ("m", "f", "f2", "g"))
+    wells = [
+        [(f"{name}.XA",  "pmos", 14.4, 0.3, 8, "signal_p", middle,   f"{gate_end} {bias} {middle} {middle}"),
+         (f"{name}.XB",  "pmos", 14.4, 0.3, 8, "signal_p", middle,   f"vqf {bias} {middle} {middle}")],
+        [(f"{name}.XF",  "pmos",  0.6, 1.0, 1, "signal_p", follower, f"vss {middle} {follower} {follower}"),
+         (f"{name}.XD1", "pmos", 20.0, 1.0, 4, "signal_p", follower, f"{diode} {diode} {follower} {follower}")],
+        [(f"{name}.XD2", "pmos", 14.4, 0.3, 8, "signal_p", diode,    f"{bias} {bias} {diode} {diode}")],
+    ]
+    if mirrored:
+        wells = [list(reversed(devices)) for devices in reversed(wells)]
+    return [device for devices in wells for device in devices]
+
+
+def pseudo_resistor_source(name, well):
+    return (f"{name}.XI1", "pmos", 1.0, 8.0, 1, "signal_p", well, f"{name}.f vprp vdd vdd")
+
+
+def pseudo_resistor_sink(name):
+    return (f"{name}.XI2", "nmos", 0.15, 24.0, 1, "signal_n", "", f"{name}.g ibias vss vss")
+
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 # Instance as in circuits/vdiba.spice, kit cell, w and l in um, fingers, row,
@@ -81,109 +109,135 @@ def enable_pmos(bit, well):
 # merges the parallel parts. Dummies have every terminal on one net, so LVS
 # drops them.
 DEVICES = slice_devices() + [
-    # Bias mirrors
+    # Bias mirrors and sinks
     ("XBD1",  "nmos",  1.0, 16.0,  1, "bias_n",   "", "ibias ibias vss vss"),
     ("XBS1",  "nmos",  5.0, 16.0,  5, "bias_n",   "", "vcml ibias vss vss"),
     ("XBD2",  "nmos",  1.0, 16.0,  1, "bias_n",   "", "ibias ibias vss vss"),
-    ("XBS2",  "nmos",  4.0, 16.0,  4, "bias_n",   "", "ga ibias vss vss"),
-    ("XBS3",  "nmos",  4.0, 16.0,  4, "bias_n",   "", "gb ibias vss vss"),
-    ("XBS4",  "nmos", 0.15, 48.0,  1, "bias_n",   "", "vprc ibias vss vss"),
+    ("XBS2",  "nmos",  4.0, 16.0,  4, "bias_n",   "", "xa ibias vss vss"),
+    ("XBS3",  "nmos",  4.0, 16.0,  4, "bias_n",   "", "xb ibias vss vss"),
+    ("XJS",   "nmos",  1.0, 16.0,  1, "bias_n",   "", "lsp ibias vss vss"),
+    ("XBS4",  "nmos", 0.15, 48.0,  1, "bias_n",   "", "vqb ibias vss vss"),
     ("XBS5",  "nmos", 0.15, 40.0,  1, "bias_n",   "", "vqb ibias vss vss"),
-] + enable_nmos(0) + enable_nmos(1) + enable_nmos(2) + enable_nmos(3) + [
-    # NMOS mirrors and output copies between dummies
-    ("dummy_mirror_left",  "nmos", 2.0, 8.0, 1, "signal_n", "", "vss vss vss vss"),
-    ("XMA",   "nmos",  2.0,  8.0,  1, "signal_n", "", "da ga vss vss"),
-    ("XMB",   "nmos",  2.0,  8.0,  1, "signal_n", "", "db gb vss vss"),
-    ("XMA2",  "nmos",  2.0,  8.0,  1, "signal_n", "", "z ga vss vss"),
-    ("XMB2",  "nmos",  2.0,  8.0,  1, "signal_n", "", "pm gb vss vss"),
-    ("XMB2",  "nmos",  2.0,  8.0,  1, "signal_n", "", "pm gb vss vss"),
-    ("XMA2",  "nmos",  2.0,  8.0,  1, "signal_n", "", "z ga vss vss"),
-    ("XMB",   "nmos",  2.0,  8.0,  1, "signal_n", "", "db gb vss vss"),
-    ("XMA",   "nmos",  2.0,  8.0,  1, "signal_n", "", "da ga vss vss"),
-    ("dummy_mirror_right", "nmos", 2.0, 8.0, 1, "signal_n", "", "vss vss vss vss"),
-    ("XLA",   "nmos", 20.0,  1.0,  4, "signal_n", "", "vdd da ga vss"),
-    ("XLB",   "nmos", 20.0,  1.0,  4, "signal_n", "", "vdd db gb vss"),
+    ("XBS6",  "nmos", 0.15, 24.0,  1, "bias_n",   "", "vprp ibias vss vss"),
+    ("XBS7",  "nmos", 0.15, 24.0,  1, "bias_n",   "", "vprp ibias vss vss"),
+    ("XBS8",  "nmos", 0.15, 24.0,  1, "bias_n",   "", "vprp ibias vss vss"),
 
+    # NMOS mirrors and output copies between dummies, level shift beside them
+    ("dummy_mirror_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
+    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
+    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
+    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
+    ("dummy_mirror_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XCA",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "z da za vss"),
+    ("XCB",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "pm db zb vss"),
+    ("XLA",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd da xa vss"),
+    ("XKA",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "ga ga xa vss"),
+    ("XKB",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "gb gb xb vss"),
+    ("XLB",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd db xb vss"),
+] + enable_nmos(0) + enable_nmos(1) + enable_nmos(2) + enable_nmos(3) + [
     # Buffer tail
     ("XBFT",  "nmos", 24.0,  4.0, 12, "signal_n", "", "tail ibuf vss vss"),
     ("XBFD",  "nmos",  2.0,  4.0,  1, "signal_n", "", "ibuf ibuf vss vss"),
 
     # QF-gate reset and capacitor input switches, under the pair
+    pseudo_resistor_sink("XPRN"),
     ("XRSN",  "nmos", 0.15,  1.0,  1, "signal_n", "", "gn rst vqf vss"),
     ("XSN1",  "nmos",  2.0, 0.13,  1, "signal_n", "", "vn rstb cin vss"),
     ("XSN3",  "nmos",  0.5, 0.13,  1, "signal_n", "", "vcml rst cin vss"),
     ("XSP3",  "nmos",  0.5, 0.13,  1, "signal_n", "", "vcml rst cip vss"),
     ("XSP1",  "nmos",  2.0, 0.13,  1, "signal_n", "", "vp rstb cip vss"),
     ("XRSP",  "nmos", 0.15,  1.0,  1, "signal_n", "", "gp rst vqf vss"),
+    pseudo_resistor_sink("XPRP"),
 
     # Reference level, QF-gate level buffer and reset inverter
     ("XRN",   "nmos", 0.15, 16.0,  1, "signal_n", "", "bref bref vss vss"),
-    ("XQ3",   "nmos",  2.0,  4.0,  1, "signal_n", "", "qd qd vss vss"),
-    ("XQ4",   "nmos",  2.0,  4.0,  1, "signal_n", "", "vqf qd vss vss"),
+    ("XQ3",   "nmos",  1.0,  8.0,  1, "signal_n", "", "qd qd vss vss"),
+    ("XQ4",   "nmos",  1.0,  8.0,  1, "signal_n", "", "vqf qd vss vss"),
     ("XRI2",  "nmos", 0.15, 0.13,  1, "signal_n", "", "rstb rst vss vss"),
 ] + enable_pmos(0, "vdd") + enable_pmos(1, "vdd") + \
     enable_pmos(2, "vdd") + enable_pmos(3, "vdd") + [
-    # Buffer reference, output mirror and tails
+    # Buffer reference, output mirror, tails and level-shift diode currents
     ("XBL2",  "pmos",  8.0,  1.0,  2, "signal_p", "vdd", "dref dref vdd vdd"),
-    ("XRB",   "pmos",  0.4, 16.0,  1, "signal_p", "vdd", "bref vcml vdd vdd"),
-    ("XPM1",  "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "pm pm vdd vdd"),
-    ("XPM2",  "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "z pm vdd vdd"),
+    ("XRB",   "pmos",  0.4,  8.0,  1, "signal_p", "vdd", "bref vcml vdd vdd"),
+    ("XPM1",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd", "pm pm vdd vdd"),
+    ("XPM2",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd", "z pm vdd vdd"),
+    ("XJA",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "ga lsp vdd vdd"),
+    ("XJD",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "lsp lsp vdd vdd"),
+    ("XJB",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "gb lsp vdd vdd"),
     ("XTA",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sa itail vdd vdd"),
     ("XTD",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd", "itail itail vdd vdd"),
     ("XTB",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sb itail vdd vdd"),
     ("XSP2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd", "vp rst cip vdd"),
-
+    pseudo_resistor_source("XPRN", "vdd"),
+] + pseudo_resistor("XPRN", "gn", mirrored=True) + [
     # Bulk-driven pair as ABBA, each quarter in a well on its own input
     ("dummy_vp_left",  "pmos", 8.0, 1.0, 1, "signal_p", "vp_left", "vp vp vp vp"),
-    ("XDA",   "pmos",  8.0,  0.5,  2, "signal_p", "vp_left",  "sa gp mid vp"),
-    ("XPA",   "pmos", 16.0,  1.0,  2, "signal_p", "vp_left",  "da gp sa vp"),
-    ("XPB",   "pmos", 16.0,  1.0,  2, "signal_p", "vn_left",  "db gn sb vn"),
-    ("XDB",   "pmos",  8.0,  0.5,  2, "signal_p", "vn_left",  "mid gn sb vn"),
-    ("XDB",   "pmos",  8.0,  0.5,  2, "signal_p", "vn_right", "mid gn sb vn"),
-    ("XPB",   "pmos", 16.0,  1.0,  2, "signal_p", "vn_right", "db gn sb vn"),
-    ("XPA",   "pmos", 16.0,  1.0,  2, "signal_p", "vp_right", "da gp sa vp"),
-    ("XDA",   "pmos",  8.0,  0.5,  2, "signal_p", "vp_right", "sa gp mid vp"),
+    ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_left",  "sa gp mid vp"),
+    ("XPA",   "pmos", 15.0,  1.0,  2, "signal_p", "vp_left",  "da gp sa vp"),
+    ("XPB",   "pmos", 15.0,  1.0,  2, "signal_p", "vn_left",  "db gn sb vn"),
+    ("XDB",   "pmos",  8.0,  0.3,  1, "signal_p", "vn_left",  "mid gn sb vn"),
+    ("XDB",   "pmos",  8.0,  0.3,  1, "signal_p", "vn_right", "mid gn sb vn"),
+    ("XPB",   "pmos", 15.0,  1.0,  2, "signal_p", "vn_right", "db gn sb vn"),
+    ("XPA",   "pmos", 15.0,  1.0,  2, "signal_p", "vp_right", "da gp sa vp"),
+    ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_right", "sa gp mid vp"),
     ("dummy_vp_right", "pmos", 8.0, 1.0, 1, "signal_p", "vp_right", "vp vp vp vp"),
-
-    # Pseudo-resistors, QF-gate level buffer and bias replica
+] + pseudo_resistor("XPRP", "gp", mirrored=False) + [
+    # QF-gate level buffer and bias replica
     ("XSN2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd_qf", "vn rst cin vdd"),
-    ("XPRP",  "pmos", 0.15,  4.0,  1, "signal_p", "vqf",    "gp vprc vqf vqf"),
-    ("XPRN",  "pmos", 0.15,  4.0,  1, "signal_p", "vqf",    "gn vprc vqf vqf"),
+    pseudo_resistor_source("XPRP", "vdd_qf"),
+    ("XPRB",  "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qf", "vprp vprp vdd vdd"),
     ("XQ1",   "pmos",  8.0,  1.0,  2, "signal_p", "qs",     "qd vqb qs qs"),
     ("XQ2",   "pmos",  8.0,  1.0,  2, "signal_p", "qs",     "vqf vqf qs qs"),
     ("XQT",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd_qt", "qs itail vdd vdd"),
     ("XQTS",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd_qt", "qs rstb qsb vdd"),
     ("XQTB",  "pmos", 16.0,  8.0,  8, "signal_p", "vdd_qt", "qsb itail vdd vdd"),
     ("XRI1",  "pmos",  0.3, 0.13,  1, "signal_p", "vdd_qt", "rstb rst vdd vdd"),
-    ("XRL",   "pmos",  1.0, 16.0,  1, "signal_p", "vdd_qt", "vcml vcml vdd vdd"),
+    ("XRL",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qt", "vcml vcml vdd vdd"),
     ("XQR",   "pmos", 16.0,  1.0,  2, "signal_p", "vcml",   "vqb vqb vcml vcml"),
-    ("XPRR",  "pmos",  5.0,  0.5,  1, "signal_p", "vqb",    "vprc vprc vqb vqb"),
 
-    # Capacitors
-    ("XCN",   "cmim", 44.5, 44.5,  1, "caps", "", "gn cin"),
-    ("XCP",   "cmim", 44.5, 44.5,  1, "caps", "", "gp cip"),
+    # Capacitors, the mirror bypass first so that its wiring stays at the left
+    ("XCBA",  "cmim", 20.0, 20.0,  1, "caps", "", "da ga"),
+    ("XCBB",  "cmim", 20.0, 20.0,  1, "caps", "", "db gb"),
+    ("XCN3",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
+    ("XCN2",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
+    ("XCN1",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
+    ("XCP1",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
+    ("XCP2",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
+    ("XCP3",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCQ",   "cmim", 17.8, 17.8,  1, "caps", "", "vqf vss"),
 ]
 
 # Device rows from the bottom, and their ties
 ROWS        = [("slice_n", "ptap1"), ("slice_p", "ntap1"), ("bias_n", "ptap1"),
-               ("signal_n", "ptap1"), ("signal_p", "ntap1")]
-BUILD_ORDER = ["slice_n", "slice_p", "bias_n", "signal_p", "signal_n"]
+               ("mirror_n", "ptap1"), ("signal_n", "ptap1"), ("signal_p", "ntap1")]
+BUILD_ORDER = ["slice_n", "slice_p", "bias_n", "mirror_n", "signal_p", "signal_n"]
 
 # Devices that start no further left than the pair's centre plus an offset
-ANCHORS = {"XRSN": -8.0}
+ANCHORS = {"XPRN.XI2": -34.0}
 
 # Nets joined by a trunk through one of their own devices instead of the
-# trunk field at the left edge, so that the QF gates and capacitor inputs
-# stay short and clear of the outputs
+# trunk field at the left edge, so that the QF gates, the capacitor inputs
+# and the pseudo-resistors' inner nodes stay short and clear of the outputs
 LOCAL_TRUNKS = {
     "gn":  ("XDB", 0),
     "gp":  ("XDB", 1),
     "cin": ("XSN3", 0),
     "cip": ("XSP3", 0),
 }
+for element in ("XPRN", "XPRP"):
+    LOCAL_TRUNKS.update({
+        f"{element}.m":  (f"{element}.XF", 0),
+        f"{element}.f2": (f"{element}.XD1", 0),
+        f"{element}.g":  (f"{element}.XD2", 0),
+    })
 
 PORTS = "vp vn z w itail ibuf ibias rst b0 b1 b2 b3 vdd vss".split()
+PROBED = "da db ga gb sa sb gp gn vqf tail z w".split()
 
 # ------------------------------------------------------------------------------
 # Dimensions in um
@@ -237,7 +291,7 @@ LAYERS = {
     "Metal5":    (67, 0),
     "TopMetal1": (126, 0),
 }
-LABELS = {"Metal4": (50, 25)}
+LABELS = {"Metal3": (30, 25), "Metal4": (50, 25)}
 
 
 def on_grid(value):
@@ -486,10 +540,14 @@ def main():
     row_names = [name for name, _ in ROWS]
     top_channel = len(row_names)
 
-    # Capacitors side by side, the coupling pair centred over the input pair
+    # Capacitors side by side, the coupling parts about the input pair's centre
     caps = [Device(drawing.layout, drawing.kit.device("cmim", w, l), instance, kind, nets)
             for instance, kind, w, l, ng, row, well, nets in DEVICES if kind == "cmim"]
-    x = pair_centre(rows) - caps[0].frame.width() - CAP_GAP / 2
+    coupling_left = [cap for cap in caps if cap.nets[0] == "gn"]
+    ahead = caps[:caps.index(coupling_left[0])]
+    x = pair_centre(rows) + CAP_GAP / 2
+    x -= sum(cap.frame.width() + CAP_GAP for cap in ahead + coupling_left)
+    x = max(x, 0.0)
     for cap in caps:
         cap.x = on_grid(x - cap.frame.left)
         x += cap.frame.width() + CAP_GAP
@@ -593,12 +651,14 @@ def main():
     # Stubs and tracks
     # --------------------------------------------------------------------------
     tracks = defaultdict(list)
+    track_x = {}
     for (index, band), nets in bands().items():
         for net, pins in nets.items():
             ty = track_y[index, band, net]
             left, right = track_span(net, pins, trunk_x)
             drawing.box("Metal3", db.DBox(left, ty - TRACK / 2, right, ty + TRACK / 2))
             tracks[net].append(ty)
+            track_x.setdefault(net, (left + right) / 2)
             for x, y, metal in pins:
                 if metal == "Metal2":
                     drawing.box("Metal2", db.DBox(x - STUB / 2, min(y, ty) - PAD / 2,
@@ -658,10 +718,14 @@ def main():
     drawing.place(drawing.kit.stack("Metal1", "Metal4"), trunk_x["vss"], middle.bottom)
 
     # --------------------------------------------------------------------------
-    # Ports
+    # Labels
     # --------------------------------------------------------------------------
-    for net in PORTS:
-        drawing.label(net, "Metal4", db.DPoint(trunk_x[net], min(tracks[net])))
+    # Probed inner nets are labelled too, on a track where they have no trunk
+    for net in PORTS + [net for net in PROBED if net not in PORTS]:
+        if net in trunk_x:
+            drawing.label(net, "Metal4", db.DPoint(trunk_x[net], min(tracks[net])))
+        else:
+            drawing.label(net, "Metal3", db.DPoint(track_x[net], tracks[net][0]))
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)
