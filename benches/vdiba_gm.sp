@@ -83,10 +83,10 @@ foreach c 0 15
     op
     let error = v(w) - v(vcm)
     set error_next = $&error
-    let slope = (($error_next) - ($error_last)) / (($z_next) - ($z_last))
     if abs(error) < 1e-5
       break
     end
+    let slope = (($error_next) - ($error_last)) / (($z_next) - ($z_last))
     let step = ($z_next) - ($error_next) / slope
     let step = max(0.1, min(1.0, step))
     set z_last = $z_next

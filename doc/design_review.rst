@@ -102,7 +102,77 @@ A second reading of the plan found four cases. Each was run on the transistors a
      - Fixed. The modes bench drives in_bp and in_hp through 10 kOhm at codes 0 and 15 and checks the BP peak, its phase and the HP pass and stop gains.
      - bp_peak, bp_phase, hp_pass and hp_stop rows at codes 0 and 15
 
-3 Open Items
+3 Review of the First Cut
+=========================
+
+The first cut was read as a design review: its netlists, the operating point of every key node at the corners and the THD waveforms of the internal nodes. A further review of the revised plan worked cases through with single-device runs. The cases, under the review entries R12 to R21 where they have one, are listed below with the fix taken and the run or row that covers each. Figures are from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12, case 1
+     - At ss_cold, code 8, the 200 mVpp tone moves both inputs of each transconductor together. A follower lifted the input devices' drains by one NMOS Vgs (233 mV), leaving 88 mV of source-drain voltage at rest and 8 mV at the negative peak. THD was -27.9 dB.
+     - blocking
+     - The lift is the difference of two NMOS Vgs on one source node (a follower at 75 nA against a diode at 25 nA), so the thresholds cancel, and the mirrors run at W/L of 0.1 (design failure note "Mirror level shift set by a threshold").
+     - pair_headroom (thd prints the least source-drain voltage of the input devices over the record, in UT), thd
+   * - R13, case 2
+     - At ff_hot, code 0, the follower ran at -34 mV of Vgs and the mirror diode at 54 mV (1.8 UT).
+     - high
+     - The same level shift. The mirror input keeps at least 3 UT at every corner and code.
+     - mirror_input_vds, from mirror_loop at codes 0 and 15
+   * - R19, cases 2 and 9
+     - The follower and the mirror gates form a local two-pole loop that peaks near 2 MHz.
+     - blocking
+     - A MIM capacitor from each mirror input to its gates carries the gates at high frequency (design failure note "Ringing in the level-shifted mirror").
+     - mirror_peaking, from mirror_loop at codes 0 and 15
+   * - R14, case 3
+     - The buffer's input device rested with its drain at the reference gate's level, so its drain-source voltage was the reference device's Vgs (0.24 V at ff_hot_lowv). The buffer alone gave -25.5 dB at 100 mV peak and the filter -32.3 dB.
+     - blocking
+     - The reference input takes its own level, bref, which holds the tail node near 0.1 to 0.15 V, and the tail is six times the output branch (design failure note "Buffer input device out of headroom at 85 C"). The buffer alone still misses the -45 dB budget at code 0, where the out load's current sets it (attempts record "Buffer THD Against the -45 dB Budget").
+     - thd at every corner; buffer_thd, from headroom at codes 0 and 15
+   * - R15, case 4
+     - At ss_cold, code 15, the headroom bench's operating point search failed and its transient fallback ended inside the power-up pulse.
+     - high
+     - The power-up pulse has two DC states. Every bench now allows 1000 Newton iterations, finds a failed operating point by a 1 ms first-order transient that passes the pulse, and the headroom deck starts from the released timer. The check that rst is low stays (design failure note "Operating point at ss_cold").
+     - buffer_headroom at five corners
+   * - R16, R20, R21, case 5
+     - Pair and mirror devices of 32 um2 gave -40.4 mV at 3 sigma. A wider pair leaks more gate current, and a large PMOS output mirror at the same W/L pulls its pole toward f0.
+     - blocking
+     - The mirrors run at W/L of 0.1 (NMOS 2u/20u, PMOS 1u/10u), the output copies are cascoded and the pseudo-resistors are larger. The pair stays at 30u/1u, because a longer pair's gate tunneling set the QF gates at -40 C (design failure note "Transconductor offset"). The offset run gives -22.5 mV at 3 sigma of 40 samples (sigma 7.2 mV, tt).
+     - offset, 40 samples in CI; 200 samples by make offset200
+   * - R17, case 6
+     - A one-sided pseudo-resistor let the pair's gate leakage set the QF gate (75 mV off at ff_hot, code 0) and would rectify the tone.
+     - high
+     - Two PMOS in anti-series with their well on the middle node and their gates on a floating bias that carries the replica's Vsg, so the element conducts the same for either sign. Coupling capacitors of 15 pF keep the corner below 100 Hz at the higher conductance (design failure note "Pseudo-resistor symmetry").
+     - pr_symmetry, qfg_error, pr_margin, qfg_corner from qfg; start_offset; make thd20
+   * - Case 7
+     - Code 0 carried -12.5 mV of systematic offset at tt, most of start_offset.
+     - high
+     - The NMOS output copies sat at different drain voltages (z and pm). They are now cascoded, which leaves -0.2 mV at code 0 (design failure note "Systematic offset at code 0").
+     - start_offset, offset
+   * - R18, case 8
+     - The lowest f0 at code 15 came at ss, 1.08 V, 85 C with the high MIM capacitance, a corner that CI did not run.
+     - high
+     - The corner ss_hot was added to the lock, and every row runs at five corners.
+     - every row at five corners
+   * - Case 9
+     - The QF-level follower and the mirror loop are feedback amplifiers whose stability no bench showed.
+     - high
+     - qf_follower prints the follower's loop phase margin at codes 0 and 15 and in reset, and mirror_loop the mirror's peaking.
+     - qf_follower_margin, mirror_peaking
+   * - Case 10
+     - Every bench repeated the same supplies, reference, code pins and vcm source.
+     - low
+     - benches/common.spice holds them, and each bench keeps only its own lines.
+     - every bench
+
+4 Open Items
 ============
 
-The offset row is missed at tt: the 40-sample offset run gives -40.4 mV at 3 sigma against 25 mV. THD is missed at ss_cold (-27.9 dB) and ff_hot_lowv (-32.3 dB) in the thd run. All figures here are from the schematic. The headroom bench does not reach an operating point at ss_cold (design failure note "Operating point at ss_cold"). Start-up under signal at code 0 (case 1) is open. The model, the drawn vdiba and capbank and the planted faults are not built yet. All of these are on the pending list, signoff/pending.
+The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain and the BP phase at code 15, met by the first cut, are missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). The model and the two planted circuit faults are not built yet.

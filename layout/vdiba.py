@@ -122,23 +122,26 @@ DEVICES = slice_devices() + [
     ("XBS7",  "nmos", 0.15, 24.0,  1, "bias_n",   "", "vprp ibias vss vss"),
     ("XBS8",  "nmos", 0.15, 24.0,  1, "bias_n",   "", "vprp ibias vss vss"),
 
-    # NMOS mirrors and output copies between dummies, level shift beside them
-    ("dummy_mirror_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
-    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
-    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
+    # NMOS mirrors, each interdigitated between dummies on its own side of
+    # the pair, with the cascodes and level shifts between them
+    ("dummy_mirror_a_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
     ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
-    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
-    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
-    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
-    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
     ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
-    ("dummy_mirror_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
+    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
+    ("dummy_mirror_a_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XKA",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "ga ga xa vss"),
+    ("XLA",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd da xa vss"),
     ("XCA",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "z da za vss"),
     ("XCB",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "pm db zb vss"),
-    ("XLA",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd da xa vss"),
-    ("XKA",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "ga ga xa vss"),
-    ("XKB",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "gb gb xb vss"),
     ("XLB",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd db xb vss"),
+    ("XKB",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "gb gb xb vss"),
+    ("dummy_mirror_b_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("dummy_mirror_b_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
 ] + enable_nmos(0) + enable_nmos(1) + enable_nmos(2) + enable_nmos(3) + [
     # Buffer tail
     ("XBFT",  "nmos", 24.0,  4.0, 12, "signal_n", "", "tail ibuf vss vss"),
@@ -161,20 +164,21 @@ DEVICES = slice_devices() + [
     ("XRI2",  "nmos", 0.15, 0.13,  1, "signal_n", "", "rstb rst vss vss"),
 ] + enable_pmos(0, "vdd") + enable_pmos(1, "vdd") + \
     enable_pmos(2, "vdd") + enable_pmos(3, "vdd") + [
-    # Buffer reference, output mirror, tails and level-shift diode currents
+    # Buffer reference, tails and level-shift diode
     ("XBL2",  "pmos",  8.0,  1.0,  2, "signal_p", "vdd", "dref dref vdd vdd"),
     ("XRB",   "pmos",  0.4,  8.0,  1, "signal_p", "vdd", "bref vcml vdd vdd"),
-    ("XPM1",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd", "pm pm vdd vdd"),
-    ("XPM2",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd", "z pm vdd vdd"),
-    ("XJA",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "ga lsp vdd vdd"),
     ("XJD",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "lsp lsp vdd vdd"),
-    ("XJB",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "gb lsp vdd vdd"),
     ("XTA",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sa itail vdd vdd"),
     ("XTD",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd", "itail itail vdd vdd"),
     ("XTB",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sb itail vdd vdd"),
     ("XSP2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd", "vp rst cip vdd"),
     pseudo_resistor_source("XPRN", "vdd"),
 ] + pseudo_resistor("XPRN", "gn", mirrored=True) + [
+    # Output mirror and level-shift diode current of the vp side
+    ("XPM1",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd_a", "pm pm vdd vdd"),
+    ("XPM2",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd_a", "z pm vdd vdd"),
+    ("XJA",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_a", "ga lsp vdd vdd"),
+
     # Bulk-driven pair as ABBA, each quarter in a well on its own input
     ("dummy_vp_left",  "pmos", 8.0, 1.0, 1, "signal_p", "vp_left", "vp vp vp vp"),
     ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_left",  "sa gp mid vp"),
@@ -186,6 +190,9 @@ DEVICES = slice_devices() + [
     ("XPA",   "pmos", 15.0,  1.0,  2, "signal_p", "vp_right", "da gp sa vp"),
     ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_right", "sa gp mid vp"),
     ("dummy_vp_right", "pmos", 8.0, 1.0, 1, "signal_p", "vp_right", "vp vp vp vp"),
+
+    # Level-shift diode current of the vn side
+    ("XJB",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_b", "gb lsp vdd vdd"),
 ] + pseudo_resistor("XPRP", "gp", mirrored=False) + [
     # QF-gate level buffer and bias replica
     ("XSN2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd_qf", "vn rst cin vdd"),
@@ -200,12 +207,12 @@ DEVICES = slice_devices() + [
     ("XRL",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qt", "vcml vcml vdd vdd"),
     ("XQR",   "pmos", 16.0,  1.0,  2, "signal_p", "vcml",   "vqb vqb vcml vcml"),
 
-    # Capacitors, the mirror bypass first so that its wiring stays at the left
-    ("XCBA",  "cmim", 20.0, 20.0,  1, "caps", "", "da ga"),
-    ("XCBB",  "cmim", 20.0, 20.0,  1, "caps", "", "db gb"),
+    # Capacitors, the mirror bypass over the pair
     ("XCN3",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN2",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN1",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
+    ("XCBA",  "cmim", 20.0, 20.0,  1, "caps", "", "da ga"),
+    ("XCBB",  "cmim", 20.0, 20.0,  1, "caps", "", "db gb"),
     ("XCP1",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP2",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP3",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
@@ -215,15 +222,24 @@ DEVICES = slice_devices() + [
 # Device rows from the bottom, and their ties
 ROWS        = [("slice_n", "ptap1"), ("slice_p", "ntap1"), ("bias_n", "ptap1"),
                ("mirror_n", "ptap1"), ("signal_n", "ptap1"), ("signal_p", "ntap1")]
-BUILD_ORDER = ["slice_n", "slice_p", "bias_n", "mirror_n", "signal_p", "signal_n"]
+BUILD_ORDER = ["slice_n", "slice_p", "bias_n", "signal_p", "mirror_n", "signal_n"]
 
-# Devices that start no further left than the pair's centre plus an offset
-ANCHORS = {"XPRN.XI2": -34.0}
+# Devices that start no further left than the pair's centre plus an offset.
+# The mirror row's offset puts its cascodes and level shifts under the pair.
+ANCHORS = {"XPRN.XI2": -34.0, "dummy_mirror_a_left": -148.0}
 
 # Nets joined by a trunk through one of their own devices instead of the
-# trunk field at the left edge, so that the QF gates, the capacitor inputs
-# and the pseudo-resistors' inner nodes stay short and clear of the outputs
+# trunk field at the left edge, so that the mirror nodes, the inputs, the QF
+# gates, the capacitor inputs and the pseudo-resistors' inner nodes stay
+# short and clear of the outputs and the bias lines
 LOCAL_TRUNKS = {
+    "da":  ("XPA", 0),
+    "ga":  ("XKA", 0),
+    "db":  ("XPB", 1),
+    "gb":  ("XPA", 1),
+    "pm":  ("XPM1", 0),
+    "vp":  ("dummy_vp_left", 0),
+    "vn":  ("XPB", 0),
     "gn":  ("XDB", 0),
     "gp":  ("XDB", 1),
     "cin": ("XSN3", 0),
@@ -231,7 +247,7 @@ LOCAL_TRUNKS = {
 }
 for element in ("XPRN", "XPRP"):
     LOCAL_TRUNKS.update({
-        f"{element}.m":  (f"{element}.XF", 0),
+        f"{element}.m":  (f"{element}.XB", 0),
         f"{element}.f2": (f"{element}.XD1", 0),
         f"{element}.g":  (f"{element}.XD2", 0),
     })
@@ -261,6 +277,7 @@ TRACK        = 0.30
 TRACK_PITCH  = 0.80
 TRACK_SPACE  = 0.50
 TRACK_MIN    = 0.60    # over M3.d where a track joins one pin to its trunk
+BAND_GAP     = 1.80    # keeps ibias off the mirror drains and the buffer outputs
 TRUNK        = 0.30
 TRUNK_PITCH  = 0.80
 TRUNK_FIELD  = 2.0     # trunk field to the first row device
@@ -421,9 +438,13 @@ class Drawing:
             self.via("Via1", "Metal1", "Metal2", x + centre.x, y + centre.y, (PAD, PAD_TALL), (STUB, PAD))
             return
 
-        # Gate strap across the fingers, one contact in its middle
+        # Gate strap across the fingers, one contact in its middle. A single
+        # finger needs only a short strap, which keeps poly off the field
+        # along the long mirror gates.
         middle = x + (device.poly_left + device.poly_right) / 2
         span = max(device.poly_right - device.poly_left, STRAP_WIDTH)
+        if len(device.strips) == 2:
+            span = STRAP_WIDTH
         self.box("GatPoly", db.DBox(middle - span / 2, y + device.poly_top,
                                     middle + span / 2, y + device.poly_top + STRAP))
         gate_y = y + device.poly_top + GATE_AT
@@ -540,13 +561,12 @@ def main():
     row_names = [name for name, _ in ROWS]
     top_channel = len(row_names)
 
-    # Capacitors side by side, the coupling parts about the input pair's centre
+    # Capacitors side by side, the two bypass parts about the input pair's centre
     caps = [Device(drawing.layout, drawing.kit.device("cmim", w, l), instance, kind, nets)
             for instance, kind, w, l, ng, row, well, nets in DEVICES if kind == "cmim"]
-    coupling_left = [cap for cap in caps if cap.nets[0] == "gn"]
-    ahead = caps[:caps.index(coupling_left[0])]
+    ahead = caps[:[cap.name for cap in caps].index("XCBB")]
     x = pair_centre(rows) + CAP_GAP / 2
-    x -= sum(cap.frame.width() + CAP_GAP for cap in ahead + coupling_left)
+    x -= sum(cap.frame.width() + CAP_GAP for cap in ahead)
     x = max(x, 0.0)
     for cap in caps:
         cap.x = on_grid(x - cap.frame.left)
@@ -610,6 +630,8 @@ def main():
             for net, line in line_of.get((index, band), {}).items():
                 track_y[index, band, net] = on_grid(y + line * TRACK_PITCH)
             y += line_count.get((index, band), 0) * TRACK_PITCH
+            if band == "lower" and line_count.get((index, band)):
+                y += BAND_GAP
         y += CHANNEL_TOP - TRACK_PITCH
         if index < top_channel:
             members = rows[row_names[index]]
