@@ -16,7 +16,8 @@ VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
 * transconductor's current, and w carries the real out load: this VDIBA's
 * own vp input, the 2 pF sampling capacitor and 0.3 pF for VDIBA1's vp input
 xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
-xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
+xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd_dut 0 vdiba
+Vsense  vdd    vdd_dut 0
 Cload   w      0      2p
 Cnext   w      0      0.3p
 Vz      z      0      DC {zbias} AC 1 SIN({zbias} {zpeak} 5k)
@@ -74,16 +75,16 @@ foreach c 0 15
   set swing{$c} = $&swing_now
   set zq_now = $&zq
 
-  * Branch current, tail level and bandwidth at the quiescent point
+  * Supply current, tail level and bandwidth at the quiescent point. Devices
+  * are renumbered in the extracted netlist, so the current is read at vdd
   alterparam zbias=$zq_now
   reset
   op
   let tail_code{$c}_mv = 1000*v(xdut.tail)
   let vds_in_code{$c}_mv = 1000*(v(w) - v(xdut.tail))
   print tail_code{$c}_mv vds_in_code{$c}_mv
-  let branch_code{$c}_ua = 1e6*(2+$c)*abs(@n.xdut.xs0a.xl.nsg13_lv_pmos[ids])
-  let tailcur_code{$c}_ua = 1e6*abs(@n.xdut.xbft.nsg13_lv_nmos[ids])
-  print branch_code{$c}_ua tailcur_code{$c}_ua
+  let supply_code{$c}_ua = 1e6*abs(i(Vsense))
+  print supply_code{$c}_ua
   ac dec 50 1k 100meg
   let beta = mag(v(w))
   meas ac beta_code{$c} find beta at=1k

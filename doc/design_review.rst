@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The loop holds out at half the supply, so a diode-loaded buffer sized for one corner either starves (out pole below f0 at ss_cold, oscillation) or cannot pull out low enough (ff_hot, the loop rails).
      - blocking
      - A replica of the buffer's output branch sets vcm, and every input sits at vcm, so the load always carries its share of the DAC tail.
-     - stability and lp_ac at codes 0 and 15; headroom prints branch current and bandwidth
+     - stability and lp_ac at codes 0 and 15; headroom prints the supply current of vdiba and the bandwidth
    * - R2
      - A 150 mV swing within 10% of gain needs some 84 uW of buffer current.
      - blocking
@@ -39,7 +39,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R5
      - A DC sweep reports a starved buffer's gain as healthy.
      - high
-     - The headroom bench runs codes 0 and 15 and prints branch current and bandwidth into the real load beside the swing.
+     - The headroom bench runs codes 0 and 15 and prints the supply current of vdiba and the bandwidth into the real load beside the swing.
      - headroom
    * - R6
      - At DC the offset is referred through the bulk alone, so small pair devices give 55 mV at 3 sigma.

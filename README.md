@@ -1,6 +1,6 @@
 # Current-Tuned VDIBA Biquad, IHP SG13G2
 
-A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 18 kHz at code 0 to 115 kHz at code 15 while Q stays near 0.75 (lp_ac run, schematic, typical corner), and the filter draws 23 uW from 1.2 V (power run, schematic). The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
+A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 16.5 kHz at code 0 to 125 kHz at code 15 while Q stays between 0.70 and 0.82 (lp_ac run, extracted vdiba and capbank, typical corner), and the filter draws 24 uW from 1.2 V (power run, typical corner). The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
 
 ## 1 Block Diagram
 
@@ -16,14 +16,14 @@ The LP input drives VDIBA1's vn, the output closes both loops, and the BP and HP
     iref, b[3:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
 ```
 
-The blocks are SPICE subcircuits, one a file.
+The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by klayout.db scripts with the kit's PCells, and every row of the filter runs on their extracted netlists. tune_dac stays a schematic with junction areas and estimated wire loads.
 
-| File | Subcircuit | Contents |
-|---|---|---|
-| circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, level-shifted NMOS mirror, pseudo-resistors with their bias replica and reset switches, code-sliced inverting buffer |
-| circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, switch drivers, fixed bias legs, vcm replica, power-up pulse |
-| circuits/capbank.spice | capbank | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim, with dummies |
-| circuits/biquad.spice | biquad | two vdiba, one capbank, one tune_dac and estimated wire loads |
+| File | Subcircuit | Contents | Layout |
+|---|---|---|---|
+| circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, NMOS mirrors with a two-Vgs level shift and cascoded copies, symmetric pseudo-resistors with their floating bias and reset switches, QF-level follower, code-sliced inverting buffer with its reference level | layout/vdiba.py, 126,570 um2 |
+| circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, switch drivers, fixed bias legs, vcm replica, power-up pulse | none |
+| circuits/capbank.spice | capbank | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim in a 5 x 5 common-centroid array, centre dummy and a ring of 24 dummies | layout/capbank.py, 68,105 um2 |
+| circuits/biquad.spice | biquad | two vdiba, one capbank, one tune_dac and estimated wire loads between the blocks | top level only |
 
 ## 2 Ports
 
@@ -74,15 +74,19 @@ The slow, fast-hot and fast-hot low-supply corners are run by `signoff run` in C
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on the machine, ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, ngspice 45, KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 | Command | Does |
 |---|---|
-| `make main` | runs every bench of the whole filter at tt and prints the results table |
-| `make test` | runs the pytest tests of the measurement package, `signoff run signoff/biquad.toml` and prints the pending list |
+| `make main` | builds the layouts, runs every bench of the whole filter at tt, several at once, and prints every row with each miss marked. It fails only where a bench could not run or left a row unmeasured |
+| `make layout` | writes build/gds/vdiba.gds and build/gds/capbank.gds and measures the kit rules LU.b and the wide-metal spacing on each (layout/kit_rules.py) |
+| `make test` | runs the pytest tests, the layouts, `signoff run` on signoff/biquad.toml, signoff/capbank.toml and signoff/vdiba.toml, and prints the pending list |
+| `make crossings` | runs each block's shortest bench at the skewed and crossed corners into doc/crossings.md |
+| `make offset200` | runs the offset bench with 200 mismatch samples into doc/records/offset200.md |
+| `make thd20` | runs THD with a 20 ms record at ss_cold and ff_hot_lowv into doc/records/thd20.md |
 
-On a fresh machine, `.ci/run` installs the Python packages and calls `make test`.
+On a fresh machine, `.ci/run` installs the packages and calls `make test`. The last three targets take too long for CI, and their results are committed.
 
 ## 5 Documents
 
-The design review table is in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/failures/.
+The design review table is in doc/design_review.rst. Each design failure met so far has a short note with its cause and fix in doc/failures/, and each row missed after three attempts has its record in doc/attempts/. The crossed corners are in doc/crossings.md and the long records in doc/records/, each generated by the make target named above.
