@@ -30,6 +30,9 @@ xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 
 * ---- Analysis --------------------------------------------------------------
 * The quiescent point is where w equals vcm, as the filter loop holds it.
+* z is swept from below ground, because at fast NMOS and 85 C the buffer's
+* gain stays above half down to z = 0. The quiescent point is the last
+* falling crossing, as a sweep point near z = 0 can jump at fs and -40 C.
 * The swing is the smaller of the down and up excursions of w from there
 * before the incremental gain falls to half its quiescent value.
 * The operating point search can end in ngspice's transient fallback with the
@@ -48,13 +51,13 @@ foreach c 0 15
     echo "headroom: rst is high at the operating point, which is not the released state"
     quit 1
   end
-  dc Vz 0 1.0 1m
+  dc Vz -0.3 1.0 1m
 
   let gain = -deriv(v(w))
   let vcm_level = v(vcm)
   meas dc vcm_code{$c} find vcm_level at=0.6
   let level = vcm_code{$c}
-  meas dc zq_code{$c} when v(w)=$&level
+  meas dc zq_code{$c} when v(w)=$&level fall=last
   let zq = zq_code{$c}
   meas dc gain_code{$c} find gain at=$&zq
   let half = gain_code{$c}/2
