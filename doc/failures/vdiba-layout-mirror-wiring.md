@@ -27,3 +27,5 @@ The lp_ac bench gives the figures below.
 | ff_hot | 17.6 | 0.725 | 125.3 | 0.849 |
 
 signoff run of signoff/vdiba.toml passes, and kit_rules.py finds no violation. With the bands 2 um apart the secant search of vdiba_gm at ss_cold landed twice on the same printed z (0.530373) at code 15 and divided by zero, so ngspice reported errors although w was within 0.03 mV of vcm. The slope in that bench is computed before its convergence test, and any layout can meet the same case.
+
+The bench now tests for convergence before it computes the slope.

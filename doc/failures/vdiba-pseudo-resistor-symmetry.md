@@ -15,3 +15,5 @@ Each pseudo-resistor is now the subcircuit vdiba_pr. Two PMOS in anti-series hav
 The pair is wide and short (eight fingers of 1.8u/0.3u) because vqf is only 0.25 V at ss_cold, and the bias must keep the gate above the sink's saturation voltage there. At ss_cold the sink still sits at about 4 UT, which sets the ratio of 1.15.
 
 Tenfold the 85 C leakage and a corner below 100 Hz could not both be had with 10 pF coupling capacitors, which gave 134 Hz at ff_hot with Is near 470 pA. The sizing above assumes 15 pF.
+
+With the input pair as built (30u/1u, degeneration 16u/0.3u) and the 15 pF coupling capacitors, the qfg runs (schematic, five corners) give a QF gate error of at most 3.2 mV, pr_ratio of at most 1.146 (ss_cold), pr_margin of at least 13.3 and a corner of at most 83 Hz (ff_hot).
