@@ -60,6 +60,22 @@ thd20:
 	$(PYTHON) scripts/record.py thd20
 
 # ------------------------------------------------------------------------------
+# Datasheet from the sign-off values
+# ------------------------------------------------------------------------------
+# VALUES is a folder of what signoff run left for biquad, vdiba and capbank.
+# Sign-off runs the power bench at code 8 alone, so it is swept over code here.
+# signoff sim exits 1 on a missed row, and the generator checks the sweep.
+VALUES      ?= build/signoff
+POWER_SWEEP := build/datasheet/power_code
+
+.PHONY: datasheet
+datasheet: layout
+	@mkdir -p build/datasheet
+	-$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	    --out $(POWER_SWEEP) > build/datasheet/power_code.log 2>&1
+	$(PYTHON) scripts/datasheet.py --values $(VALUES) --sweep $(POWER_SWEEP)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: pytest layout signoff pending

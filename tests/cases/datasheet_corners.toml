@@ -1,0 +1,18 @@
+# Three corners of the datasheet generator's tests
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.32
+temp = 85

@@ -1,0 +1,273 @@
+# ==============================================================================
+# tests/test_datasheet.py
+# Datasheet tables from small values files
+# ==============================================================================
+
+import importlib.util
+import math
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+sys.path.insert(0, str(CASES))
+import datasheet_model  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.fixture
+def config():
+    return datasheet.read_rows(["datasheet_limits.toml"], CASES)
+
+
+def load(folder, config):
+    rows, corners = config
+    paths = datasheet.values_files([folder])
+    return datasheet.merge_values(paths, rows, corners)
+
+
+def write_run(folder, lines):
+    path = folder / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return folder
+
+
+def cells(config, values):
+    rows, _ = config
+    return {name: datasheet.row_cells(row, values, {}) for name, row in rows.items()}
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+def test_rows_follow_the_include(config):
+    rows, corners = config
+    assert list(corners) == ["tt", "ss_cold", "ff_hot"]
+    assert rows["f0_low"]["bench"] == "lp_ac"
+    assert rows["f0_low"]["quantity"] == "f0_code0_khz"
+    assert rows["f0_low"]["corners"] == ["tt", "ss_cold", "ff_hot"]
+    assert rows["power"]["corners"] == ["tt"]
+
+
+def test_project_rows_are_read():
+    rows, corners = datasheet.read_rows()
+    assert list(corners) == datasheet.PLOT_CORNERS
+    assert {"f0_code0", "q_code15", "power", "gm_span", "cf_ratio"} <= set(rows)
+    assert rows["offset"]["corners"] == ["tt"]
+    assert all(name in rows for name in datasheet.CHARACTERISTICS)
+
+
+# ------------------------------------------------------------------------------
+# Least, typical and greatest
+# ------------------------------------------------------------------------------
+def test_known_min_typ_max(config):
+    table = cells(config, load(CASES / "datasheet_run", config))
+    assert table["f0_low"][1:4] == ["12.25", "16.50", "24.00"]
+    assert table["f0_low"][6:8] == ["ss_cold", "met"]
+    assert table["q_low"][1:4] == ["0.6200", "0.7000", "0.8400"]
+    assert table["q_low"][5] == "0.6 to 0.85"
+
+
+def test_tt_only_row_has_no_spread(config):
+    table = cells(config, load(CASES / "datasheet_run", config))
+    assert table["power"][1:4] == ["", "24.00", ""]
+    assert table["power"][7] == "met"
+
+
+def test_row_missing_at_a_corner_is_not_run(config):
+    table = cells(config, load(CASES / "datasheet_run", config))
+    assert table["margin"][1] == "not run"
+    assert table["margin"][3] == "not run"
+    assert table["margin"][6] == "not run"
+    assert table["margin"][7] == "not run at ff_hot"
+    assert table["margin"][2] == "55.00"
+
+
+def test_row_absent_everywhere_is_not_run(config, tmp_path):
+    folder = write_run(tmp_path / "run", ["power,tt,24.0,uW,schematic"])
+    table = cells(config, load(folder, config))
+    assert table["f0_low"][1:4] == ["not run"] * 3
+    assert table["f0_low"][7] == "not run at tt, ss_cold and ff_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_lower_limit(config, tmp_path, order):
+    lines = ["margin,tt,62.5,deg,schematic", "margin,tt,44.0,deg,schematic",
+             "margin,ss_cold,48.0,deg,schematic", "margin,ff_hot,51.0,deg,schematic"][::order]
+    table = cells(config, load(write_run(tmp_path / "run", lines), config))
+    assert table["margin"][2] == "44.00"
+    assert table["margin"][6:8] == ["tt", "missed"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_an_upper_limit(config, tmp_path, order):
+    lines = ["f0_low,tt,16.5,kHz,schematic", "f0_low,ss_cold,12.0,kHz,schematic",
+             "f0_low,ff_hot,24.0,kHz,schematic"][::order]
+    table = cells(config, load(write_run(tmp_path / "run", lines), config))
+    assert table["f0_low"][6:8] == ["ff_hot", "met"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_range_is_nearest_either_bar(config, tmp_path, order):
+    # 0.62 lies 0.02 above the lower bar and 0.84 lies 0.01 below the upper one
+    lines = ["q_low,tt,0.70,,schematic", "q_low,ss_cold,0.62,,schematic",
+             "q_low,ff_hot,0.84,,schematic"][::order]
+    table = cells(config, load(write_run(tmp_path / "run", lines), config))
+    assert table["q_low"][6] == "ff_hot"
+
+
+def test_sign_matters_for_the_worst(config):
+    rows, _ = config
+    pairs = [(-50.0, "tt"), (50.0, "ss_cold")]
+    assert datasheet.worst(rows["margin"], pairs) == (-50.0, "tt")
+    assert datasheet.worst(rows["f0_low"], pairs) == (50.0, "ss_cold")
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no spec/values.csv"):
+        datasheet.values_files([tmp_path])
+
+
+def test_garbled_value_fails(config):
+    with pytest.raises(datasheet.DatasheetError, match="not a finite number"):
+        load(CASES / "datasheet_garbled", config)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "first line"),
+    ("row,value,where,unit,netlist\n", "first line"),
+    (HEADER + "f0_low,tt,16.5,kHz\n", "4 fields"),
+    (HEADER + "f0_low,tt,nan,kHz,schematic\n", "not a finite number"),
+    (HEADER + "f0_high,tt,16.5,kHz,schematic\n", "in no configuration"),
+    (HEADER + "f0_low,nokit_corner,16.5,kHz,schematic\n", "no known corner"),
+    (HEADER + "f0_low,tt,16.5,Hz,schematic\n", "unit"),
+    (HEADER + "f0_low,tt,16.5,kHz,\n", "no netlist"),
+])
+def test_garbled_lines_fail(config, tmp_path, text, message):
+    path = tmp_path / "spec" / "values.csv"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        load(tmp_path, config)
+
+
+def test_same_point_in_two_files_fails(config, tmp_path):
+    first = write_run(tmp_path / "first", ["f0_low,tt,16.5,kHz,schematic"])
+    second = write_run(tmp_path / "second", ["f0_low,tt,17.0,kHz,schematic"])
+    rows, corners = config
+    with pytest.raises(datasheet.DatasheetError, match="another values file"):
+        datasheet.merge_values(datasheet.values_files([first, second]), rows, corners)
+
+
+def test_configuration_folders_are_found(tmp_path):
+    for name in ("biquad", "capbank"):
+        write_run(tmp_path / name, [])
+    found = datasheet.values_files([tmp_path])
+    assert [path.parent.parent.name for path in found] == ["biquad", "capbank"]
+
+
+def test_markers_are_required():
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.replace_block("no markers here\n", "characteristics", ["| a |"])
+    begin = datasheet.MARK.format(name="f0", end="begin")
+    end = datasheet.MARK.format(name="f0", end="end")
+    text = datasheet.replace_block(f"head\n{begin}\nold\n{end}\ntail\n", "f0", ["new"])
+    assert text == f"head\n{begin}\nnew\n{end}\ntail\n"
+
+
+# ------------------------------------------------------------------------------
+# Netlists, printed figures and the power sweep
+# ------------------------------------------------------------------------------
+def test_netlist_names_the_extracted_cells(tmp_path):
+    run = tmp_path / "spec" / "lp_ac" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(
+        "* The cells of bench lp_ac\n* vdiba, extracted by Magic\n.subckt vdiba a b\n.ends\n"
+        "* capbank, extracted by Magic\n.subckt capbank a b\n.ends\n"
+        "* tune_dac\n.subckt tune_dac a b\n* Mirrors\nM1 a b c d nmos\n.ends\n")
+    found = datasheet.cells_of(tmp_path / "spec", "lp_ac")
+    assert found == {"vdiba": True, "capbank": True, "tune_dac": False}
+    assert datasheet.describe_netlist("schematic", found) == "vdiba and capbank extracted, tune_dac schematic"
+    assert datasheet.describe_netlist("layout", {}) == "extracted"
+    assert datasheet.describe_netlist("schematic", {}) == "schematic"
+
+
+def test_run_logs_add_figures(config, tmp_path):
+    folder = write_run(tmp_path / "run", ["f0_low,tt,16.5,kHz,schematic"])
+    log = folder / "spec" / "lp_ac" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Doing analysis at TEMP = 27.000000\nf0_code8_khz = 7.7085520000e+01\n"
+                   "bp_gain_code0_db    =  2.207511e+00 at=  1.927525e+04\n")
+    rows, corners = config
+    paths = datasheet.values_files([folder])
+    figures = datasheet.printed_figures(paths, rows, datasheet.merge_values(paths, rows, corners))
+    assert figures[("lp_ac", "tt")] == {"f0_code0_khz": 16.5, "f0_code8_khz": 77.08552,
+                                        "bp_gain_code0_db": 2.207511}
+
+
+def test_power_sweep_needs_every_code(config, tmp_path):
+    lines = [f"power,tt code={code}.0,{10 + code},uW,schematic" for code in range(16)]
+    sweep = datasheet.power_sweep(write_run(tmp_path / "full", lines), *config)
+    assert sweep[0] == 10 and sweep[15] == 25
+    with pytest.raises(datasheet.DatasheetError, match="lacks codes 7"):
+        datasheet.power_sweep(write_run(tmp_path / "short", lines[:7] + lines[8:]), *config)
+
+
+def test_number_keeps_four_figures():
+    assert datasheet.number(125.0503) == "125.1"
+    assert datasheet.number(0.70094) == "0.7009"
+    assert datasheet.number(-211.6116) == "-211.6"
+    assert datasheet.number(16.4963) == "16.50"
+    assert datasheet.number(None) == "not run"
+
+
+# ------------------------------------------------------------------------------
+# Plot data
+# ------------------------------------------------------------------------------
+def test_transistor_points_at_f0():
+    figures = {("lp_ac", "tt"): {"f0_code0_khz": 16.5, "q_code0": 0.5, "f0_code15_khz": 125.0},
+               ("modes", "tt"): {"bp_peak_code0_khz": 20.0, "bp_gain_code0_db": 2.0,
+                                 "hp_high_code0_db": -1.5, "hp_low_code0_db": -37.0}}
+    points = datasheet.transistor_response_points(figures)
+    assert points["lp"] == [(0, 16.5e3, pytest.approx(20 * math.log10(0.5)))]
+    assert points["bp"] == [(0, 20e3, 2.0)]
+    assert points["hp"] == [(0, 200e3, -1.5), (0, pytest.approx(2e3), -37.0)]
+    assert datasheet.transistor_f0_points(figures)["tt"] == [(0, 16.5), (15, 125.0)]
+    assert datasheet.transistor_f0_points(figures)["ss_cold"] == []
+
+
+def test_model_curves_from_the_stand_in():
+    parameters = datasheet_model.params.load(CASES / "datasheet_params.json")
+    frequency = np.array([10.0, datasheet_model.biquad.f0_hz(parameters, 0), 1e8])
+    curves = datasheet.response_curves(datasheet_model, parameters, frequency)
+    assert [code for code, _ in curves["lp"]] == datasheet.CODES
+    lp, bp, hp = (dict(curves[mode])[0] for mode in ("lp", "bp", "hp"))
+    q = datasheet_model.biquad.q(parameters, 0)
+    assert lp[0] == pytest.approx(0, abs=0.01)
+    assert lp[1] == pytest.approx(20 * math.log10(q), abs=0.01)
+    assert bp[1] == pytest.approx(20 * math.log10(parameters["beta"]), abs=0.01)
+    assert hp[2] == pytest.approx(20 * math.log10(parameters["beta"]), abs=0.01)
+    assert lp[2] < -100 and hp[0] < -100
+
+
+def test_missing_model_parameters_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no model parameters for tt"):
+        datasheet.model_parameters(datasheet_model, tmp_path, ["tt"])
+    shutil.copy(CASES / "datasheet_params.json", tmp_path / "tt.json")
+    (tmp_path / "ss_cold.json").write_text('{"beta": 1}')
+    with pytest.raises(datasheet.DatasheetError, match="ss_cold"):
+        datasheet.model_parameters(datasheet_model, tmp_path, ["tt", "ss_cold"])
