@@ -271,3 +271,17 @@ def test_missing_model_parameters_fail(tmp_path):
     (tmp_path / "ss_cold.json").write_text('{"beta": 1}')
     with pytest.raises(datasheet.DatasheetError, match="ss_cold"):
         datasheet.model_parameters(datasheet_model, tmp_path, ["tt", "ss_cold"])
+
+
+def test_one_corner_row_with_a_spread_keeps_it(config, tmp_path):
+    # a 3 sigma row gives its low and high bound at tt
+    lines = ["power,\"tt, 3sigma of 40 samples\",-20.5,uW,schematic",
+             "power,\"tt, 3sigma of 40 samples\",18.0,uW,schematic"]
+    table = cells(config, load(write_run(tmp_path / "run", lines), config))
+    assert table["power"][1:4] == ["-20.50", "18.00", "18.00"]
+    assert table["power"][6] == "tt, 3sigma of 40 samples"
+
+
+def test_parameter_is_the_first_sentence():
+    assert datasheet.first_sentence("Peaking, codes 0 and 15. A two-pole loop") == "Peaking, codes 0 and 15"
+    assert datasheet.first_sentence("LP DC error 1.2 to 2 ms after power-up") == "LP DC error 1.2 to 2 ms after power-up"
