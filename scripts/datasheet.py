@@ -116,24 +116,24 @@ def read_values(path, rows, corners):
         raise DatasheetError(f"{path}: the first line is not {','.join(HEADER)}")
 
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=2):
         if len(line) != len(HEADER):
-            raise DatasheetError(f"{path}:{number}: {len(line)} fields, not {len(HEADER)}")
+            raise DatasheetError(f"{path}:{line_number}: {len(line)} fields, not {len(HEADER)}")
         name, where, text, unit, netlist = line
         if name not in rows:
-            raise DatasheetError(f"{path}:{number}: row {name!r} is in no configuration")
+            raise DatasheetError(f"{path}:{line_number}: row {name!r} is in no configuration")
         if corner_of(where) not in corners:
-            raise DatasheetError(f"{path}:{number}: {where!r} names no known corner")
+            raise DatasheetError(f"{path}:{line_number}: {where!r} names no known corner")
         try:
             value = float(text)
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: {text!r} is not a finite number")
+            raise DatasheetError(f"{path}:{line_number}: {text!r} is not a finite number")
         if unit != rows[name]["unit"]:
-            raise DatasheetError(f"{path}:{number}: unit {unit!r}, but row {name} is in {rows[name]['unit']!r}")
+            raise DatasheetError(f"{path}:{line_number}: unit {unit!r}, but row {name} is in {rows[name]['unit']!r}")
         if not netlist:
-            raise DatasheetError(f"{path}:{number}: no netlist")
+            raise DatasheetError(f"{path}:{line_number}: no netlist")
         values.setdefault((name, where), []).append((value, netlist))
     return values
 
@@ -300,7 +300,7 @@ def margins_table(rows, values, netlist):
     return markdown_table(ROW_HEADER, [row_cells(row, values, netlist) for row in chosen])
 
 
-def f0_table(rows, values, printed):
+def f0_table(printed):
     """Transistor f0 and Q of the LP response at each corner and code."""
     header = ["Corner", *[f"f0, code {code} (kHz)" for code in TRANSISTOR_CODES],
               *[f"Q, code {code}" for code in TRANSISTOR_CODES]]
@@ -607,7 +607,7 @@ def main(argv):
     text = replace_block(text, "characteristics",
                          [runs_sentence(rows, values), "", *characteristics_table(rows, values, netlist)])
     text = replace_block(text, "margins", margins_table(rows, values, netlist))
-    text = replace_block(text, "f0", f0_table(rows, values, figures))
+    text = replace_block(text, "f0", f0_table(figures))
 
     sizes = {}
     for block in ("vdiba", "capbank"):
