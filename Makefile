@@ -65,6 +65,7 @@ thd20:
 # VALUES is a folder of what signoff run left for biquad, vdiba and capbank.
 # Sign-off runs the power bench at code 8 alone, so it is swept over code here.
 # signoff sim exits 1 on a missed row, and the generator checks the sweep.
+# PYTHON needs matplotlib and KLayout's module for the plots.
 VALUES      ?= build/signoff
 POWER_SWEEP := build/datasheet/power_code
 
