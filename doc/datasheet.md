@@ -179,7 +179,7 @@ Supply power rises with the code, because the transconductor and buffer tails ar
 
 While the bias settles after power-up, tune_dac holds rst high. rst turns on every DAC leg and buffer slice and ties each QF gate to its bias level, so the loop settles at the full-code tails and the QF gates lose whatever charge they held. rst is timed by a share of iref into a MIM capacitor and lasts some 50 us after a bias detector finds both sides of the bias valid, so a slow supply ramp gets the same pulse as a fast one. When rst falls, the legs follow the code pins.
 
-Start-up is shown by three runs at 1.08 V and -40 C, where the buffer has the least headroom. The startup run ramps the supply in 10 us at code 8 with the QF gates started at 0 V and at vdd, the startup_slow run ramps it in 10 ms at code 0, and the startup_signal run applies a 200 mVpp tone at 5 kHz during power-up at code 0. The settle time of the first two runs from the end of the ramp until out stays within 10 mV of in_lp. The third gives the DC error of out from 1.2 to 2 ms after power-up, which shows that the tone leaves no charge on the QF gates. The figures are in section 4 (rows of the startup, startup_slow and startup_signal runs).
+Start-up is shown by three runs at 1.08 V and -40 C, where the buffer has the least headroom. The startup run ramps the supply in 10 us at code 8 with the QF gates started at 0 V and at vdd, the startup_slow run ramps it in 10 ms at code 0, and the startup_signal run applies a 200 mVpp tone at 5 kHz during power-up at code 0. The settle time of the first two runs from the end of the ramp until out stays within 10 mV of in_lp. The third gives the DC error of out from 1.2 to 2 ms after power-up, because a tone present while rst falls can leave its charge on the QF gates. The figures are in section 4 (rows of the startup, startup_slow and startup_signal runs).
 
 iref must be present for the filter to start, because the power-up pulse is timed from it. The start-up runs drive the code pins from the supply as it ramps. A change of code during use moves f0 at once, and its transient was not simulated.
 
