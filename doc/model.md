@@ -1,0 +1,83 @@
+# Biquad Model
+
+The model in model/ gives the LP, BP and HP responses, f0, Q and the LP output noise of the filter at every code from figures of its blocks alone. Each VDIBA is a transconductor into its z node followed by an inverting buffer with its own output resistance, and the two VDIBAs close the loop of the architecture (Tuned VDIBA Biquad, Architecture, section 1). The model bench, `model` in signoff/biquad.toml, draws those figures from vdiba, capbank and tune_dac at the corner of the run and then simulates the whole filter at codes 0, 8 and 15 to check the model's f0. The specification's row model_f0 holds the largest of the three f0 errors to 5 %.
+
+## 1 Equations
+
+With Yk = s Ck + gok and Ck = Cfk + Cpk on each z node, the transconductors give Tk = gmk(s) / Yk and the buffers give bk(s), the buffer's gain onto its loaded output. The loop then reads as below.
+
+    out D = b1 b2 T1 T2 in_lp - b1 b2 T2 (s Cf1 / Y1) in_bp - b2 (s Cf2 / Y2) in_hp
+    D     = 1 + b2 T2 + b1 b2 T1 T2
+    bk    = betak Mbk(s) / (1 + Rwk (s Cwk + Yloadk))
+    gmk   = gmk Mtk(s)
+
+With ideal blocks (go = 0, Rw = 0, flat M) this is the architecture's out D(s) = w0^2 in_lp - beta1 (beta2 gm2 / C2) s in_bp - beta2 s^2 in_hp, with the capacitive divisions Cf1/C1 and Cf2/C2 on the BP and HP inputs. VDIBA1's buffer drives the wire on w1 and VDIBA2's vn input (Yload1), and VDIBA2's buffer drives the 2 pF load, the wire on out and both vp inputs (Yload2). Each input is a conductance and a capacitance read at 10 kHz.
+
+A response is taken over the driven pin, as the benches take it, so the source does not enter. With `source=True` it is taken over the 10 kOhm source, through the pin's admittance (the vn input and wire on in_lp, or the capacitor plates on in_bp and in_hp). f0 is the first -90 degree point of the LP response, and Q is the gain there over the gain at 1 kHz, which is how the lp_ac bench reads Q.
+
+The LP output noise is the sum of the sources below, each through its own path with in_bp and in_hp on vss. Correlation between sources is not modelled.
+
+| Source | Density from | Enters at | Path to out |
+|---|---|---|---|
+| VDIBA1 transconductor (pair, mirrors, pseudo-resistors, DAC legs) | referred to vp | in_lp | b1 b2 T1 T2 / D |
+| VDIBA2 transconductor | referred to vp | w1 | b2 T2 / D |
+| VDIBA1 buffer | open-circuit at w | w1 | b2 T2 / (D (1 + Rw1 (s Cw1 + Yload1))) |
+| VDIBA2 buffer | open-circuit at w | out | 1 / (D (1 + Rw2 (s Cw2 + Yload2))) |
+| vcm pin and 10 kOhm source | the vcm node, 4kTR | in_lp, through the source | LP over the source |
+
+The API is `model.params.load(path)`, `model.biquad.response(params, code, freq_hz, mode)` with mode lp, bp or hp, `model.biquad.f0_hz(params, code)`, `model.biquad.q(params, code)` and `model.biquad.noise_uvrms(params, code)`. A missing parameter file raises FileNotFoundError, and a garbled or incomplete one ValueError.
+
+## 2 Parameters
+
+Each VDIBA is simulated with its own DAC legs from one tune_dac, in a fixture that holds the filter's operating point. Its w returns to vp through 1 GH, so that the DC loop sets w at vn and z at its rest level, and 1 F couples vp, vn and z to AC sources, which alone drive the small signal. The w node carries a fixed load near the filter's (0.3 pF for VDIBA1 and 2.6 pF for VDIBA2), which the extraction takes off again. The figures are listed below.
+
+| Figure | Symbol | Run | Read at |
+|---|---|---|---|
+| Transconductance | gm, Mt(s) | vp and vn driven apart, z held | 10 kHz, response from 10 Hz to 10 MHz |
+| Input admittances | g + sC at vp and vn | same run, source currents | 10 kHz |
+| z-node conductance and capacitance | go, Cp | z driven, inputs held | 10 kHz |
+| Buffer output resistance and capacitance | Rw, Cw | 1 A into w, z and inputs held | 10 kHz, less the fixture load |
+| Buffer gain | beta, Mb(s) | z driven, through the w admittance | 10 Hz, response from 10 Hz to 10 MHz |
+| Transconductor noise | V^2/Hz | .noise at z with z open, referred to vp | 100 Hz to 251 kHz |
+| Buffer noise | V^2/Hz | .noise at w with z held, as the open-circuit source | 100 Hz to 251 kHz |
+| vcm noise | V^2/Hz | .noise at the vcm pin, code 8 | 100 Hz to 251 kHz |
+| Cf1, Cf2 and their other capacitance | Cf, Cp | capbank, one port driven, the others held | 10 kHz |
+| Wire loads | C | the top level's cparasitic loads at the corner | 10 kHz |
+| DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code |
+
+The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. The transconductor's mirror loop lifts gm by 4 % and lags it by 2 to 3 degrees at f0 at code 15, and the buffer gain lags by about 1 degree there. One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the same block tables, a trial outside the repository).
+
+Codes 0, 8 and 15 are measured. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes. The codes in between are not compared with the filter.
+
+The operating point of the fixtures takes about 5 s a code from scratch. Each code's analyses therefore start from the nodes of its own operating point (.nodeset), which finds the same point again in a few Newton steps, and the bench stops when z or w moves by more than 2 mV between the two. The simulations of a whole run took 70 to 126 s a corner.
+
+The model leaves out the 20 fF between z1 and z2 in the extracted capbank (0.25 % of Cf2), the feedforward from the inputs to w inside vdiba (under 2 mV/V at 100 kHz in the fixture), and mismatch.
+
+## 3 Agreement
+
+Every figure below comes from `signoff sim signoff/biquad.toml model --corner CORNER`, with vdiba and capbank extracted and tune_dac as a schematic. The filter figures are the whole filter's LP response at codes 0, 8 and 15 as the lp_ac bench drives and reads it, and its .noise at code 8 as the noise bench runs it, both in the same run.
+
+| Corner | f0 error, worst code | Q error, worst code | Noise at code 8, model | Noise at code 8, filter | Row model_f0 |
+|---|---|---|---|---|---|
+| tt | 0.43 % | 0.55 % | 309 uVrms | 303 uVrms | met |
+| ss_cold | 0.40 % | 0.72 % | 268 uVrms | 262 uVrms | met |
+| ss_hot | 0.38 % | 0.68 % | 341 uVrms | 335 uVrms | met |
+| ff_hot | 0.34 % | 0.33 % | 343 uVrms | 337 uVrms | met |
+| ff_hot_lowv | 0.29 % | 0.43 % | 329 uVrms | 323 uVrms | met |
+
+The model reads f0 0.19 to 0.43 % low at every corner and code, Q within -0.3 and +0.7 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it.
+
+At code 8, tt, the model splits the 309 uVrms of LP output noise as below. The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
+
+| Source | Noise, 100 Hz to 200 kHz |
+|---|---|
+| VDIBA1 buffer | 225 uVrms |
+| VDIBA2 buffer | 187 uVrms |
+| VDIBA2 transconductor | 63 uVrms |
+| VDIBA1 transconductor | 57 uVrms |
+| vcm pin | 52 uVrms |
+| 10 kOhm source | 4 uVrms |
+
+## 4 Not Run
+
+The model's BP and HP responses are checked against closed forms in the tests but not against the modes bench. The interpolated codes (1 to 7 and 9 to 14) are not simulated as a whole filter. The model holds the typical sample only, and no mismatch run was compared with it.
