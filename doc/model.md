@@ -45,7 +45,7 @@ Each VDIBA is simulated with its own DAC legs from one tune_dac, in a fixture th
 | Wire loads | C | the top level's cparasitic loads at the corner | 10 kHz |
 | DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code |
 
-The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. The transconductor's mirror loop lifts gm by 4 % and lags it by 2 to 3 degrees at f0 at code 15, and the buffer gain lags by about 1 degree there. One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the same block tables, a trial outside the repository).
+The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's mirror loop lifts gm by 5 to 6 % and lags it by 3.5 to 4.4 degrees at f0, and the buffer gain lags by 1.3 degrees there (tt parameter file). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the same block tables, a trial outside the repository).
 
 Codes 0, 8 and 15 are measured. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes. The codes in between are not compared with the filter.
 
@@ -78,6 +78,16 @@ At code 8, tt, the model splits the 309 uVrms of LP output noise as below. The t
 | vcm pin | 52 uVrms |
 | 10 kOhm source | 4 uVrms |
 
+The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted). The model's figures come from the tt parameter file, read on the modes bench's sweep in the same way, and are listed below.
+
+| Figure | Code 0, model | Code 0, filter | Code 15, model | Code 15, filter |
+|---|---|---|---|---|
+| BP peak | 19.28 kHz | 19.28 kHz | 182.0 kHz | 184.1 kHz |
+| BP gain at the peak | 2.25 dB | 2.21 dB | 3.66 dB | 3.75 dB |
+| BP phase at the peak | -191.2 deg | -190.8 deg | -210.6 deg | -211.6 deg |
+| HP gain a decade above the peak | -2.07 dB | -1.88 dB | -4.78 dB | -4.91 dB |
+| HP gain a decade below the peak | -36.93 dB | -36.95 dB | -33.35 dB | -33.16 dB |
+
 ## 4 Not Run
 
-The model's BP and HP responses are checked against closed forms in the tests but not against the modes bench. The interpolated codes (1 to 7 and 9 to 14) are not simulated as a whole filter. The model holds the typical sample only, and no mismatch run was compared with it.
+The BP and HP responses were not compared at the other corners. The interpolated codes (1 to 7 and 9 to 14) are not simulated as a whole filter. The model holds the typical sample only, and no mismatch run was compared with it.
