@@ -36,7 +36,7 @@ def spiceinit(osdi_files, init_lines):
 
 
 def wire_loads(biquad_spice):
-    """Estimated wire loads of the filter's signal nets, as (net, value) text."""
+    """Estimated wire loads of the filter's signal nets, each value as written."""
     text = Path(biquad_spice).read_text()
     loads = {}
     for match in re.finditer(r"^X\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", text, re.M):
@@ -55,7 +55,7 @@ def _head(title, header, netlist, root, supplies=True):
 
 
 def _released(name):
-    return [f"  if v(rst) > 0.3",
+    return ["  if v(rst) > 0.3",
             f'    echo "model: rst is high at the operating point of the {name} run"',
             "    quit 1",
             "  end"]
