@@ -13,40 +13,56 @@ xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
 Cload   out    0          2p
 
 * ---- Source ----------------------------------------------------------------
-Vpass   mid    vcmbuf DC 0 SIN(0 50m 5k)
-Vstop   src    mid    DC 0 SIN(0 50m 1meg)
+.param pass_amplitude=50m
+.param stop_amplitude=0
+Vpass   mid    vcmbuf DC 0 SIN(0 {pass_amplitude} 5k)
+Vstop   src    mid    DC 0 SIN(0 {stop_amplitude} 1meg)
 Rsource src    in_lp  10k
 
 .options method=gear reltol=1e-4
 
 * ---- Analysis --------------------------------------------------------------
-* Each tone is found by correlation from 400 to 800 us, two whole 5 kHz
-* periods after two of settling. The window also spans whole 1 MHz periods,
-* so the tones do not leak into each other.
+* Each tone has a run of its own and is found by correlation over whole
+* periods after the filter has settled (its time constant is about 4 us at
+* code 8). The 1 MHz tone needs 20 ns steps, which over the 5 kHz record ran
+* past the 20 minute limit on the extracted netlist, so it gets a short run.
 .control
 set num_threads=1
 save v(out) v(in_lp)
-tran 20n 800u 0 20n
 
-foreach f 5e3 1e6
-  let cosine = cos(2*pi*$f*time)
-  let sine = sin(2*pi*$f*time)
-  let out_cos = v(out)*cosine
-  let out_sin = v(out)*sine
-  let in_cos = v(in_lp)*cosine
-  let in_sin = v(in_lp)*sine
-  meas tran out_cos_{$f} integ out_cos from=400u to=800u
-  meas tran out_sin_{$f} integ out_sin from=400u to=800u
-  meas tran in_cos_{$f} integ in_cos from=400u to=800u
-  meas tran in_sin_{$f} integ in_sin from=400u to=800u
-  let out_amplitude = sqrt(out_cos_{$f}^2 + out_sin_{$f}^2)
-  let in_amplitude = sqrt(in_cos_{$f}^2 + in_sin_{$f}^2)
-  let gain_{$f} = db(out_amplitude/in_amplitude)
-end
-
-let pass_gain_db = gain_5e3
-let stop_gain_db = gain_1e6
+* 5 kHz, one period from 100 to 300 us
+tran 200n 300u 0 200n
+let f = 5e3
+let cosine = cos(2*pi*f*time)
+let sine = sin(2*pi*f*time)
+let out_cos = v(out)*cosine
+let out_sin = v(out)*sine
+let in_cos = v(in_lp)*cosine
+let in_sin = v(in_lp)*sine
+meas tran out_cos_pass integ out_cos from=100u to=300u
+meas tran out_sin_pass integ out_sin from=100u to=300u
+meas tran in_cos_pass integ in_cos from=100u to=300u
+meas tran in_sin_pass integ in_sin from=100u to=300u
+let pass_gain_db = db(sqrt(out_cos_pass^2 + out_sin_pass^2)/sqrt(in_cos_pass^2 + in_sin_pass^2))
 print pass_gain_db
+
+* 1 MHz, twenty periods from 10 to 30 us
+alterparam pass_amplitude=0
+alterparam stop_amplitude=50m
+reset
+tran 20n 30u 0 20n
+let f = 1e6
+let cosine = cos(2*pi*f*time)
+let sine = sin(2*pi*f*time)
+let out_cos = v(out)*cosine
+let out_sin = v(out)*sine
+let in_cos = v(in_lp)*cosine
+let in_sin = v(in_lp)*sine
+meas tran out_cos_stop integ out_cos from=10u to=30u
+meas tran out_sin_stop integ out_sin from=10u to=30u
+meas tran in_cos_stop integ in_cos from=10u to=30u
+meas tran in_sin_stop integ in_sin from=10u to=30u
+let stop_gain_db = db(sqrt(out_cos_stop^2 + out_sin_stop^2)/sqrt(in_cos_stop^2 + in_sin_stop^2))
 print stop_gain_db
 .endc
 
