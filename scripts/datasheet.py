@@ -447,7 +447,7 @@ def pyplot():
     return plt
 
 
-def save(plt, figure, path, source):
+def save(plt, figure, path, source, colours=256):
     from PIL import Image, PngImagePlugin
 
     figure.text(0.99, 0.01, f"{GENERATED}, {source}", ha="right", va="bottom", fontsize=6, color="0.4")
@@ -455,14 +455,20 @@ def save(plt, figure, path, source):
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
 
-    # A palette of 64 colours keeps a layout picture under the size limit
-    image = Image.open(buffer).convert("RGB").quantize(colors=64, dither=Image.Dither.NONE)
+    # A palette keeps a layout picture under the size limit
+    image = Image.open(buffer).convert("RGB")
+    if colours:
+        image = image.quantize(colors=colours, dither=Image.Dither.NONE)
     text = PngImagePlugin.PngInfo()
     text.add_text("Software", GENERATED)
     path.parent.mkdir(parents=True, exist_ok=True)
     image.save(path, optimize=True, pnginfo=text)
     if path.stat().st_size > PLOT_BYTES:
         raise DatasheetError(f"{path.name} is {path.stat().st_size // 1000} kB, over {PLOT_BYTES // 1000} kB")
+    return shown(path)
+
+
+def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
@@ -575,7 +581,7 @@ def plot_layout(gds, path, inches):
     axis.set_ylabel("y (um)")
     axis.set_title(f"{gds.stem}, {width:.2f} um x {height:.2f} um")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    return save(plt, figure, path, f"drawn by layout/{gds.stem}.py")
+    return save(plt, figure, path, f"drawn by layout/{gds.stem}.py", colours=64)
 
 
 # ------------------------------------------------------------------------------
@@ -641,7 +647,7 @@ def main(argv):
         failures.append(f"responses.png and f0_code.png are not drawn: {error}")
 
     datasheet.write_text(text)
-    print(f"datasheet: wrote {datasheet.relative_to(ROOT)} from {len(paths)} values files")
+    print(f"datasheet: wrote {shown(datasheet)} from {len(paths)} values files")
     for failure in failures:
         print(f"datasheet: FAILED: {failure}", file=sys.stderr)
     return 1 if failures else 0
