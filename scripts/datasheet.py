@@ -303,12 +303,13 @@ def margins_table(rows, values, netlist):
 def f0_table(printed):
     """Transistor f0 and Q of the LP response at each corner and code."""
     header = ["Corner", *[f"f0, code {code} (kHz)" for code in TRANSISTOR_CODES],
-              *[f"Q, code {code}" for code in TRANSISTOR_CODES]]
+              *[f"Q, code {code}" for code in TRANSISTOR_CODES], "Model f0 error (%)"]
     lines = []
     for corner in PLOT_CORNERS:
         figures = printed.get(("lp_ac", corner), {})
+        error = printed.get(("model", corner), {}).get("f0_error_pct")
         lines.append([corner, *[number(figures.get(f"f0_code{code}_khz")) for code in TRANSISTOR_CODES],
-                      *[number(figures.get(f"q_code{code}")) for code in TRANSISTOR_CODES]])
+                      *[number(figures.get(f"q_code{code}")) for code in TRANSISTOR_CODES], number(error)])
     return markdown_table(header, lines)
 
 
