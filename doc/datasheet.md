@@ -139,7 +139,7 @@ The rows below hold the internal margins of the design. They are not needed to u
 
 A mode is chosen by the input that carries the signal. In LP use the signal drives in_lp and both capacitor inputs are tied to vss. In BP use it drives in_bp, in HP use it drives in_hp, and in_lp is held at vcm in both. LP is non-inverting with unity gain in the passband, BP peaks near f0 with inverted phase, and HP passes above f0 with inverted phase.
 
-The responses of all 16 codes at tt are plotted below from the Python model. The circles are the transistor figures that the lp_ac and modes runs measured at tt (extracted vdiba and capbank, schematic tune_dac): the LP gain at f0 for codes 0, 8 and 15, the BP peak for codes 0 and 15, and the HP gain a decade either side of the BP peak.
+The responses of all 16 codes at tt are plotted below from the Python model, whose parameters come from block runs at the same corner on the same netlists as the filter (extracted vdiba and capbank, schematic tune_dac). Between codes 0, 8 and 15, where the blocks are run, each parameter follows its DAC current. The circles are the transistor figures that the lp_ac and modes runs measured at tt (extracted vdiba and capbank, schematic tune_dac): the LP gain at f0 for codes 0, 8 and 15, the BP peak for codes 0 and 15, and the HP gain a decade either side of the BP peak.
 
 ![LP, BP and HP magnitude against frequency at codes 0 to 15](plots/responses.png)
 
@@ -147,7 +147,7 @@ Note that the BP peak and the HP pass band sit above the LP f0 at code 15, becau
 
 ## 6 f0 Against Code
 
-f0 follows (2 + code) at every corner. The cold corner with low capacitance gives the highest f0 and the slow hot corner with high capacitance the lowest. The plot below gives the model's f0 at each corner and code, with the transistor f0 of the lp_ac runs at codes 0, 8 and 15 as circles.
+f0 follows (2 + code) at every corner. The cold corner with low capacitance gives the highest f0 and the slow hot corner with high capacitance the lowest. The plot below gives the model's f0 at each corner and code from the model's parameter files of that corner, with the transistor f0 of the lp_ac runs at codes 0, 8 and 15 as circles.
 
 ![LP f0 against code at each corner](plots/f0_code.png)
 
@@ -208,7 +208,6 @@ The items below are still open in sign-off. They stand on its pending list, are 
 
 | Item                      | State                                                                                                                                            |
 |---------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------|
-| Model f0 error            | The Python model of the filter and the bench that compares it with the transistors on f0 at codes 0, 8 and 15 are not built yet, so this row of the specification has no figure. |
 | Planted circuit faults    | The two planted faults in the circuits, one of which must move a figure of the model, are not built yet. The planted layout fault of vdiba is in place. |
 | Buffer THD, one buffer    | A project row holds each buffer alone under -45 dB at 100 mV peak, the budget of the architecture. It gives -36.8 to -38.4 dB at code 15 and -30.7 to -35.4 dB at code 0 (headroom runs, schematic). The filter's own THD row is met at every corner, because the loop suppresses the buffers' distortion. Three attempts are recorded under "Buffer THD Against the -45 dB Budget". |
 | HP pass gain at code 15   | A project row holds the HP gain a decade above the BP peak at -3 dB or more. The mirrors' lag moves the BP peak to 1.3 to 1.5 times f0 at code 15, and a decade above it the out buffer's pole takes the gain to -3.2 to -5.1 dB (modes runs, schematic). Three attempts are recorded under "HP Pass Gain and BP Phase at Code 15". |
