@@ -131,6 +131,14 @@ XMB2  zb    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p 
 XCA   z     da    za    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XCB   pm    db    zb    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
+* Cascode source capacitors. Each cascode follows its mirror input, so this
+* capacitor feeds s C v(da) forward into the output and sets a zero at the
+* mirror input's own pole, gm/C of the mirror in both. The two track over code
+* and corner. Without them the mirror pole took some 10 degrees of the filter
+* loop's phase margin at code 15
+XCZA  za    vss   cap_cmim w=15u l=15u
+XCZB  zb    vss   cap_cmim w=15u l=15u
+
 * Level shift: each input drain sits the difference of two Vgs above its
 * mirror gate, a follower at 75 nA against a diode at 25 nA and 1.5 times its
 * width. Both share one source node, so the thresholds cancel

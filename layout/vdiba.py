@@ -207,12 +207,14 @@ DEVICES = slice_devices() + [
     ("XRL",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qt", "vcml vcml vdd vdd"),
     ("XQR",   "pmos", 16.0,  1.0,  2, "signal_p", "vcml",   "vqb vqb vcml vcml"),
 
-    # Capacitors, the mirror bypass over the pair
+    # Capacitors, the mirror bypass and cascode capacitors over the pair
     ("XCN3",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN2",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN1",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
+    ("XCZA",  "cmim", 15.0, 15.0,  1, "caps", "", "za vss"),
     ("XCBA",  "cmim", 20.0, 20.0,  1, "caps", "", "da ga"),
     ("XCBB",  "cmim", 20.0, 20.0,  1, "caps", "", "db gb"),
+    ("XCZB",  "cmim", 15.0, 15.0,  1, "caps", "", "zb vss"),
     ("XCP1",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP2",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP3",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
@@ -238,6 +240,8 @@ LOCAL_TRUNKS = {
     "db":  ("XPB", 1),
     "gb":  ("XPA", 1),
     "pm":  ("XPM1", 0),
+    "za":  ("XMA2", 1),
+    "zb":  ("XMB2", 0),
     "vp":  ("dummy_vp_left", 0),
     "vn":  ("XPB", 0),
     "gn":  ("XDB", 0),
