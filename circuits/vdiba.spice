@@ -131,11 +131,11 @@ XMB2  zb    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p 
 XCA   z     da    za    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XCB   pm    db    zb    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* Cascode source capacitors. Each cascode follows its mirror input, so this
-* capacitor feeds s C v(da) forward into the output and sets a zero at the
-* mirror input's own pole, gm/C of the mirror in both. The two track over code
-* and corner. Without them the mirror pole took some 10 degrees of the filter
-* loop's phase margin at code 15
+* Cascode source capacitors. Each cascode source follows its mirror input,
+* so the capacitor's current s C v(da) adds to the copy and puts a zero near
+* the mirror input pole. Both are set by the mirror's gm and track over code
+* and corner. Without them that pole took some 10 deg of the filter loop's
+* phase margin at code 15
 XCZA  za    vss   cap_cmim w=15u l=15u
 XCZB  zb    vss   cap_cmim w=15u l=15u
 
