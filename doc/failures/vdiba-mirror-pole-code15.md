@@ -19,4 +19,4 @@ The mirror input carries the gate capacitance through the bypass capacitor, so i
 
 The fix is a 15 um x 15 um MIM capacitor (0.34 pF) from each cascode source, za and zb, to vss. The cascode's gate is on the mirror input, so its source follows da, and the capacitor's current s C v(da) is added to the copy's current. That puts a zero at gm/C of the mirror, against the input pole at gm/C(da), and both move together with code and corner. Ideal capacitors on za and zb gave 45.4, 48.7 and 52.2 deg at ff_hot and code 15 for 150, 300 and 450 fF (same deck). The two capacitors lie on either side of the bypass pair over the input pair, with their za and zb trunks on the inner output copies, XMA2 and XMB2. Their wiring adds 13 fF to each of za and zb (from the C elements of the extracted vdiba), and the block grows from 126,570 um² to 129,047 um².
 
-The margins after the change are listed under Loop Phase Margin at Code 15.
+With the capacitors the transconductance lags by 6.5 deg in VDIBA1 and 5.4 deg in VDIBA2 at the 217 kHz crossover of code 15 (model bench at ff_hot, extracted, whose model_f0 row reads 0.33 %). The margins at every corner are listed under Loop Phase Margin at Code 15. At fast process, 1.08 V, 85 C and the low MIM, where Q at code 15 had reached 0.8509 (Q at Code 15 Above 0.85 at Fast Process, 1.08 V, 85 C, Low MIM), it is now 0.777 (lp_ac bench of signoff/crossings.toml at ff_hot_lowv_lowcap, extracted).
