@@ -12,5 +12,8 @@ The project rows hp_pass_code15 (HP gain from in_hp a decade above the BP peak a
 | 3 | output branch 150 nA a slice instead of 125 nA, tail 14 times the buffer reference | | -4.50 dB | none, but the power at tt rose to 27.2 uW |
 | probe | bypass capacitors removed | 153.1 kHz | -3.31 dB | mirror_peaking (the mirror loop rings) |
 | probe | NMOS mirrors back at 4u/8u | 153.1 kHz | -3.15 dB | offset |
+| after layout | vdiba and capbank extracted, cascode source capacitors of Loop Phase Margin at Code 15, attempt 1 | 167.9 kHz | -5.12 dB | none |
+
+The last row is from `signoff sim signoff/biquad.toml modes --corner ff_hot` with vdiba and capbank extracted. With the cascode source capacitors, bp_phase_code15 is met at every corner (-197.5 deg at ff_hot_lowv to -203.2 deg at ff_hot) and leaves the pending list; hp_pass_code15 runs from -3.45 dB (ss_hot) to -5.12 dB (ff_hot), -3.86 dB at tt.
 
 No change tried meets both rows without losing a locked row (offset, Q at code 15) or the mirror loop's own row. The as-built design keeps the locked rows, and both project rows stay on the pending list with their figures.
