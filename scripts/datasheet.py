@@ -1,6 +1,6 @@
 # ==============================================================================
 # scripts/datasheet.py
-# Datasheet tables and plots from the sign-off values
+# Datasheet tables and plots, and the README results table, from the sign-off values
 # ==============================================================================
 
 import argparse
@@ -327,6 +327,40 @@ def layout_table(sizes):
     return markdown_table(header, lines)
 
 
+README_HEADER = ["Row", "Run", "Netlist", "Limit", "Worst", "Worst at", "Typical", "Status"]
+
+
+def read_pending(path):
+    """Row names of the pending list's spec keys (NAME:spec:ROW)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    names = set()
+    for line in lines:
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def readme_table(rows, values, netlist, pending):
+    """Worst over the row's corners with its corner, the typical value and the status."""
+    lines = []
+    order = [name for name in CHARACTERISTICS if name in rows] + [name for name in rows if name not in CHARACTERISTICS]
+    for name in order:
+        row = rows[name]
+        summary = summarise(row, values)
+        unit = f" {row['unit']}" if row["unit"] else ""
+        worst_value, where = summary["worst"] if summary["worst"] else (None, NOT_RUN)
+        typical = number(summary["typical"]) + unit if "tt" in row["corners"] else ""
+        state = status(row, summary) + " (pending)" * (name in pending)
+        lines.append([first_sentence(row["about"]), row["bench"], netlist.get(name, NOT_RUN),
+                      limit_text(row) + unit, number(worst_value) + unit, where, typical, state])
+    return markdown_table(README_HEADER, lines)
+
+
 def replace_block(text, name, lines):
     begin, end = MARK.format(name=name, end="begin"), MARK.format(name=name, end="end")
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
@@ -598,6 +632,8 @@ def arguments(argv):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--pending", default="signoff/pending")
     return parser.parse_args(argv)
 
 
@@ -651,6 +687,10 @@ def main(argv):
 
     datasheet.write_text(text)
     print(f"datasheet: wrote {shown(datasheet)} from {len(paths)} values files")
+    readme = ROOT / args.readme
+    pending = read_pending(ROOT / args.pending)
+    readme.write_text(replace_block(readme.read_text(), "results", readme_table(rows, values, netlist, pending)))
+    print(f"datasheet: wrote the results table of {shown(readme)}")
     for failure in failures:
         print(f"datasheet: FAILED: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -285,3 +285,40 @@ def test_one_corner_row_with_a_spread_keeps_it(config, tmp_path):
 def test_parameter_is_the_first_sentence():
     assert datasheet.first_sentence("Peaking, codes 0 and 15. A two-pole loop") == "Peaking, codes 0 and 15"
     assert datasheet.first_sentence("LP DC error 1.2 to 2 ms after power-up") == "LP DC error 1.2 to 2 ms after power-up"
+
+
+# ------------------------------------------------------------------------------
+# README results table and the pending list
+# ------------------------------------------------------------------------------
+def readme_lines(config, values, pending=()):
+    rows, _ = config
+    table = datasheet.readme_table(rows, values, {}, set(pending))
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]] for line in table[2:]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_readme_gives_the_worst_with_its_corner(config, tmp_path, order):
+    lines = ["margin,tt,62.5,deg,schematic", "margin,ss_cold,48.0,deg,schematic",
+             "margin,ff_hot,46.0,deg,schematic"][::order]
+    table = readme_lines(config, load(write_run(tmp_path / "run", lines), config))
+    # Run, Netlist, Limit, Worst, Worst at, Typical, Status
+    assert table["Phase margin"][2:] == ["at least 45 deg", "46.00 deg", "ff_hot", "62.50 deg", "met"]
+
+
+def test_readme_marks_a_pending_miss(config, tmp_path):
+    lines = ["margin,tt,44.0,deg,schematic", "margin,ss_cold,48.0,deg,schematic",
+             "margin,ff_hot,51.0,deg,schematic"]
+    values = load(write_run(tmp_path / "run", lines), config)
+    assert readme_lines(config, values)["Phase margin"][-1] == "missed"
+    assert readme_lines(config, values, ["margin"])["Phase margin"][-1] == "missed (pending)"
+
+
+def test_pending_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("biquad:spec:margin   reason\nbiquad:faults   not built\n\nbiquad:spec:q_low  reason\n")
+    assert datasheet.read_pending(path) == {"margin", "q_low"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.read_pending(tmp_path / "pending")
