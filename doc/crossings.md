@@ -23,51 +23,51 @@ The rows of this bench at each crossed corner are listed below.
 
 | Corner | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| sf_cold | LP f0 at code 0 | at most 30 | 18.302 | kHz | sf_cold | met on the schematic |
-| sf_cold | LP f0 at code 15 | at least 80 | 138.28 | kHz | sf_cold | met on the schematic |
-| sf_cold | Q at code 0 | at least 0.6, at most 0.85 | 0.69676 |  | sf_cold | met on the schematic |
-| sf_cold | Q at code 15 | at least 0.6, at most 0.85 | 0.79679 |  | sf_cold | met on the schematic |
-| sf_hot | LP f0 at code 0 | at most 30 | 14.648 | kHz | sf_hot | met on the schematic |
-| sf_hot | LP f0 at code 15 | at least 80 | 108.44 | kHz | sf_hot | met on the schematic |
-| sf_hot | Q at code 0 | at least 0.6, at most 0.85 | 0.70348 |  | sf_hot | met on the schematic |
-| sf_hot | Q at code 15 | at least 0.6, at most 0.85 | 0.82284 |  | sf_hot | met on the schematic |
-| fs_cold | LP f0 at code 0 | at most 30 | 18.214 | kHz | fs_cold | met on the schematic |
-| fs_cold | LP f0 at code 15 | at least 80 | 139.11 | kHz | fs_cold | met on the schematic |
-| fs_cold | Q at code 0 | at least 0.6, at most 0.85 | 0.69383 |  | fs_cold | met on the schematic |
-| fs_cold | Q at code 15 | at least 0.6, at most 0.85 | 0.80103 |  | fs_cold | met on the schematic |
-| fs_hot | LP f0 at code 0 | at most 30 | 14.443 | kHz | fs_hot | met on the schematic |
-| fs_hot | LP f0 at code 15 | at least 80 | 109.04 | kHz | fs_hot | met on the schematic |
-| fs_hot | Q at code 0 | at least 0.6, at most 0.85 | 0.70315 |  | fs_hot | met on the schematic |
-| fs_hot | Q at code 15 | at least 0.6, at most 0.85 | 0.822 |  | fs_hot | met on the schematic |
-| ss_cold_highcap | LP f0 at code 0 | at most 30 | 15.376 | kHz | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | LP f0 at code 15 | at least 80 | 121.02 | kHz | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | Q at code 0 | at least 0.6, at most 0.85 | 0.68146 |  | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | Q at code 15 | at least 0.6, at most 0.85 | 0.7725 |  | ss_cold_highcap | met on the schematic |
-| ss_hot_lowcap | LP f0 at code 0 | at most 30 | 14.992 | kHz | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | LP f0 at code 15 | at least 80 | 115.35 | kHz | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | Q at code 0 | at least 0.6, at most 0.85 | 0.70478 |  | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | Q at code 15 | at least 0.6, at most 0.85 | 0.83979 |  | ss_hot_lowcap | met on the schematic |
-| ff_hot_highcap | LP f0 at code 0 | at most 30 | 14.571 | kHz | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | LP f0 at code 15 | at least 80 | 104 | kHz | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | Q at code 0 | at least 0.6, at most 0.85 | 0.70441 |  | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | Q at code 15 | at least 0.6, at most 0.85 | 0.80215 |  | ff_hot_highcap | met on the schematic |
-| ff_hot_lowv_lowcap | LP f0 at code 0 | at most 30 | 17.417 | kHz | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | LP f0 at code 15 | at least 80 | 123.68 | kHz | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | Q at code 0 | at least 0.6, at most 0.85 | 0.72444 |  | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | Q at code 15 | at least 0.6, at most 0.85 | 0.8509 |  | ff_hot_lowv_lowcap | missed on the schematic |
+| sf_cold | LP f0 at code 0 | at most 30 | 18.408 | kHz | sf_cold | met on the schematic |
+| sf_cold | LP f0 at code 15 | at least 80 | 139.19 | kHz | sf_cold | met on the schematic |
+| sf_cold | Q at code 0 | at least 0.6, at most 0.85 | 0.68296 |  | sf_cold | met on the schematic |
+| sf_cold | Q at code 15 | at least 0.6, at most 0.85 | 0.73565 |  | sf_cold | met on the schematic |
+| sf_hot | LP f0 at code 0 | at most 30 | 14.726 | kHz | sf_hot | met on the schematic |
+| sf_hot | LP f0 at code 15 | at least 80 | 109.1 | kHz | sf_hot | met on the schematic |
+| sf_hot | Q at code 0 | at least 0.6, at most 0.85 | 0.68919 |  | sf_hot | met on the schematic |
+| sf_hot | Q at code 15 | at least 0.6, at most 0.85 | 0.75194 |  | sf_hot | met on the schematic |
+| fs_cold | LP f0 at code 0 | at most 30 | 18.299 | kHz | fs_cold | met on the schematic |
+| fs_cold | LP f0 at code 15 | at least 80 | 139.85 | kHz | fs_cold | met on the schematic |
+| fs_cold | Q at code 0 | at least 0.6, at most 0.85 | 0.68178 |  | fs_cold | met on the schematic |
+| fs_cold | Q at code 15 | at least 0.6, at most 0.85 | 0.74042 |  | fs_cold | met on the schematic |
+| fs_hot | LP f0 at code 0 | at most 30 | 14.519 | kHz | fs_hot | met on the schematic |
+| fs_hot | LP f0 at code 15 | at least 80 | 109.62 | kHz | fs_hot | met on the schematic |
+| fs_hot | Q at code 0 | at least 0.6, at most 0.85 | 0.68936 |  | fs_hot | met on the schematic |
+| fs_hot | Q at code 15 | at least 0.6, at most 0.85 | 0.75469 |  | fs_hot | met on the schematic |
+| ss_cold_highcap | LP f0 at code 0 | at most 30 | 15.472 | kHz | ss_cold_highcap | met on the schematic |
+| ss_cold_highcap | LP f0 at code 15 | at least 80 | 122.05 | kHz | ss_cold_highcap | met on the schematic |
+| ss_cold_highcap | Q at code 0 | at least 0.6, at most 0.85 | 0.66842 |  | ss_cold_highcap | met on the schematic |
+| ss_cold_highcap | Q at code 15 | at least 0.6, at most 0.85 | 0.71805 |  | ss_cold_highcap | met on the schematic |
+| ss_hot_lowcap | LP f0 at code 0 | at most 30 | 15.063 | kHz | ss_hot_lowcap | met on the schematic |
+| ss_hot_lowcap | LP f0 at code 15 | at least 80 | 115.86 | kHz | ss_hot_lowcap | met on the schematic |
+| ss_hot_lowcap | Q at code 0 | at least 0.6, at most 0.85 | 0.69143 |  | ss_hot_lowcap | met on the schematic |
+| ss_hot_lowcap | Q at code 15 | at least 0.6, at most 0.85 | 0.76935 |  | ss_hot_lowcap | met on the schematic |
+| ff_hot_highcap | LP f0 at code 0 | at most 30 | 14.67 | kHz | ff_hot_highcap | met on the schematic |
+| ff_hot_highcap | LP f0 at code 15 | at least 80 | 104.81 | kHz | ff_hot_highcap | met on the schematic |
+| ff_hot_highcap | Q at code 0 | at least 0.6, at most 0.85 | 0.68829 |  | ff_hot_highcap | met on the schematic |
+| ff_hot_highcap | Q at code 15 | at least 0.6, at most 0.85 | 0.73514 |  | ff_hot_highcap | met on the schematic |
+| ff_hot_lowv_lowcap | LP f0 at code 0 | at most 30 | 17.517 | kHz | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | LP f0 at code 15 | at least 80 | 123.95 | kHz | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | Q at code 0 | at least 0.6, at most 0.85 | 0.70836 |  | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | Q at code 15 | at least 0.6, at most 0.85 | 0.77662 |  | ff_hot_lowv_lowcap | met on the schematic |
 
 The figures that the bench printed are listed below.
 
 | Corner | Figures |
 |---|---|
-| sf_cold | f0_code0_hz=18302, gain_f0_code0=0.69321, gain_ref_code0=0.99491, f0_code0_khz=18.302, q_code0=0.69676, f0_code8_hz=85131, gain_f0_code8=0.73383, gain_ref_code8=0.99724, f0_code8_khz=85.131, q_code8=0.73586, f0_code15_hz=1.3828e+05, gain_f0_code15=0.79478, gain_ref_code15=0.99748, f0_code15_khz=138.28, q_code15=0.79679 |
-| sf_hot | f0_code0_hz=14648, gain_f0_code0=0.69871, gain_ref_code0=0.99322, f0_code0_khz=14.648, q_code0=0.70348, f0_code8_hz=67071, gain_f0_code8=0.74963, gain_ref_code8=0.99687, f0_code8_khz=67.071, q_code8=0.75198, f0_code15_hz=1.0844e+05, gain_f0_code15=0.8205, gain_ref_code15=0.99715, f0_code15_khz=108.44, q_code15=0.82284 |
-| fs_cold | f0_code0_hz=18214, gain_f0_code0=0.69004, gain_ref_code0=0.99455, f0_code0_khz=18.214, q_code0=0.69383, f0_code8_hz=85421, gain_f0_code8=0.73657, gain_ref_code8=0.99734, f0_code8_khz=85.421, q_code8=0.73854, f0_code15_hz=1.3911e+05, gain_f0_code15=0.79912, gain_ref_code15=0.99761, f0_code15_khz=139.11, q_code15=0.80103 |
-| fs_hot | f0_code0_hz=14443, gain_f0_code0=0.69881, gain_ref_code0=0.99382, f0_code0_khz=14.443, q_code0=0.70315, f0_code8_hz=67206, gain_f0_code8=0.74984, gain_ref_code8=0.9971, f0_code8_khz=67.206, q_code8=0.75202, f0_code15_hz=1.0904e+05, gain_f0_code15=0.8198, gain_ref_code15=0.99733, f0_code15_khz=109.04, q_code15=0.822 |
-| ss_cold_highcap | f0_code0_hz=15376, gain_f0_code0=0.67812, gain_ref_code0=0.9951, f0_code0_khz=15.376, q_code0=0.68146, f0_code8_hz=73701, gain_f0_code8=0.7143, gain_ref_code8=0.99727, f0_code8_khz=73.701, q_code8=0.71625, f0_code15_hz=1.2102e+05, gain_f0_code15=0.77055, gain_ref_code15=0.99748, f0_code15_khz=121.02, q_code15=0.7725 |
-| ss_hot_lowcap | f0_code0_hz=14992, gain_f0_code0=0.70117, gain_ref_code0=0.99488, f0_code0_khz=14.992, q_code0=0.70478, f0_code8_hz=71061, gain_f0_code8=0.75786, gain_ref_code8=0.9971, f0_code8_khz=71.061, q_code8=0.76006, f0_code15_hz=1.1535e+05, gain_f0_code15=0.83744, gain_ref_code15=0.9972, f0_code15_khz=115.35, q_code15=0.83979 |
-| ff_hot_highcap | f0_code0_hz=14571, gain_f0_code0=0.69753, gain_ref_code0=0.99023, f0_code0_khz=14.571, q_code0=0.70441, f0_code8_hz=64395, gain_f0_code8=0.7402, gain_ref_code8=0.99635, f0_code8_khz=64.395, q_code8=0.74291, f0_code15_hz=1.04e+05, gain_f0_code15=0.7997, gain_ref_code15=0.99694, f0_code15_khz=104, q_code15=0.80215 |
-| ff_hot_lowv_lowcap | f0_code0_hz=17417, gain_f0_code0=0.71762, gain_ref_code0=0.99057, f0_code0_khz=17.417, q_code0=0.72444, f0_code8_hz=76810, gain_f0_code8=0.77255, gain_ref_code8=0.99617, f0_code8_khz=76.81, q_code8=0.77552, f0_code15_hz=1.2368e+05, gain_f0_code15=0.84806, gain_ref_code15=0.99667, f0_code15_khz=123.68, q_code15=0.8509 |
+| sf_cold | f0_code0_hz=18408, gain_f0_code0=0.67943, gain_ref_code0=0.99483, f0_code0_khz=18.408, q_code0=0.68296, f0_code8_hz=85620, gain_f0_code8=0.69674, gain_ref_code8=0.99721, f0_code8_khz=85.62, q_code8=0.69868, f0_code15_hz=1.3919e+05, gain_f0_code15=0.73377, gain_ref_code15=0.99745, f0_code15_khz=139.19, q_code15=0.73565 |
+| sf_hot | f0_code0_hz=14726, gain_f0_code0=0.68444, gain_ref_code0=0.99311, f0_code0_khz=14.726, q_code0=0.68919, f0_code8_hz=67420, gain_f0_code8=0.70741, gain_ref_code8=0.99684, f0_code8_khz=67.42, q_code8=0.70965, f0_code15_hz=1.091e+05, gain_f0_code15=0.74978, gain_ref_code15=0.99712, f0_code15_khz=109.1, q_code15=0.75194 |
+| fs_cold | f0_code0_hz=18299, gain_f0_code0=0.67802, gain_ref_code0=0.99447, f0_code0_khz=18.299, q_code0=0.68178, f0_code8_hz=85824, gain_f0_code8=0.70044, gain_ref_code8=0.9973, f0_code8_khz=85.824, q_code8=0.70233, f0_code15_hz=1.3985e+05, gain_f0_code15=0.73863, gain_ref_code15=0.99758, f0_code15_khz=139.85, q_code15=0.74042 |
+| fs_hot | f0_code0_hz=14519, gain_f0_code0=0.68502, gain_ref_code0=0.99371, f0_code0_khz=14.519, q_code0=0.68936, f0_code8_hz=67537, gain_f0_code8=0.70938, gain_ref_code8=0.99707, f0_code8_khz=67.537, q_code8=0.71146, f0_code15_hz=1.0962e+05, gain_f0_code15=0.75265, gain_ref_code15=0.9973, f0_code15_khz=109.62, q_code15=0.75469 |
+| ss_cold_highcap | f0_code0_hz=15472, gain_f0_code0=0.66507, gain_ref_code0=0.995, f0_code0_khz=15.472, q_code0=0.66842, f0_code8_hz=74213, gain_f0_code8=0.68071, gain_ref_code8=0.99724, f0_code8_khz=74.213, q_code8=0.68259, f0_code15_hz=1.2205e+05, gain_f0_code15=0.71622, gain_ref_code15=0.99745, f0_code15_khz=122.05, q_code15=0.71805 |
+| ss_hot_lowcap | f0_code0_hz=15063, gain_f0_code0=0.68782, gain_ref_code0=0.99477, f0_code0_khz=15.063, q_code0=0.69143, f0_code8_hz=71317, gain_f0_code8=0.71604, gain_ref_code8=0.99706, f0_code8_khz=71.317, q_code8=0.71815, f0_code15_hz=1.1586e+05, gain_f0_code15=0.76717, gain_ref_code15=0.99717, f0_code15_khz=115.86, q_code15=0.76935 |
+| ff_hot_highcap | f0_code0_hz=14670, gain_f0_code0=0.68148, gain_ref_code0=0.99011, f0_code0_khz=14.67, q_code0=0.68829, f0_code8_hz=64869, gain_f0_code8=0.69894, gain_ref_code8=0.99632, f0_code8_khz=64.869, q_code8=0.70153, f0_code15_hz=1.0481e+05, gain_f0_code15=0.73287, gain_ref_code15=0.99691, f0_code15_khz=104.81, q_code15=0.73514 |
+| ff_hot_lowv_lowcap | f0_code0_hz=17517, gain_f0_code0=0.70161, gain_ref_code0=0.99047, f0_code0_khz=17.517, q_code0=0.70836, f0_code8_hz=77090, gain_f0_code8=0.72885, gain_ref_code8=0.99613, f0_code8_khz=77.09, q_code8=0.73168, f0_code15_hz=1.2395e+05, gain_f0_code15=0.77401, gain_ref_code15=0.99664, f0_code15_khz=123.95, q_code15=0.77662 |
 
 ## 2 headroom, vdiba (buffer swing and THD)
 
@@ -75,35 +75,35 @@ The rows of this bench at each crossed corner are listed below.
 
 | Corner | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| sf_cold | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160.16 | mV | sf_cold temp=-40 vdd=1.08 | met on the schematic |
-| sf_cold | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -33.388 | dB | sf_cold | missed on the schematic |
-| sf_hot | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160.16 | mV | sf_hot temp=-40 vdd=1.08 | met on the schematic |
-| sf_hot | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -32.602 | dB | sf_hot | missed on the schematic |
+| sf_cold | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160 | mV | sf_cold temp=-40 vdd=1.08 | met on the schematic |
+| sf_cold | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -33.383 | dB | sf_cold | missed on the schematic |
+| sf_hot | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160 | mV | sf_hot temp=-40 vdd=1.08 | met on the schematic |
+| sf_hot | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -32.598 | dB | sf_hot | missed on the schematic |
 | fs_cold | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160.76 | mV | fs_cold temp=-40 vdd=1.08 | met on the schematic |
-| fs_cold | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -33.545 | dB | fs_cold | missed on the schematic |
+| fs_cold | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -33.537 | dB | fs_cold | missed on the schematic |
 | fs_hot | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 160.76 | mV | fs_hot temp=-40 vdd=1.08 | met on the schematic |
-| fs_hot | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -34.997 | dB | fs_hot | missed on the schematic |
-| ss_cold_highcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 158.59 | mV | ss_cold_highcap temp=-40 vdd=1.08 | met on the schematic |
-| ss_cold_highcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -32.936 | dB | ss_cold_highcap | missed on the schematic |
-| ss_hot_lowcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 158.59 | mV | ss_hot_lowcap temp=-40 vdd=1.08 | met on the schematic |
-| ss_hot_lowcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -34.739 | dB | ss_hot_lowcap | missed on the schematic |
-| ff_hot_highcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 161.89 | mV | ff_hot_highcap temp=-40 vdd=1.08 | met on the schematic |
-| ff_hot_highcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -30.68 | dB | ff_hot_highcap | missed on the schematic |
-| ff_hot_lowv_lowcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 161.89 | mV | ff_hot_lowv_lowcap temp=-40 vdd=1.08 | met on the schematic |
-| ff_hot_lowv_lowcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -30.38 | dB | ff_hot_lowv_lowcap | missed on the schematic |
+| fs_hot | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -34.991 | dB | fs_hot | missed on the schematic |
+| ss_cold_highcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 158.6 | mV | ss_cold_highcap temp=-40 vdd=1.08 | met on the schematic |
+| ss_cold_highcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -32.929 | dB | ss_cold_highcap | missed on the schematic |
+| ss_hot_lowcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 158.48 | mV | ss_hot_lowcap temp=-40 vdd=1.08 | met on the schematic |
+| ss_hot_lowcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -34.733 | dB | ss_hot_lowcap | missed on the schematic |
+| ff_hot_highcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 161.94 | mV | ff_hot_highcap temp=-40 vdd=1.08 | met on the schematic |
+| ff_hot_highcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -30.673 | dB | ff_hot_highcap | missed on the schematic |
+| ff_hot_lowv_lowcap | Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C | at least 120 | 161.94 | mV | ff_hot_lowv_lowcap temp=-40 vdd=1.08 | met on the schematic |
+| ff_hot_lowv_lowcap | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 | at most -45 | -30.379 | dB | ff_hot_lowv_lowcap | missed on the schematic |
 
 The figures that the bench printed are listed below.
 
 | Corner | Figures |
 |---|---|
-| sf_cold | vcm_code0=0.61386, zq_code0=0.46277, gain_code0=1.2135, zdown_code0=0.62311, zup_code0=0.19293, wdown_code0=0.45254, wup_code0=0.89613, down_code0_mv=161.31, up_code0_mv=282.28, swing_code0_mv=161.31, tail_code0_mv=111.66, vds_in_code0_mv=502.19, supply_code0_ua=2.1527, beta_code0=1.2127, bw_code0_hz=1.8644e+05, bw_code0_khz=186.44, vcm_code15=0.61386, zq_code15=0.45936, gain_code15=1.2077, zdown_code15=0.61967, zup_code15=0.15491, wdown_code15=0.4537, wup_code15=0.92671, down_code15_mv=160.16, up_code15_mv=312.85, swing_code15_mv=160.16, tail_code15_mv=108.69, vds_in_code15_mv=505.16, supply_code15_ua=14.788, beta_code15=1.2076 and 8 more |
-| sf_hot | vcm_code0=0.61386, zq_code0=0.46277, gain_code0=1.2135, zdown_code0=0.62311, zup_code0=0.19293, wdown_code0=0.45254, wup_code0=0.89613, down_code0_mv=161.31, up_code0_mv=282.28, swing_code0_mv=161.31, tail_code0_mv=111.66, vds_in_code0_mv=502.19, supply_code0_ua=2.1527, beta_code0=1.2127, bw_code0_hz=1.8644e+05, bw_code0_khz=186.44, vcm_code15=0.61386, zq_code15=0.45936, gain_code15=1.2077, zdown_code15=0.61967, zup_code15=0.15491, wdown_code15=0.4537, wup_code15=0.92671, down_code15_mv=160.16, up_code15_mv=312.85, swing_code15_mv=160.16, tail_code15_mv=108.69, vds_in_code15_mv=505.16, supply_code15_ua=14.788, beta_code15=1.2076 and 8 more |
-| fs_cold | vcm_code0=0.56275, zq_code0=0.38667, gain_code0=1.2414, zdown_code0=0.5448, zup_code0=-0.228, wdown_code0=0.40034, wup_code0=0.87086, down_code0_mv=162.41, up_code0_mv=308.11, swing_code0_mv=162.41, tail_code0_mv=85.13, vds_in_code0_mv=477.62, supply_code0_ua=2.205, beta_code0=1.2403, bw_code0_hz=1.8574e+05, bw_code0_khz=185.74, vcm_code15=0.56275, zq_code15=0.38522, gain_code15=1.2392, zdown_code15=0.54165, zup_code15=0.056604, wdown_code15=0.40199, wup_code15=0.9016, down_code15_mv=160.76, up_code15_mv=338.85, swing_code15_mv=160.76, tail_code15_mv=83.929, vds_in_code15_mv=478.82, supply_code15_ua=14.399, beta_code15=1.2391 and 8 more |
-| fs_hot | vcm_code0=0.56275, zq_code0=0.38667, gain_code0=1.2414, zdown_code0=0.5448, zup_code0=-0.228, wdown_code0=0.40034, wup_code0=0.87086, down_code0_mv=162.41, up_code0_mv=308.11, swing_code0_mv=162.41, tail_code0_mv=85.13, vds_in_code0_mv=477.62, supply_code0_ua=2.205, beta_code0=1.2403, bw_code0_hz=1.8574e+05, bw_code0_khz=185.74, vcm_code15=0.56275, zq_code15=0.38522, gain_code15=1.2392, zdown_code15=0.54165, zup_code15=0.056604, wdown_code15=0.40199, wup_code15=0.9016, down_code15_mv=160.76, up_code15_mv=338.85, swing_code15_mv=160.76, tail_code15_mv=83.929, vds_in_code15_mv=478.82, supply_code15_ua=14.399, beta_code15=1.2391 and 8 more |
-| ss_cold_highcap | vcm_code0=0.53821, zq_code0=0.48407, gain_code0=1.2096, zdown_code0=0.643, zup_code0=-0.218, wdown_code0=0.37962, wup_code0=0.8681, down_code0_mv=158.6, up_code0_mv=329.89, swing_code0_mv=158.6, tail_code0_mv=108.61, vds_in_code0_mv=429.6, supply_code0_ua=2.0869, beta_code0=1.2091, bw_code0_hz=1.8486e+05, bw_code0_khz=184.86, vcm_code15=0.53821, zq_code15=0.48006, gain_code15=1.2061, zdown_code15=0.63958, zup_code15=0.12325, wdown_code15=0.37954, wup_code15=0.89987, down_code15_mv=158.67, up_code15_mv=361.66, swing_code15_mv=158.67, tail_code15_mv=105.16, vds_in_code15_mv=433.06, supply_code15_ua=14.535, beta_code15=1.206 and 8 more |
-| ss_hot_lowcap | vcm_code0=0.53821, zq_code0=0.48407, gain_code0=1.2096, zdown_code0=0.643, zup_code0=-0.218, wdown_code0=0.37962, wup_code0=0.8681, down_code0_mv=158.6, up_code0_mv=329.89, swing_code0_mv=158.6, tail_code0_mv=108.61, vds_in_code0_mv=429.6, supply_code0_ua=2.0869, beta_code0=1.2091, bw_code0_hz=1.8494e+05, bw_code0_khz=184.94, vcm_code15=0.53821, zq_code15=0.48006, gain_code15=1.2061, zdown_code15=0.63958, zup_code15=0.12325, wdown_code15=0.37954, wup_code15=0.89987, down_code15_mv=158.67, up_code15_mv=361.66, swing_code15_mv=158.67, tail_code15_mv=105.16, vds_in_code15_mv=433.06, supply_code15_ua=14.535, beta_code15=1.206 and 8 more |
-| ff_hot_highcap | vcm_code0=0.64005, zq_code0=0.36646, gain_code0=1.2448, zdown_code0=0.52592, zup_code0=0.10778, wdown_code0=0.47511, wup_code0=0.92157, down_code0_mv=164.94, up_code0_mv=281.52, swing_code0_mv=164.94, tail_code0_mv=88.505, vds_in_code0_mv=551.54, supply_code0_ua=2.2934, beta_code0=1.2424, bw_code0_hz=1.8736e+05, bw_code0_khz=187.36, vcm_code15=0.64005, zq_code15=0.36531, gain_code15=1.2404, zdown_code15=0.52233, zup_code15=0.083293, wdown_code15=0.47816, wup_code15=0.93436, down_code15_mv=161.89, up_code15_mv=294.31, swing_code15_mv=161.89, tail_code15_mv=87.537, vds_in_code15_mv=552.51, supply_code15_ua=14.75, beta_code15=1.2402 and 8 more |
-| ff_hot_lowv_lowcap | vcm_code0=0.64005, zq_code0=0.36646, gain_code0=1.2448, zdown_code0=0.52592, zup_code0=0.10778, wdown_code0=0.47511, wup_code0=0.92157, down_code0_mv=164.94, up_code0_mv=281.52, swing_code0_mv=164.94, tail_code0_mv=88.505, vds_in_code0_mv=551.54, supply_code0_ua=2.2934, beta_code0=1.2424, bw_code0_hz=1.8746e+05, bw_code0_khz=187.46, vcm_code15=0.64005, zq_code15=0.36531, gain_code15=1.2404, zdown_code15=0.52233, zup_code15=0.083293, wdown_code15=0.47816, wup_code15=0.93436, down_code15_mv=161.89, up_code15_mv=294.31, swing_code15_mv=161.89, tail_code15_mv=87.537, vds_in_code15_mv=552.51, supply_code15_ua=14.75, beta_code15=1.2402 and 8 more |
+| sf_cold | vcm_code0=0.61386, zq_code0=0.46277, gain_code0=1.2135, zdown_code0=0.62291, zup_code0=0.1928, wdown_code0=0.45267, wup_code0=0.89621, down_code0_mv=161.19, up_code0_mv=282.36, swing_code0_mv=161.19, tail_code0_mv=111.66, vds_in_code0_mv=502.19, supply_code0_ua=2.1527, beta_code0=1.2127, bw_code0_hz=1.8623e+05, bw_code0_khz=186.23, vcm_code15=0.61386, zq_code15=0.45936, gain_code15=1.2077, zdown_code15=0.6194, zup_code15=0.15594, wdown_code15=0.45386, wup_code15=0.92609, down_code15_mv=160, up_code15_mv=312.23, swing_code15_mv=160, tail_code15_mv=108.69, vds_in_code15_mv=505.16, supply_code15_ua=14.788, beta_code15=1.2076 and 8 more |
+| sf_hot | vcm_code0=0.61386, zq_code0=0.46277, gain_code0=1.2135, zdown_code0=0.62291, zup_code0=0.1928, wdown_code0=0.45267, wup_code0=0.89621, down_code0_mv=161.19, up_code0_mv=282.36, swing_code0_mv=161.19, tail_code0_mv=111.66, vds_in_code0_mv=502.19, supply_code0_ua=2.1527, beta_code0=1.2127, bw_code0_hz=1.8623e+05, bw_code0_khz=186.23, vcm_code15=0.61386, zq_code15=0.45936, gain_code15=1.2077, zdown_code15=0.6194, zup_code15=0.15594, wdown_code15=0.45386, wup_code15=0.92609, down_code15_mv=160, up_code15_mv=312.23, swing_code15_mv=160, tail_code15_mv=108.69, vds_in_code15_mv=505.16, supply_code15_ua=14.788, beta_code15=1.2076 and 8 more |
+| fs_cold | vcm_code0=0.56275, zq_code0=0.38667, gain_code0=1.2412, zdown_code0=0.54481, zup_code0=-0.228, wdown_code0=0.40033, wup_code0=0.87095, down_code0_mv=162.42, up_code0_mv=308.2, swing_code0_mv=162.42, tail_code0_mv=85.13, vds_in_code0_mv=477.62, supply_code0_ua=2.2051, beta_code0=1.2403, bw_code0_hz=1.8552e+05, bw_code0_khz=185.52, vcm_code15=0.56275, zq_code15=0.38522, gain_code15=1.2392, zdown_code15=0.54165, zup_code15=0.056572, wdown_code15=0.40199, wup_code15=0.90158, down_code15_mv=160.76, up_code15_mv=338.83, swing_code15_mv=160.76, tail_code15_mv=83.929, vds_in_code15_mv=478.82, supply_code15_ua=14.399, beta_code15=1.2391 and 8 more |
+| fs_hot | vcm_code0=0.56275, zq_code0=0.38667, gain_code0=1.2412, zdown_code0=0.54481, zup_code0=-0.228, wdown_code0=0.40033, wup_code0=0.87095, down_code0_mv=162.42, up_code0_mv=308.2, swing_code0_mv=162.42, tail_code0_mv=85.13, vds_in_code0_mv=477.62, supply_code0_ua=2.2051, beta_code0=1.2403, bw_code0_hz=1.8552e+05, bw_code0_khz=185.52, vcm_code15=0.56275, zq_code15=0.38522, gain_code15=1.2392, zdown_code15=0.54165, zup_code15=0.056572, wdown_code15=0.40199, wup_code15=0.90158, down_code15_mv=160.76, up_code15_mv=338.83, swing_code15_mv=160.76, tail_code15_mv=83.929, vds_in_code15_mv=478.82, supply_code15_ua=14.399, beta_code15=1.2391 and 8 more |
+| ss_cold_highcap | vcm_code0=0.53821, zq_code0=0.48407, gain_code0=1.2094, zdown_code0=0.64301, zup_code0=-0.218, wdown_code0=0.37961, wup_code0=0.86815, down_code0_mv=158.6, up_code0_mv=329.94, swing_code0_mv=158.6, tail_code0_mv=108.61, vds_in_code0_mv=429.6, supply_code0_ua=2.0869, beta_code0=1.2091, bw_code0_hz=1.8464e+05, bw_code0_khz=184.64, vcm_code15=0.53821, zq_code15=0.48006, gain_code15=1.206, zdown_code15=0.63946, zup_code15=0.12279, wdown_code15=0.37961, wup_code15=0.90026, down_code15_mv=158.6, up_code15_mv=362.04, swing_code15_mv=158.6, tail_code15_mv=105.16, vds_in_code15_mv=433.06, supply_code15_ua=14.535, beta_code15=1.206 and 8 more |
+| ss_hot_lowcap | vcm_code0=0.53821, zq_code0=0.48407, gain_code0=1.2095, zdown_code0=0.64281, zup_code0=-0.218, wdown_code0=0.37973, wup_code0=0.86815, down_code0_mv=158.48, up_code0_mv=329.94, swing_code0_mv=158.48, tail_code0_mv=108.61, vds_in_code0_mv=429.6, supply_code0_ua=2.0869, beta_code0=1.2091, bw_code0_hz=1.8473e+05, bw_code0_khz=184.73, vcm_code15=0.53821, zq_code15=0.48006, gain_code15=1.206, zdown_code15=0.63946, zup_code15=0.12279, wdown_code15=0.37961, wup_code15=0.90026, down_code15_mv=158.6, up_code15_mv=362.04, swing_code15_mv=158.6, tail_code15_mv=105.16, vds_in_code15_mv=433.06, supply_code15_ua=14.535, beta_code15=1.206 and 8 more |
+| ff_hot_highcap | vcm_code0=0.64005, zq_code0=0.36646, gain_code0=1.2446, zdown_code0=0.52593, zup_code0=0.10775, wdown_code0=0.4751, wup_code0=0.9216, down_code0_mv=164.95, up_code0_mv=281.55, swing_code0_mv=164.95, tail_code0_mv=88.505, vds_in_code0_mv=551.54, supply_code0_ua=2.2934, beta_code0=1.2424, bw_code0_hz=1.8715e+05, bw_code0_khz=187.15, vcm_code15=0.64005, zq_code15=0.36531, gain_code15=1.2404, zdown_code15=0.52241, zup_code15=0.082702, wdown_code15=0.47811, wup_code15=0.93473, down_code15_mv=161.94, up_code15_mv=294.68, swing_code15_mv=161.94, tail_code15_mv=87.537, vds_in_code15_mv=552.51, supply_code15_ua=14.75, beta_code15=1.2402 and 8 more |
+| ff_hot_lowv_lowcap | vcm_code0=0.64005, zq_code0=0.36646, gain_code0=1.2446, zdown_code0=0.52593, zup_code0=0.10775, wdown_code0=0.4751, wup_code0=0.9216, down_code0_mv=164.95, up_code0_mv=281.55, swing_code0_mv=164.95, tail_code0_mv=88.505, vds_in_code0_mv=551.54, supply_code0_ua=2.2934, beta_code0=1.2424, bw_code0_hz=1.8725e+05, bw_code0_khz=187.25, vcm_code15=0.64005, zq_code15=0.36531, gain_code15=1.2404, zdown_code15=0.52241, zup_code15=0.082702, wdown_code15=0.47811, wup_code15=0.93473, down_code15_mv=161.94, up_code15_mv=294.68, swing_code15_mv=161.94, tail_code15_mv=87.537, vds_in_code15_mv=552.51, supply_code15_ua=14.75, beta_code15=1.2402 and 8 more |
 
 ## 3 qfg, vdiba (QF gates)
 
@@ -111,51 +111,51 @@ The rows of this bench at each crossed corner are listed below.
 
 | Corner | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| sf_cold | QFG low-frequency corner | at most 100 | 22.821 | Hz | sf_cold | met on the schematic |
+| sf_cold | QFG low-frequency corner | at most 100 | 22.817 | Hz | sf_cold | met on the schematic |
 | sf_cold | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0659 |  | sf_cold | met on the schematic |
-| sf_cold | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 3.3962 | mV | sf_cold | met on the schematic |
-| sf_cold | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 10.761 |  | sf_cold | met on the schematic |
-| sf_hot | QFG low-frequency corner | at most 100 | 33.902 | Hz | sf_hot | met on the schematic |
+| sf_cold | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 3.388 | mV | sf_cold | met on the schematic |
+| sf_cold | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 10.783 |  | sf_cold | met on the schematic |
+| sf_hot | QFG low-frequency corner | at most 100 | 33.894 | Hz | sf_hot | met on the schematic |
 | sf_hot | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0253 |  | sf_hot | met on the schematic |
-| sf_hot | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 3.0827 | mV | sf_hot | met on the schematic |
-| sf_hot | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 32.786 |  | sf_hot | met on the schematic |
-| fs_cold | QFG low-frequency corner | at most 100 | 31.682 | Hz | fs_cold | met on the schematic |
+| sf_hot | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 3.0738 | mV | sf_hot | met on the schematic |
+| sf_hot | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 32.945 |  | sf_hot | met on the schematic |
+| fs_cold | QFG low-frequency corner | at most 100 | 31.674 | Hz | fs_cold | met on the schematic |
 | fs_cold | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.1618 |  | fs_cold | met on the schematic |
-| fs_cold | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 0.91398 | mV | fs_cold | met on the schematic |
-| fs_cold | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 36.659 |  | fs_cold | met on the schematic |
-| fs_hot | QFG low-frequency corner | at most 100 | 26.067 | Hz | fs_hot | met on the schematic |
+| fs_cold | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 0.91431 | mV | fs_cold | met on the schematic |
+| fs_cold | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 36.648 |  | fs_cold | met on the schematic |
+| fs_hot | QFG low-frequency corner | at most 100 | 26.061 | Hz | fs_hot | met on the schematic |
 | fs_hot | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0146 |  | fs_hot | met on the schematic |
-| fs_hot | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.4487 | mV | fs_hot | met on the schematic |
-| fs_hot | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 50.2 |  | fs_hot | met on the schematic |
-| ss_cold_highcap | QFG low-frequency corner | at most 100 | 8.4236 | Hz | ss_cold_highcap | met on the schematic |
+| fs_hot | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.4492 | mV | fs_hot | met on the schematic |
+| fs_hot | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 50.179 |  | fs_hot | met on the schematic |
+| ss_cold_highcap | QFG low-frequency corner | at most 100 | 8.4216 | Hz | ss_cold_highcap | met on the schematic |
 | ss_cold_highcap | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.1463 |  | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.9802 | mV | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 17.412 |  | ss_cold_highcap | met on the schematic |
-| ss_hot_lowcap | QFG low-frequency corner | at most 100 | 12.526 | Hz | ss_hot_lowcap | met on the schematic |
+| ss_cold_highcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.965 | mV | ss_cold_highcap | met on the schematic |
+| ss_cold_highcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 17.53 |  | ss_cold_highcap | met on the schematic |
+| ss_hot_lowcap | QFG low-frequency corner | at most 100 | 12.523 | Hz | ss_hot_lowcap | met on the schematic |
 | ss_hot_lowcap | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0121 |  | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 2.1309 | mV | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 33.926 |  | ss_hot_lowcap | met on the schematic |
-| ff_hot_highcap | QFG low-frequency corner | at most 100 | 67.418 | Hz | ff_hot_highcap | met on the schematic |
+| ss_hot_lowcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 2.1449 | mV | ss_hot_lowcap | met on the schematic |
+| ss_hot_lowcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 33.669 |  | ss_hot_lowcap | met on the schematic |
+| ff_hot_highcap | QFG low-frequency corner | at most 100 | 67.391 | Hz | ff_hot_highcap | met on the schematic |
 | ff_hot_highcap | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0212 |  | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.861 | mV | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 20.663 |  | ff_hot_highcap | met on the schematic |
-| ff_hot_lowv_lowcap | QFG low-frequency corner | at most 100 | 81.113 | Hz | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_highcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 1.8617 | mV | ff_hot_highcap | met on the schematic |
+| ff_hot_highcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 20.658 |  | ff_hot_highcap | met on the schematic |
+| ff_hot_lowv_lowcap | QFG low-frequency corner | at most 100 | 81.092 | Hz | ff_hot_lowv_lowcap | met on the schematic |
 | ff_hot_lowv_lowcap | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller. A tone of peak A moves the QF gate by about A sin(pi/2 (r - 1)/(r + 1)), so 1.25 holds the 100 mV tone's shift under 18 mV | at most 1.25 | 1.0204 |  | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 2.1807 | mV | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 56.263 |  | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | QF gate DC offset from vqf, codes 0 and 15. It moves the pair's sources alike, and 20 mV is a ninth of the 180 mV that the input devices keep between source and drain at ss_cold | at most 20 | 2.1788 | mV | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | at least 10 | 56.267 |  | ff_hot_lowv_lowcap | met on the schematic |
 
 The figures that the bench printed are listed below.
 
 | Corner | Figures |
 |---|---|
-| sf_cold | error_p=1.7928..3.3962, error_n=1.7877..3.3871, error_code0_mv=1.7928, leak_code0_pa=5.1497, ratio_code0=1.0659, current_code0_pa=92.897, kn_code0=0.99451, kp_code0=0.99537, fn_code0=22.679, fp_code0=22.697, corner_code0_hz=22.697, error_code15_mv=3.3962, leak_code15_pa=8.633, ratio_code15=1.0659, current_code15_pa=93.012, kn_code15=0.99456, kp_code15=0.99535, fn_code15=22.807, fp_code15=22.821, corner_code15_hz=22.821, lf_corner_hz=22.821, qfg_error_mv=3.3962, pr_ratio=1.0659, pr_margin=10.761 |
-| sf_hot | error_p=0.79858..3.074, error_n=0.80172..3.0827, error_code0_mv=0.80172, leak_code0_pa=1.3955, ratio_code0=1.0254, current_code0_pa=194.68, kn_code0=0.9945, kp_code0=0.99541, fn_code0=33.477, fp_code0=33.505, corner_code0_hz=33.505, error_code15_mv=3.0827, leak_code15_pa=5.938, ratio_code15=1.0252, current_code15_pa=194.91, kn_code15=0.9946, kp_code15=0.99539, fn_code15=33.88, fp_code15=33.902, corner_code15_hz=33.902, lf_corner_hz=33.902, qfg_error_mv=3.0827, pr_ratio=1.0253, pr_margin=32.786 |
-| fs_cold | error_p=0.48558..0.91398, error_n=0.48834..0.90693, error_code0_mv=0.48834, leak_code0_pa=1.9762, ratio_code0=1.1618, current_code0_pa=119.77, kn_code0=0.99445, kp_code0=0.9953, fn_code0=31.285, fp_code0=31.307, corner_code0_hz=31.307, error_code15_mv=0.91398, leak_code15_pa=3.2673, ratio_code15=1.1557, current_code15_pa=120.51, kn_code15=0.99451, kp_code15=0.99529, fn_code15=31.66, fp_code15=31.682, corner_code15_hz=31.682, lf_corner_hz=31.682, qfg_error_mv=0.91398, pr_ratio=1.1618, pr_margin=36.659 |
-| fs_hot | error_p=0.54425..1.4475, error_n=0.54481..1.4487, error_code0_mv=0.54481, leak_code0_pa=0.7495, ratio_code0=1.0146, current_code0_pa=150.2, kn_code0=0.9945, kp_code0=0.9954, fn_code0=25.729, fp_code0=25.751, corner_code0_hz=25.751, error_code15_mv=1.4487, leak_code15_pa=2.9921, ratio_code15=1.0146, current_code15_pa=150.42, kn_code15=0.99461, kp_code15=0.99539, fn_code15=26.051, fp_code15=26.067, corner_code15_hz=26.067, lf_corner_hz=26.067, qfg_error_mv=1.4487, pr_ratio=1.0146, pr_margin=50.2 |
-| ss_cold_highcap | error_p=1.0566..1.9802, error_n=1.0511..1.9598, error_code0_mv=1.0566, leak_code0_pa=1.1707, ratio_code0=1.1463, current_code0_pa=34.576, kn_code0=0.99493, kp_code0=0.99568, fn_code0=8.3492, fp_code0=8.3549, corner_code0_hz=8.3549, error_code15_mv=1.9802, leak_code15_pa=1.9857, ratio_code15=1.1416, current_code15_pa=34.744, kn_code15=0.99499, kp_code15=0.9957, fn_code15=8.4189, fp_code15=8.4236, corner_code15_hz=8.4236, lf_corner_hz=8.4236, qfg_error_mv=1.9802, pr_ratio=1.1463, pr_margin=17.412 |
-| ss_hot_lowcap | error_p=0.89125..2.1202, error_n=0.89774..2.1309, error_code0_mv=0.89774, leak_code0_pa=0.63603, ratio_code0=1.0121, current_code0_pa=66.505, kn_code0=0.99392, kp_code0=0.99488, fn_code0=12.427, fp_code0=12.437, corner_code0_hz=12.437, error_code15_mv=2.1309, leak_code15_pa=1.9603, ratio_code15=1.0121, current_code15_pa=66.576, kn_code15=0.99401, kp_code15=0.99489, fn_code15=12.517, fp_code15=12.526, corner_code15_hz=12.526, lf_corner_hz=12.526, qfg_error_mv=2.1309, pr_ratio=1.0121, pr_margin=33.926 |
-| ff_hot_highcap | error_p=-1.8567..0.82712, error_n=-1.861..0.82191, error_code0_mv=1.861, leak_code0_pa=20.546, ratio_code0=1.0211, current_code0_pa=424.53, kn_code0=0.99497, kp_code0=0.99588, fn_code0=66.168, fp_code0=66.218, corner_code0_hz=66.218, error_code15_mv=0.82712, leak_code15_pa=1.7422, ratio_code15=1.0208, current_code15_pa=425.39, kn_code15=0.9951, kp_code15=0.99583, fn_code15=67.377, fp_code15=67.417, corner_code15_hz=67.417, lf_corner_hz=67.418, qfg_error_mv=1.861, pr_ratio=1.0212, pr_margin=20.663 |
-| ff_hot_lowv_lowcap | error_p=0.054337..2.1807, error_n=0.048053..2.1791, error_code0_mv=0.054337, leak_code0_pa=7.4711, ratio_code0=1.0204, current_code0_pa=420.35, kn_code0=0.9939, kp_code0=0.99493, fn_code0=79.386, fp_code0=79.452, corner_code0_hz=79.452, error_code15_mv=2.1807, leak_code15_pa=7.3331, ratio_code15=1.0201, current_code15_pa=421.13, kn_code15=0.99399, kp_code15=0.99487, fn_code15=81.054, fp_code15=81.113, corner_code15_hz=81.113, lf_corner_hz=81.113, qfg_error_mv=2.1807, pr_ratio=1.0204, pr_margin=56.263 |
+| sf_cold | error_p=1.7815..3.3823, error_n=1.7937..3.388, error_code0_mv=1.7937, leak_code0_pa=5.1516, ratio_code0=1.0659, current_code0_pa=92.897, kn_code0=0.99437, kp_code0=0.99526, fn_code0=22.674, fp_code0=22.692, corner_code0_hz=22.692, error_code15_mv=3.388, leak_code15_pa=8.6152, ratio_code15=1.0659, current_code15_pa=93.012, kn_code15=0.99442, kp_code15=0.99524, fn_code15=22.802, fp_code15=22.817, corner_code15_hz=22.817, lf_corner_hz=22.817, qfg_error_mv=3.388, pr_ratio=1.0659, pr_margin=10.783 |
+| sf_hot | error_p=0.79525..3.071, error_n=0.79926..3.0738, error_code0_mv=0.79926, leak_code0_pa=1.4061, ratio_code0=1.0253, current_code0_pa=194.68, kn_code0=0.99435, kp_code0=0.99531, fn_code0=33.468, fp_code0=33.498, corner_code0_hz=33.498, error_code15_mv=3.0738, leak_code15_pa=5.9093, ratio_code15=1.0252, current_code15_pa=194.91, kn_code15=0.99446, kp_code15=0.99528, fn_code15=33.871, fp_code15=33.894, corner_code15_hz=33.894, lf_corner_hz=33.894, qfg_error_mv=3.0738, pr_ratio=1.0253, pr_margin=32.945 |
+| fs_cold | error_p=0.48614..0.91431, error_n=0.49089..0.91044, error_code0_mv=0.49089, leak_code0_pa=1.9839, ratio_code0=1.1618, current_code0_pa=119.77, kn_code0=0.99431, kp_code0=0.99519, fn_code0=31.277, fp_code0=31.301, corner_code0_hz=31.301, error_code15_mv=0.91431, leak_code15_pa=3.2682, ratio_code15=1.1557, current_code15_pa=120.51, kn_code15=0.99437, kp_code15=0.99518, fn_code15=31.652, fp_code15=31.674, corner_code15_hz=31.674, lf_corner_hz=31.674, qfg_error_mv=0.91431, pr_ratio=1.1618, pr_margin=36.648 |
+| fs_hot | error_p=0.55271..1.4492, error_n=0.54..1.4477, error_code0_mv=0.55271, leak_code0_pa=0.76904, ratio_code0=1.0146, current_code0_pa=150.2, kn_code0=0.99436, kp_code0=0.99529, fn_code0=25.723, fp_code0=25.745, corner_code0_hz=25.745, error_code15_mv=1.4492, leak_code15_pa=2.9934, ratio_code15=1.0146, current_code15_pa=150.42, kn_code15=0.99447, kp_code15=0.99528, fn_code15=26.044, fp_code15=26.061, corner_code15_hz=26.061, lf_corner_hz=26.061, qfg_error_mv=1.4492, pr_ratio=1.0146, pr_margin=50.179 |
+| ss_cold_highcap | error_p=1.0615..1.965, error_n=1.0502..1.9597, error_code0_mv=1.0615, leak_code0_pa=1.1749, ratio_code0=1.1463, current_code0_pa=34.576, kn_code0=0.9948, kp_code0=0.99558, fn_code0=8.3475, fp_code0=8.3533, corner_code0_hz=8.3533, error_code15_mv=1.965, leak_code15_pa=1.9724, ratio_code15=1.1416, current_code15_pa=34.744, kn_code15=0.99486, kp_code15=0.9956, fn_code15=8.4166, fp_code15=8.4217, corner_code15_hz=8.4217, lf_corner_hz=8.4216, qfg_error_mv=1.965, pr_ratio=1.1463, pr_margin=17.53 |
+| ss_hot_lowcap | error_p=0.90724..2.1335, error_n=0.90438..2.1449, error_code0_mv=0.90724, leak_code0_pa=0.64618, ratio_code0=1.0121, current_code0_pa=66.504, kn_code0=0.99376, kp_code0=0.99476, fn_code0=12.423, fp_code0=12.435, corner_code0_hz=12.435, error_code15_mv=2.1449, leak_code15_pa=1.9753, ratio_code15=1.0121, current_code15_pa=66.576, kn_code15=0.99385, kp_code15=0.99477, fn_code15=12.514, fp_code15=12.523, corner_code15_hz=12.523, lf_corner_hz=12.523, qfg_error_mv=2.1449, pr_ratio=1.0121, pr_margin=33.669 |
+| ff_hot_highcap | error_p=-1.8617..0.84046, error_n=-1.8593..0.82951, error_code0_mv=1.8617, leak_code0_pa=20.55, ratio_code0=1.0211, current_code0_pa=424.53, kn_code0=0.99484, kp_code0=0.99578, fn_code0=66.151, fp_code0=66.205, corner_code0_hz=66.205, error_code15_mv=0.84046, leak_code15_pa=1.6889, ratio_code15=1.0208, current_code15_pa=425.39, kn_code15=0.99497, kp_code15=0.99573, fn_code15=67.35, fp_code15=67.391, corner_code15_hz=67.391, lf_corner_hz=67.391, qfg_error_mv=1.8617, pr_ratio=1.0212, pr_margin=20.658 |
+| ff_hot_lowv_lowcap | error_p=0.053334..2.1774, error_n=0.048134..2.1788, error_code0_mv=0.053334, leak_code0_pa=7.4706, ratio_code0=1.0204, current_code0_pa=420.35, kn_code0=0.99374, kp_code0=0.99482, fn_code0=79.363, fp_code0=79.432, corner_code0_hz=79.432, error_code15_mv=2.1788, leak_code15_pa=7.3199, ratio_code15=1.0201, current_code15_pa=421.13, kn_code15=0.99383, kp_code15=0.99475, fn_code15=81.031, fp_code15=81.092, corner_code15_hz=81.092, lf_corner_hz=81.092, qfg_error_mv=2.1788, pr_ratio=1.0204, pr_margin=56.267 |
 
 ## 4 mirror_loop, vdiba (level-shifted mirror)
 
@@ -164,34 +164,34 @@ The rows of this bench at each crossed corner are listed below.
 | Corner | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | sf_cold | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 14.262 |  | sf_cold | met on the schematic |
-| sf_cold | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.2003 | dB | sf_cold | met on the schematic |
+| sf_cold | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.2164 | dB | sf_cold | met on the schematic |
 | sf_hot | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 6.7758 |  | sf_hot | met on the schematic |
-| sf_hot | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.2917 | dB | sf_hot | met on the schematic |
+| sf_hot | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.3062 | dB | sf_hot | met on the schematic |
 | fs_cold | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 12.654 |  | fs_cold | met on the schematic |
-| fs_cold | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.3761 | dB | fs_cold | met on the schematic |
+| fs_cold | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.3933 | dB | fs_cold | met on the schematic |
 | fs_hot | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 5.5346 |  | fs_hot | met on the schematic |
-| fs_hot | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.328 | dB | fs_hot | met on the schematic |
+| fs_hot | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.3437 | dB | fs_hot | met on the schematic |
 | ss_cold_highcap | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 15.136 |  | ss_cold_highcap | met on the schematic |
-| ss_cold_highcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 0.98297 | dB | ss_cold_highcap | met on the schematic |
+| ss_cold_highcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 0.99578 | dB | ss_cold_highcap | met on the schematic |
 | ss_hot_lowcap | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 7.3916 |  | ss_hot_lowcap | met on the schematic |
-| ss_hot_lowcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.3788 | dB | ss_hot_lowcap | met on the schematic |
+| ss_hot_lowcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.395 | dB | ss_hot_lowcap | met on the schematic |
 | ff_hot_highcap | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 4.6165 |  | ff_hot_highcap | met on the schematic |
-| ff_hot_highcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.1392 | dB | ff_hot_highcap | met on the schematic |
+| ff_hot_highcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.1555 | dB | ff_hot_highcap | met on the schematic |
 | ff_hot_lowv_lowcap | Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated | at least 3 | 4.7843 |  | ff_hot_lowv_lowcap | met on the schematic |
-| ff_hot_lowv_lowcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.4131 | dB | ff_hot_lowv_lowcap | met on the schematic |
+| ff_hot_lowv_lowcap | Peaking of the NMOS mirrors' local loop, codes 0 and 15. A two-pole loop that peaks by 1.5 dB has about 50 degrees of phase margin, which keeps its ringing out of the filter | at most 1.5 | 1.4318 | dB | ff_hot_lowv_lowcap | met on the schematic |
 
 The figures that the bench printed are listed below.
 
 | Corner | Figures |
 |---|---|
-| sf_cold | vds_diode_code0_mv=286.55, vds_diode_code0_ut=14.263, zlow_a_code0=6.8282e+05, zpeak_a_code0=7.8402e+05, zlow_b_code0=6.874e+05, zpeak_b_code0=7.8575e+05, mirror_peak_code0_db=1.2003, vds_diode_code15_mv=401.94, vds_diode_code15_ut=20.005, zlow_a_code15=1.6364e+05, zpeak_a_code15=1.7872e+05, zlow_b_code15=1.6368e+05, zpeak_b_code15=1.7854e+05, mirror_peak_code15_db=0.76538, mirror_peak_db=1.2003, vds_diode_min_ut=14.262 |
-| sf_hot | vds_diode_code0_mv=209.12, vds_diode_code0_ut=6.7758, zlow_a_code0=1.0058e+06, zpeak_a_code0=1.1671e+06, zlow_b_code0=1.0123e+06, zpeak_b_code0=1.1709e+06, mirror_peak_code0_db=1.2917, vds_diode_code15_mv=379.66, vds_diode_code15_ut=12.301, zlow_a_code15=2.3928e+05, zpeak_a_code15=2.6119e+05, zlow_b_code15=2.3931e+05, zpeak_b_code15=2.6142e+05, mirror_peak_code15_db=0.76752, mirror_peak_db=1.2917, vds_diode_min_ut=6.7758 |
-| fs_cold | vds_diode_code0_mv=254.24, vds_diode_code0_ut=12.654, zlow_a_code0=6.741e+05, zpeak_a_code0=7.8982e+05, zlow_b_code0=6.7828e+05, zpeak_b_code0=7.9237e+05, mirror_peak_code0_db=1.3761, vds_diode_code15_mv=367.23, vds_diode_code15_ut=18.278, zlow_a_code15=1.6042e+05, zpeak_a_code15=1.7539e+05, zlow_b_code15=1.6052e+05, zpeak_b_code15=1.7517e+05, mirror_peak_code15_db=0.77459, mirror_peak_db=1.3761, vds_diode_min_ut=12.654 |
-| fs_hot | vds_diode_code0_mv=170.82, vds_diode_code0_ut=5.5346, zlow_a_code0=9.9134e+05, zpeak_a_code0=1.1551e+06, zlow_b_code0=9.9807e+05, zpeak_b_code0=1.1597e+06, mirror_peak_code0_db=1.328, vds_diode_code15_mv=341.4, vds_diode_code15_ut=11.062, zlow_a_code15=2.3502e+05, zpeak_a_code15=2.5783e+05, zlow_b_code15=2.3513e+05, zpeak_b_code15=2.5765e+05, mirror_peak_code15_db=0.8043, mirror_peak_db=1.328, vds_diode_min_ut=5.5346 |
-| ss_cold_highcap | vds_diode_code0_mv=304.1, vds_diode_code0_ut=15.136, zlow_a_code0=6.8777e+05, zpeak_a_code0=7.7018e+05, zlow_b_code0=6.9041e+05, zpeak_b_code0=7.7015e+05, mirror_peak_code0_db=0.98297, vds_diode_code15_mv=420.51, vds_diode_code15_ut=20.93, zlow_a_code15=1.6517e+05, zpeak_a_code15=1.786e+05, zlow_b_code15=1.6485e+05, zpeak_b_code15=1.7806e+05, mirror_peak_code15_db=0.67915, mirror_peak_db=0.98297, vds_diode_min_ut=15.136 |
-| ss_hot_lowcap | vds_diode_code0_mv=228.13, vds_diode_code0_ut=7.3916, zlow_a_code0=1.0123e+06, zpeak_a_code0=1.1864e+06, zlow_b_code0=1.0166e+06, zpeak_b_code0=1.1881e+06, mirror_peak_code0_db=1.3788, vds_diode_code15_mv=399.28, vds_diode_code15_ut=12.937, zlow_a_code15=2.411e+05, zpeak_a_code15=2.6474e+05, zlow_b_code15=2.4071e+05, zpeak_b_code15=2.6413e+05, mirror_peak_code15_db=0.81264, mirror_peak_db=1.3788, vds_diode_min_ut=7.3916 |
-| ff_hot_highcap | vds_diode_code0_mv=142.48, vds_diode_code0_ut=4.6165, zlow_a_code0=9.6642e+05, zpeak_a_code0=1.1019e+06, zlow_b_code0=9.7878e+05, zpeak_b_code0=1.1104e+06, mirror_peak_code0_db=1.1392, vds_diode_code15_mv=313.03, vds_diode_code15_ut=10.143, zlow_a_code15=2.3244e+05, zpeak_a_code15=2.5511e+05, zlow_b_code15=2.3353e+05, zpeak_b_code15=2.562e+05, mirror_peak_code15_db=0.80861, mirror_peak_db=1.1392, vds_diode_min_ut=4.6165 |
-| ff_hot_lowv_lowcap | vds_diode_code0_mv=147.66, vds_diode_code0_ut=4.7844, zlow_a_code0=9.7545e+05, zpeak_a_code0=1.1478e+06, zlow_b_code0=9.8417e+05, zpeak_b_code0=1.1532e+06, mirror_peak_code0_db=1.4131, vds_diode_code15_mv=319.01, vds_diode_code15_ut=10.336, zlow_a_code15=2.3311e+05, zpeak_a_code15=2.6011e+05, zlow_b_code15=2.3356e+05, zpeak_b_code15=2.5982e+05, mirror_peak_code15_db=0.95216, mirror_peak_db=1.4131, vds_diode_min_ut=4.7843 |
+| sf_cold | vds_diode_code0_mv=286.55, vds_diode_code0_ut=14.263, zlow_a_code0=6.8283e+05, zpeak_a_code0=7.8547e+05, zlow_b_code0=6.8741e+05, zpeak_b_code0=7.8796e+05, mirror_peak_code0_db=1.2164, vds_diode_code15_mv=401.94, vds_diode_code15_ut=20.005, zlow_a_code15=1.6364e+05, zpeak_a_code15=1.7874e+05, zlow_b_code15=1.6369e+05, zpeak_b_code15=1.7875e+05, mirror_peak_code15_db=0.76629, mirror_peak_db=1.2164, vds_diode_min_ut=14.262 |
+| sf_hot | vds_diode_code0_mv=209.12, vds_diode_code0_ut=6.7758, zlow_a_code0=1.0058e+06, zpeak_a_code0=1.169e+06, zlow_b_code0=1.0123e+06, zpeak_b_code0=1.1739e+06, mirror_peak_code0_db=1.3062, vds_diode_code15_mv=379.66, vds_diode_code15_ut=12.301, zlow_a_code15=2.3929e+05, zpeak_a_code15=2.612e+05, zlow_b_code15=2.3932e+05, zpeak_b_code15=2.6162e+05, mirror_peak_code15_db=0.77383, mirror_peak_db=1.3062, vds_diode_min_ut=6.7758 |
+| fs_cold | vds_diode_code0_mv=254.24, vds_diode_code0_ut=12.654, zlow_a_code0=6.741e+05, zpeak_a_code0=7.9139e+05, zlow_b_code0=6.7828e+05, zpeak_b_code0=7.9462e+05, mirror_peak_code0_db=1.3933, vds_diode_code15_mv=367.23, vds_diode_code15_ut=18.278, zlow_a_code15=1.6043e+05, zpeak_a_code15=1.754e+05, zlow_b_code15=1.6052e+05, zpeak_b_code15=1.7538e+05, mirror_peak_code15_db=0.77509, mirror_peak_db=1.3933, vds_diode_min_ut=12.654 |
+| fs_hot | vds_diode_code0_mv=170.82, vds_diode_code0_ut=5.5346, zlow_a_code0=9.9134e+05, zpeak_a_code0=1.1572e+06, zlow_b_code0=9.9808e+05, zpeak_b_code0=1.1627e+06, mirror_peak_code0_db=1.3437, vds_diode_code15_mv=341.4, vds_diode_code15_ut=11.062, zlow_a_code15=2.3503e+05, zpeak_a_code15=2.5783e+05, zlow_b_code15=2.3514e+05, zpeak_b_code15=2.5792e+05, mirror_peak_code15_db=0.80448, mirror_peak_db=1.3437, vds_diode_min_ut=5.5346 |
+| ss_cold_highcap | vds_diode_code0_mv=304.1, vds_diode_code0_ut=15.136, zlow_a_code0=6.8777e+05, zpeak_a_code0=7.7132e+05, zlow_b_code0=6.9042e+05, zpeak_b_code0=7.7209e+05, mirror_peak_code0_db=0.99578, vds_diode_code15_mv=420.51, vds_diode_code15_ut=20.93, zlow_a_code15=1.6517e+05, zpeak_a_code15=1.7862e+05, zlow_b_code15=1.6485e+05, zpeak_b_code15=1.7825e+05, mirror_peak_code15_db=0.68027, mirror_peak_db=0.99578, vds_diode_min_ut=15.136 |
+| ss_hot_lowcap | vds_diode_code0_mv=228.13, vds_diode_code0_ut=7.3916, zlow_a_code0=1.0123e+06, zpeak_a_code0=1.1887e+06, zlow_b_code0=1.0166e+06, zpeak_b_code0=1.1913e+06, mirror_peak_code0_db=1.395, vds_diode_code15_mv=399.28, vds_diode_code15_ut=12.937, zlow_a_code15=2.411e+05, zpeak_a_code15=2.6474e+05, zlow_b_code15=2.4071e+05, zpeak_b_code15=2.6435e+05, mirror_peak_code15_db=0.8137, mirror_peak_db=1.395, vds_diode_min_ut=7.3916 |
+| ff_hot_highcap | vds_diode_code0_mv=142.48, vds_diode_code0_ut=4.6165, zlow_a_code0=9.6643e+05, zpeak_a_code0=1.1039e+06, zlow_b_code0=9.7879e+05, zpeak_b_code0=1.1132e+06, mirror_peak_code0_db=1.1555, vds_diode_code15_mv=313.03, vds_diode_code15_ut=10.143, zlow_a_code15=2.3244e+05, zpeak_a_code15=2.5513e+05, zlow_b_code15=2.3354e+05, zpeak_b_code15=2.5652e+05, mirror_peak_code15_db=0.81508, mirror_peak_db=1.1555, vds_diode_min_ut=4.6165 |
+| ff_hot_lowv_lowcap | vds_diode_code0_mv=147.66, vds_diode_code0_ut=4.7844, zlow_a_code0=9.7545e+05, zpeak_a_code0=1.1503e+06, zlow_b_code0=9.8418e+05, zpeak_b_code0=1.1565e+06, mirror_peak_code0_db=1.4318, vds_diode_code15_mv=319.01, vds_diode_code15_ut=10.336, zlow_a_code15=2.3311e+05, zpeak_a_code15=2.601e+05, zlow_b_code15=2.3357e+05, zpeak_b_code15=2.602e+05, mirror_peak_code15_db=0.95172, mirror_peak_db=1.4318, vds_diode_min_ut=4.7843 |
 
 ## 5 dac_currents, tune_dac (DAC output currents)
 
@@ -229,12 +229,11 @@ The figures that the bench printed are listed below.
 
 The rows below were missed at a crossed corner.
 
-- lp_ac at ff_hot_lowv_lowcap: Q at code 15 (0.8509 , at least 0.6, at most 0.85)
-- headroom at sf_cold: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-33.388 dB, at most -45)
-- headroom at sf_hot: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-32.602 dB, at most -45)
-- headroom at fs_cold: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-33.545 dB, at most -45)
-- headroom at fs_hot: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-34.997 dB, at most -45)
-- headroom at ss_cold_highcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-32.936 dB, at most -45)
-- headroom at ss_hot_lowcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-34.739 dB, at most -45)
-- headroom at ff_hot_highcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-30.68 dB, at most -45)
-- headroom at ff_hot_lowv_lowcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-30.38 dB, at most -45)
+- headroom at sf_cold: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-33.383 dB, at most -45)
+- headroom at sf_hot: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-32.598 dB, at most -45)
+- headroom at fs_cold: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-33.537 dB, at most -45)
+- headroom at fs_hot: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-34.991 dB, at most -45)
+- headroom at ss_cold_highcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-32.929 dB, at most -45)
+- headroom at ss_hot_lowcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-34.733 dB, at most -45)
+- headroom at ff_hot_highcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-30.673 dB, at most -45)
+- headroom at ff_hot_lowv_lowcap: THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15 (-30.379 dB, at most -45)

@@ -10,32 +10,32 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 16.47 | 0.704 | 16.50 | 0.701 | -0.19 |
-| 1 | 24.20 | 0.714 | | | |
-| 2 | 31.82 | 0.722 | | | |
-| 3 | 39.38 | 0.729 | | | |
-| 4 | 46.89 | 0.736 | | | |
-| 5 | 54.38 | 0.742 | | | |
-| 6 | 61.86 | 0.747 | | | |
-| 7 | 69.32 | 0.752 | | | |
-| 8 | 76.75 | 0.755 | 77.09 | 0.751 | -0.43 |
-| 9 | 83.80 | 0.765 | | | |
-| 10 | 90.78 | 0.775 | | | |
-| 11 | 97.72 | 0.783 | | | |
-| 12 | 104.53 | 0.793 | | | |
-| 13 | 111.28 | 0.804 | | | |
-| 14 | 117.99 | 0.812 | | | |
-| 15 | 124.68 | 0.820 | 125.05 | 0.822 | -0.30 |
+| 0 | 16.54 | 0.691 | 16.57 | 0.688 | -0.19 |
+| 1 | 24.33 | 0.697 | | | |
+| 2 | 32.00 | 0.701 | | | |
+| 3 | 39.61 | 0.704 | | | |
+| 4 | 47.16 | 0.707 | | | |
+| 5 | 54.69 | 0.710 | | | |
+| 6 | 62.19 | 0.711 | | | |
+| 7 | 69.68 | 0.713 | | | |
+| 8 | 77.12 | 0.714 | 77.45 | 0.710 | -0.43 |
+| 9 | 84.21 | 0.719 | | | |
+| 10 | 91.24 | 0.725 | | | |
+| 11 | 98.22 | 0.729 | | | |
+| 12 | 105.10 | 0.735 | | | |
+| 13 | 111.92 | 0.741 | | | |
+| 14 | 118.71 | 0.746 | | | |
+| 15 | 125.45 | 0.750 | 125.76 | 0.752 | -0.24 |
 
-The largest f0 error is 0.43 % and the largest Q error 0.55 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 309 uVrms from the model and 303 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.43 % and the largest Q error 0.52 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 289 uVrms from the model and 284 uVrms from the filter's .noise in the same run.
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.913 | 1.264 | 1.1714 | 249 | 407 | 647 | 158 |
-| 8 | 4.299 | 5.914 | 1.1657 | 344 | 100 | 2801 | 748 |
-| 15 | 7.102 | 9.714 | 1.1649 | 426 | 62 | 4248 | 1222 |
+| 0 | 0.913 | 1.264 | 1.1715 | 260 | 409 | 644 | 158 |
+| 8 | 4.298 | 5.912 | 1.1657 | 357 | 100 | 2790 | 747 |
+| 15 | 7.100 | 9.711 | 1.1650 | 439 | 62 | 4234 | 1219 |
 
 capbank gives Cf1 = 16.044 pF and Cf2 = 8.022 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -45,32 +45,32 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 18.52 | 0.701 | 18.55 | 0.697 | -0.19 |
-| 1 | 27.37 | 0.712 | | | |
-| 2 | 36.13 | 0.720 | | | |
-| 3 | 44.86 | 0.726 | | | |
-| 4 | 53.56 | 0.732 | | | |
-| 5 | 62.29 | 0.736 | | | |
-| 6 | 71.02 | 0.741 | | | |
-| 7 | 79.80 | 0.744 | | | |
-| 8 | 88.54 | 0.748 | 88.89 | 0.743 | -0.40 |
-| 9 | 96.86 | 0.756 | | | |
-| 10 | 105.09 | 0.766 | | | |
-| 11 | 113.27 | 0.776 | | | |
-| 12 | 121.38 | 0.785 | | | |
-| 13 | 129.42 | 0.794 | | | |
-| 14 | 137.35 | 0.805 | | | |
-| 15 | 145.26 | 0.814 | 145.70 | 0.812 | -0.30 |
+| 0 | 18.62 | 0.688 | 18.66 | 0.684 | -0.20 |
+| 1 | 27.54 | 0.694 | | | |
+| 2 | 36.37 | 0.699 | | | |
+| 3 | 45.16 | 0.702 | | | |
+| 4 | 53.91 | 0.705 | | | |
+| 5 | 62.68 | 0.707 | | | |
+| 6 | 71.44 | 0.709 | | | |
+| 7 | 80.22 | 0.710 | | | |
+| 8 | 88.94 | 0.711 | 89.28 | 0.707 | -0.38 |
+| 9 | 97.30 | 0.717 | | | |
+| 10 | 105.58 | 0.723 | | | |
+| 11 | 113.80 | 0.729 | | | |
+| 12 | 121.95 | 0.734 | | | |
+| 13 | 130.05 | 0.740 | | | |
+| 14 | 138.05 | 0.747 | | | |
+| 15 | 146.02 | 0.752 | 146.40 | 0.751 | -0.26 |
 
-The largest f0 error is 0.40 % and the largest Q error 0.72 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 268 uVrms from the model and 262 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.38 % and the largest Q error 0.68 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 254 uVrms from the model and 249 uVrms from the filter's .noise in the same run.
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.897 | 1.247 | 1.2085 | 247 | 289 | 774 | 183 |
-| 8 | 4.316 | 5.966 | 1.2067 | 346 | 74 | 3292 | 858 |
-| 15 | 7.187 | 9.880 | 1.2075 | 432 | 47 | 4913 | 1392 |
+| 0 | 0.897 | 1.247 | 1.2085 | 255 | 289 | 770 | 182 |
+| 8 | 4.314 | 5.965 | 1.2068 | 354 | 74 | 3283 | 855 |
+| 15 | 7.185 | 9.879 | 1.2075 | 441 | 47 | 4898 | 1389 |
 
 capbank gives Cf1 = 14.446 pF and Cf2 = 7.224 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -80,32 +80,32 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 12.41 | 0.691 | 12.43 | 0.688 | -0.19 |
-| 1 | 18.30 | 0.700 | | | |
-| 2 | 24.12 | 0.707 | | | |
-| 3 | 29.91 | 0.713 | | | |
-| 4 | 35.67 | 0.719 | | | |
-| 5 | 41.43 | 0.724 | | | |
-| 6 | 47.19 | 0.728 | | | |
-| 7 | 52.94 | 0.732 | | | |
-| 8 | 58.68 | 0.735 | 58.90 | 0.730 | -0.38 |
-| 9 | 64.11 | 0.743 | | | |
-| 10 | 69.46 | 0.753 | | | |
-| 11 | 74.79 | 0.761 | | | |
-| 12 | 80.07 | 0.769 | | | |
-| 13 | 85.25 | 0.779 | | | |
-| 14 | 90.41 | 0.788 | | | |
-| 15 | 95.55 | 0.795 | 95.79 | 0.794 | -0.25 |
+| 0 | 12.47 | 0.678 | 12.50 | 0.674 | -0.20 |
+| 1 | 18.41 | 0.682 | | | |
+| 2 | 24.29 | 0.686 | | | |
+| 3 | 30.13 | 0.689 | | | |
+| 4 | 35.94 | 0.691 | | | |
+| 5 | 41.74 | 0.693 | | | |
+| 6 | 47.53 | 0.694 | | | |
+| 7 | 53.31 | 0.695 | | | |
+| 8 | 59.07 | 0.696 | 59.29 | 0.692 | -0.37 |
+| 9 | 64.55 | 0.701 | | | |
+| 10 | 69.97 | 0.707 | | | |
+| 11 | 75.36 | 0.712 | | | |
+| 12 | 80.70 | 0.717 | | | |
+| 13 | 85.97 | 0.723 | | | |
+| 14 | 91.22 | 0.728 | | | |
+| 15 | 96.44 | 0.733 | 96.62 | 0.732 | -0.19 |
 
-The largest f0 error is 0.38 % and the largest Q error 0.68 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 341 uVrms from the model and 335 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.37 % and the largest Q error 0.65 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 319 uVrms from the model and 313 uVrms from the filter's .noise in the same run.
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.795 | 1.104 | 1.1083 | 248 | 373 | 558 | 137 |
-| 8 | 3.802 | 5.248 | 1.1001 | 341 | 90 | 2453 | 650 |
-| 15 | 6.312 | 8.612 | 1.0989 | 420 | 51 | 3755 | 1060 |
+| 0 | 0.794 | 1.103 | 1.1083 | 261 | 375 | 556 | 137 |
+| 8 | 3.800 | 5.246 | 1.1002 | 356 | 90 | 2441 | 648 |
+| 15 | 6.310 | 8.609 | 1.0989 | 437 | 51 | 3742 | 1058 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -115,32 +115,32 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 17.51 | 0.726 | 17.56 | 0.725 | -0.32 |
-| 1 | 25.33 | 0.737 | | | |
-| 2 | 32.97 | 0.747 | | | |
-| 3 | 40.48 | 0.754 | | | |
-| 4 | 47.95 | 0.761 | | | |
-| 5 | 55.33 | 0.766 | | | |
-| 6 | 62.70 | 0.769 | | | |
-| 7 | 70.03 | 0.774 | | | |
-| 8 | 77.40 | 0.777 | 77.66 | 0.774 | -0.34 |
-| 9 | 84.40 | 0.787 | | | |
-| 10 | 91.35 | 0.798 | | | |
-| 11 | 98.23 | 0.807 | | | |
-| 12 | 105.02 | 0.818 | | | |
-| 13 | 111.73 | 0.829 | | | |
-| 14 | 118.40 | 0.838 | | | |
-| 15 | 125.02 | 0.847 | 125.30 | 0.849 | -0.22 |
+| 0 | 17.61 | 0.710 | 17.67 | 0.708 | -0.32 |
+| 1 | 25.50 | 0.716 | | | |
+| 2 | 33.21 | 0.721 | | | |
+| 3 | 40.76 | 0.724 | | | |
+| 4 | 48.27 | 0.728 | | | |
+| 5 | 55.67 | 0.729 | | | |
+| 6 | 63.05 | 0.730 | | | |
+| 7 | 70.38 | 0.732 | | | |
+| 8 | 77.72 | 0.732 | 77.98 | 0.730 | -0.33 |
+| 9 | 84.73 | 0.738 | | | |
+| 10 | 91.69 | 0.744 | | | |
+| 11 | 98.58 | 0.749 | | | |
+| 12 | 105.39 | 0.755 | | | |
+| 13 | 112.12 | 0.761 | | | |
+| 14 | 118.81 | 0.766 | | | |
+| 15 | 125.44 | 0.771 | 125.65 | 0.773 | -0.16 |
 
-The largest f0 error is 0.34 % and the largest Q error 0.33 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 343 uVrms from the model and 337 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.33 % and the largest Q error 0.31 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 319 uVrms from the model and 313 uVrms from the filter's .noise in the same run.
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.878 | 1.219 | 1.1804 | 247 | 398 | 589 | 145 |
-| 8 | 4.103 | 5.633 | 1.1211 | 345 | 100 | 2506 | 679 |
-| 15 | 6.755 | 9.228 | 1.1145 | 431 | 57 | 3810 | 1110 |
+| 0 | 0.878 | 1.218 | 1.1804 | 259 | 399 | 586 | 145 |
+| 8 | 4.101 | 5.631 | 1.1211 | 359 | 100 | 2497 | 678 |
+| 15 | 6.753 | 9.225 | 1.1146 | 447 | 57 | 3800 | 1108 |
 
 capbank gives Cf1 = 14.453 pF and Cf2 = 7.227 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -150,31 +150,31 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 14.41 | 0.706 | 14.45 | 0.704 | -0.26 |
-| 1 | 20.85 | 0.716 | | | |
-| 2 | 27.14 | 0.724 | | | |
-| 3 | 33.31 | 0.730 | | | |
-| 4 | 39.43 | 0.734 | | | |
-| 5 | 45.48 | 0.739 | | | |
-| 6 | 51.51 | 0.742 | | | |
-| 7 | 57.51 | 0.746 | | | |
-| 8 | 63.51 | 0.747 | 63.70 | 0.744 | -0.29 |
-| 9 | 69.24 | 0.756 | | | |
-| 10 | 74.92 | 0.764 | | | |
-| 11 | 80.55 | 0.772 | | | |
-| 12 | 86.09 | 0.781 | | | |
-| 13 | 91.59 | 0.789 | | | |
-| 14 | 97.06 | 0.797 | | | |
-| 15 | 102.44 | 0.804 | 102.68 | 0.804 | -0.24 |
+| 0 | 14.50 | 0.690 | 14.54 | 0.688 | -0.26 |
+| 1 | 21.01 | 0.695 | | | |
+| 2 | 27.36 | 0.699 | | | |
+| 3 | 33.59 | 0.702 | | | |
+| 4 | 39.76 | 0.704 | | | |
+| 5 | 45.86 | 0.705 | | | |
+| 6 | 51.92 | 0.706 | | | |
+| 7 | 57.95 | 0.707 | | | |
+| 8 | 63.95 | 0.706 | 64.14 | 0.703 | -0.28 |
+| 9 | 69.73 | 0.711 | | | |
+| 10 | 75.45 | 0.716 | | | |
+| 11 | 81.11 | 0.720 | | | |
+| 12 | 86.72 | 0.725 | | | |
+| 13 | 92.27 | 0.730 | | | |
+| 14 | 97.78 | 0.734 | | | |
+| 15 | 103.21 | 0.739 | 103.42 | 0.738 | -0.20 |
 
-The largest f0 error is 0.29 % and the largest Q error 0.43 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 329 uVrms from the model and 323 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.28 % and the largest Q error 0.45 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 307 uVrms from the model and 301 uVrms from the filter's .noise in the same run.
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.879 | 1.218 | 1.1724 | 248 | 392 | 578 | 143 |
-| 8 | 4.096 | 5.623 | 1.1142 | 348 | 95 | 2458 | 670 |
-| 15 | 6.742 | 9.206 | 1.1074 | 434 | 49 | 3733 | 1094 |
+| 0 | 0.878 | 1.217 | 1.1724 | 262 | 394 | 575 | 143 |
+| 8 | 4.095 | 5.621 | 1.1142 | 365 | 95 | 2449 | 669 |
+| 15 | 6.740 | 9.203 | 1.1074 | 457 | 49 | 3720 | 1092 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
