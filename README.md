@@ -97,7 +97,7 @@ The project needs `signoff`, the sign-off command installed on the machine, ngsp
 | `make crossings` | runs each block's shortest bench at the skewed and crossed corners into doc/crossings.md |
 | `make offset200` | runs the offset bench with 200 mismatch samples into doc/records/offset200.md |
 | `make thd20` | runs THD with a 20 ms record at ss_cold and ff_hot_lowv into doc/records/thd20.md |
-| `make model_records` | runs the model bench at the five corners and writes the model's parameter files and its f0 against code into doc/records/model/ |
+| `make model_records` | runs the model bench at the five corners and writes the model's parameter files into doc/records/model/ and its f0 against code into doc/records/model_codes.md |
 | `make datasheet VALUES=DIR` | sweeps the power bench over the 16 codes at tt, then writes the datasheet's tables and plots and the results table of this README from the sign-off values under DIR (default build/signoff) |
 
 On a fresh machine, `.ci/run` installs the packages and calls `make test`. The targets after `make test` take too long for CI, and their results are committed.

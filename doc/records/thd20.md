@@ -10,12 +10,12 @@ The table below is what `signoff sim signoff/records.toml thd_long --corner ss_c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD over the last four periods of a 20 ms record, 200 mVpp 5 kHz, mid code | at most -40 | -48.295 | dB | ss_cold | -48.295 | -48.295 | met on the schematic |
-| QF gate drift from 1 ms to 20 ms under the tone, held to the qfg_error limit | at most 20 | 0.95034 | mV | ss_cold | 0.95034 | 0.95034 | met on the schematic |
+| THD over the last four periods of a 20 ms record, 200 mVpp 5 kHz, mid code | at most -40 | -48.254 | dB | ss_cold | -48.254 | -48.254 | met on the schematic |
+| QF gate drift from 1 ms to 20 ms under the tone, held to the qfg_error limit | at most 20 | 0.94677 | mV | ss_cold | 0.94677 | 0.94677 | met on the schematic |
 
 The figures that the run printed are listed below.
 
-    thd_long ss_cold: out_mean=0.53831, out_crest_time=0.01922, early_1p=0.0012254, early_1n=0.0012386, early_2p=0.0014335, early_2n=0.0014116, late_1p=0.00033355, late_1n=0.00028822, late_2p=0.00067612, late_2n=0.00058428, gate_drift_mv=0.95034, gate_error_mv=0.67612, fundamental_mv=99.607, thd_db=-48.295
+    thd_long ss_cold: out_mean=0.5382, out_crest_time=0.01922, early_1p=0.0012489, early_1n=0.0012332, early_2p=0.0014294, early_2n=0.0014204, late_1p=0.00035307, late_1n=0.0002864, late_2p=0.00067628, late_2n=0.00060251, gate_drift_mv=0.94677, gate_error_mv=0.67628, fundamental_mv=99.592, thd_db=-48.254
 
 ## thd_long at ff_hot_lowv
 
@@ -23,9 +23,9 @@ The table below is what `signoff sim signoff/records.toml thd_long --corner ff_h
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD over the last four periods of a 20 ms record, 200 mVpp 5 kHz, mid code | at most -40 | -48.533 | dB | ff_hot_lowv | -48.533 | -48.533 | met on the schematic |
-| QF gate drift from 1 ms to 20 ms under the tone, held to the qfg_error limit | at most 20 | 1.3929 | mV | ff_hot_lowv | 1.3929 | 1.3929 | met on the schematic |
+| THD over the last four periods of a 20 ms record, 200 mVpp 5 kHz, mid code | at most -40 | -48.573 | dB | ff_hot_lowv | -48.573 | -48.573 | met on the schematic |
+| QF gate drift from 1 ms to 20 ms under the tone, held to the qfg_error limit | at most 20 | 1.392 | mV | ff_hot_lowv | 1.392 | 1.392 | met on the schematic |
 
 The figures that the run printed are listed below.
 
-    thd_long ff_hot_lowv: out_mean=0.68132, out_crest_time=0.019221, early_1p=0.00063395, early_1n=0.00064612, early_2p=0.0010829, early_2n=0.0010939, late_1p=0.0017504, late_1n=0.0017709, late_2p=0.0024758, late_2n=0.0024815, gate_drift_mv=1.3929, gate_error_mv=2.4815, fundamental_mv=99.47, thd_db=-48.533
+    thd_long ff_hot_lowv: out_mean=0.68131, out_crest_time=0.019221, early_1p=0.00064036, early_1n=0.00064851, early_2p=0.0010857, early_2n=0.001099, late_1p=0.0017533, late_1n=0.0017717, late_2p=0.0024777, late_2n=0.002485, gate_drift_mv=1.392, gate_error_mv=2.485, fundamental_mv=99.443, thd_db=-48.573
