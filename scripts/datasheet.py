@@ -338,8 +338,7 @@ def read_pending(path):
         raise DatasheetError(f"cannot read {path}: {error}") from None
     names = set()
     for line in lines:
-        key = line.split(maxsplit=1)[0] if line.strip() else ""
-        parts = key.split(":")
+        parts = (line.split() or [""])[0].split(":")
         if len(parts) == 3 and parts[1] == "spec":
             names.add(parts[2])
     return names

@@ -101,30 +101,27 @@ def test_row_absent_everywhere_is_not_run(config, tmp_path):
     assert table["f0_low"][7] == "not run at tt, ss_cold and ff_hot"
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_lower_limit(config, tmp_path, order):
-    lines = ["margin,tt,62.5,deg,schematic", "margin,tt,44.0,deg,schematic",
-             "margin,ss_cold,48.0,deg,schematic", "margin,ff_hot,51.0,deg,schematic"][::order]
-    table = cells(config, load(write_run(tmp_path / "run", lines), config))
-    assert table["margin"][2] == "44.00"
-    assert table["margin"][6:8] == ["tt", "missed"]
+# Each case: row, its values, and the expected cells by column (2 Typ, 6 Worst at, 7 Status).
+# In the range case 0.62 lies 0.02 above the lower bar and 0.84 lies 0.01 below the upper one.
+WORST_CASES = {
+    "lower limit": ("margin", ["margin,tt,62.5,deg,schematic", "margin,tt,44.0,deg,schematic",
+                               "margin,ss_cold,48.0,deg,schematic", "margin,ff_hot,51.0,deg,schematic"],
+                    {2: "44.00", 6: "tt", 7: "missed"}),
+    "upper limit": ("f0_low", ["f0_low,tt,16.5,kHz,schematic", "f0_low,ss_cold,12.0,kHz,schematic",
+                               "f0_low,ff_hot,24.0,kHz,schematic"],
+                    {6: "ff_hot", 7: "met"}),
+    "range, nearest either bar": ("q_low", ["q_low,tt,0.70,,schematic", "q_low,ss_cold,0.62,,schematic",
+                                            "q_low,ff_hot,0.84,,schematic"],
+                                  {6: "ff_hot", 7: "met"}),
+}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_an_upper_limit(config, tmp_path, order):
-    lines = ["f0_low,tt,16.5,kHz,schematic", "f0_low,ss_cold,12.0,kHz,schematic",
-             "f0_low,ff_hot,24.0,kHz,schematic"][::order]
-    table = cells(config, load(write_run(tmp_path / "run", lines), config))
-    assert table["f0_low"][6:8] == ["ff_hot", "met"]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_range_is_nearest_either_bar(config, tmp_path, order):
-    # 0.62 lies 0.02 above the lower bar and 0.84 lies 0.01 below the upper one
-    lines = ["q_low,tt,0.70,,schematic", "q_low,ss_cold,0.62,,schematic",
-             "q_low,ff_hot,0.84,,schematic"][::order]
-    table = cells(config, load(write_run(tmp_path / "run", lines), config))
-    assert table["q_low"][6] == "ff_hot"
+@pytest.mark.parametrize("case", WORST_CASES)
+def test_worst_over_the_corners(config, tmp_path, case, order):
+    name, lines, expected = WORST_CASES[case]
+    table = cells(config, load(write_run(tmp_path / "run", lines[::order]), config))
+    assert {column: table[name][column] for column in expected} == expected
 
 
 def test_sign_matters_for_the_worst(config):

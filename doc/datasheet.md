@@ -53,7 +53,7 @@ The pins of the top level, biquad, are listed below.
 | out          | output    | filter output, DC at vcm, drives the 2 pF sampling load                                |
 | vcm          | output    | signal common mode for the source that drives the inputs, high impedance               |
 
-vcm is a replica of the buffers' output branch and must be buffered before it biases a source. The unused capacitor input must be tied to vss with a low impedance, because any source impedance in series with Cf1 or Cf2 adds a zero near 1 MHz and pulls Q down. In BP and HP use in_lp is held at vcm.
+vcm is a replica of the buffers' output branch and must be buffered before it biases a source. The unused capacitor input must be tied to vss with a low impedance, because any source impedance in series with Cf1 or Cf2 adds a zero and pulls Q down (10 kOhm with the 16 pF of Cf1 puts it at 1.0 MHz, by calculation, not from a run). In BP and HP use in_lp is held at vcm.
 
 ## 3 Operating Conditions
 
@@ -177,7 +177,7 @@ Supply power rises with the code, because the transconductor and buffer tails ar
 
 ## 8 Start-up
 
-While the bias settles after power-up, tune_dac holds rst high. rst turns on every DAC leg and buffer slice and ties each QF gate to its bias level, so the loop settles at the full-code tails and the QF gates lose whatever charge they held. rst is timed by a share of iref into a MIM capacitor and lasts some 50 us after a bias detector finds both sides of the bias valid, so a slow supply ramp gets the same pulse as a fast one. When rst falls, the legs follow the code pins.
+While the bias settles after power-up, tune_dac holds rst high. rst turns on every DAC leg and buffer slice and ties each QF gate to its bias level, so the loop settles at the full-code tails and the QF gates lose whatever charge they held. rst is timed by a share of iref (12.5 nA) into a 1.2 pF MIM capacitor and lasts some 50 us after a bias detector finds both sides of the bias valid (by calculation from that current and the comparator's threshold near 0.5 V, not read from a run), so a slow supply ramp gets the same pulse as a fast one. When rst falls, the legs follow the code pins.
 
 Start-up is shown by three runs at 1.08 V and -40 C, where the buffer has the least headroom. The startup run ramps the supply in 10 us at code 8 with the QF gates started at 0 V and at vdd, the startup_slow run ramps it in 10 ms at code 0, and the startup_signal run applies a 200 mVpp tone at 5 kHz during power-up at code 0. The settle time of the first two runs from the end of the ramp until out stays within 10 mV of in_lp. The third gives the DC error of out from 1.2 to 2 ms after power-up, because a tone present while rst falls can leave its charge on the QF gates. The figures are in section 4 (rows of the startup, startup_slow and startup_signal runs).
 
