@@ -15,7 +15,7 @@ VDIBA bulk junction current at vcm +- 150 mV, codes 0 and 15
 * VDIBA1 with its DAC legs. Both inputs are forced to a corner of the input
 * range, z is held at vcm, and w drives the next stage's load. The ammeter
 * in the tail leg reads the DAC current that the VDIBA multiplies by four.
-xdac    iref b0 b1 b2 b3 itail1_dac itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+xdac    iref b0 b1 b2 b3 q0 q1 itail1_dac itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
 Vtail   itail1_dac itail1 0
 xdut    vp vn z w itail1 ibuf1 ibias1 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      0.5p

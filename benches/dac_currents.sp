@@ -20,11 +20,13 @@ Vb0  b0  0  {vdd * (code - 2 * floor(code / 2))}
 Vb1  b1  0  {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vb2  b2  0  {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vb3  b3  0  {vdd * floor(code / 8)}
+Vq0  q0  0  0
+Vq1  q1  0  0
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-Xdac  iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd_dac 0
+Xdac  iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd_dac 0
 + tune_dac
 
 * ------------------------------------------------------------------------------

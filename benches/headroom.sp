@@ -15,7 +15,7 @@ VDIBA buffer swing, branch current and bandwidth at codes 0 and 15
 * VDIBA2 with its own DAC legs. z is held by a source, which takes the
 * transconductor's current, and w carries the real out load: this VDIBA's
 * own vp input, the 2 pF sampling capacitor and 0.3 pF for VDIBA1's vp input
-xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+xdac    iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
 xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd_dut 0 vdiba
 Vsense  vdd    vdd_dut 0
 Cload   w      0      2p

@@ -12,7 +12,7 @@ VDIBA mirror loop peaking and mirror input drain voltage at codes 0 and 15
 * The whole filter, so every node sits at its level in use. A large capacitor
 * grounds z1 above a few hertz, which opens the filter loop and leaves only
 * VDIBA1's mirror loops in the AC response
-xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad
 Cload   out    0      2p
 Cz      xdut.xloop.z1 0 1u
 

@@ -9,7 +9,7 @@ Biquad BP and HP responses at codes 0 and 15
 .param code=0
 
 * ---- Device under test -----------------------------------------------------
-xdut    in_lp  in_bp  in_hp  out  vcm  iref  b0 b1 b2 b3 vdd 0 biquad
+xdut    in_lp  in_bp  in_hp  out  vcm  iref  b0 b1 b2 b3 q0 q1 vdd 0 biquad
 Cload   out    0      2p
 
 * ---- Sources ---------------------------------------------------------------

@@ -9,7 +9,7 @@ Biquad LP output noise, code 8
 .param code=8
 
 * ---- Device under test -----------------------------------------------------
-xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad
 Cload   out    0          2p
 
 * ---- Source ----------------------------------------------------------------

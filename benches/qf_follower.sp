@@ -14,7 +14,7 @@ VDIBA QF-level follower loop gain at codes 0 and 15 and in reset
 * VDIBA1 with its DAC legs, inputs and z at vcm, w on the w1 load. rst comes
 * from the bench, so the follower can be run in reset. The DAC runs every
 * leg while rst is high, which code 15 stands for here
-xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst_dac vcm vdd 0 tune_dac
+xdac    iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst_dac vcm vdd 0 tune_dac
 xdut    vp vn z w itail1 ibuf1 ibias1 rst b0 b1 b2 b3 vdd 0 vdiba
 Cload   w      0      0.5p
 Ez      z      0      vcm 0 1

@@ -14,7 +14,7 @@ VDIBA quasi-floating-gate corner, DC error and pseudo-resistor symmetry at codes
 * VDIBA2 as the damped integrator of the filter, with Cf2 of the array on z
 * and the output fed back to vp, so every node sits at its loop level. The
 * input comes from vcm through 10 kOhm
-xdac    iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
+xdac    iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac
 xdut    w in z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd 0 vdiba
 xcap    0 0 z 0 0 capbank
 Cload   w      0      2p

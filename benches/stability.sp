@@ -11,7 +11,7 @@ Biquad loop gain by double injection at out, codes 0 and 15
 .param iinj=0
 
 * ---- Device under test -----------------------------------------------------
-xdut    in_lp 0 0 outw out vcm iref b0 b1 b2 b3 vdd 0 biquad_loop
+xdut    in_lp 0 0 outw out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad_loop
 Cload   out    0          2p
 
 * ---- Injection -------------------------------------------------------------

@@ -14,7 +14,7 @@ Biquad start-up from the supply ramp, code 8
 .csparam ramp={ramp}
 
 * ---- Device under test -----------------------------------------------------
-xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad
 Cload   out    0          2p
 
 * ---- Source ----------------------------------------------------------------

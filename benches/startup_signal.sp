@@ -12,7 +12,7 @@ Biquad start-up with a 5 kHz tone, code 0
 .param gate_start=0
 
 * ---- Device under test -----------------------------------------------------
-xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad
+xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad
 Cload   out    0          2p
 
 * ---- Source ----------------------------------------------------------------

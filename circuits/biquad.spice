@@ -5,8 +5,8 @@
 * ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
-.subckt biquad in_lp in_bp in_hp out vcm iref b0 b1 b2 b3 vdd vss
-Xloop in_lp in_bp in_hp out   out   vcm   iref  b0    b1    b2    b3    vdd   vss   biquad_loop
+.subckt biquad in_lp in_bp in_hp out vcm iref b0 b1 b2 b3 q0 q1 vdd vss
+Xloop in_lp in_bp in_hp out   out   vcm   iref  b0    b1    b2    b3    q0    q1    vdd   vss   biquad_loop
 .ends biquad
 
 * ----------------------------------------------------------------------------
@@ -14,7 +14,7 @@ Xloop in_lp in_bp in_hp out   out   vcm   iref  b0    b1    b2    b3    vdd   vs
 * ----------------------------------------------------------------------------
 * The stability testbench breaks the loop between outw and out. Everywhere
 * else both ports sit on one net
-.subckt biquad_loop in_lp in_bp in_hp outw out vcm iref b0 b1 b2 b3 vdd vss
+.subckt biquad_loop in_lp in_bp in_hp outw out vcm iref b0 b1 b2 b3 q0 q1 vdd vss
 
 * Integrators
 Xv1   out   in_lp z1    w1    itail1 ibuf1 ibias1 rst  b0    b1    b2    b3    vdd   vss   vdiba
@@ -22,7 +22,7 @@ Xv2   out   w1    z2    outw  itail2 ibuf2 ibias2 rst  b0    b1    b2    b3    v
 Xcap  z1    in_bp z2    in_hp vss    capbank
 
 * Tuning
-Xdac  iref  b0    b1    b2    b3    itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd vss tune_dac
+Xdac  iref  b0    b1    b2    b3    q0    q1    itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd vss tune_dac
 
 * Estimated wire loads
 * Signal nets, about 150 um of Metal2 each between the two VDIBAs and the array

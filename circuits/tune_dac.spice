@@ -1,9 +1,9 @@
 * ==============================================================================
 * tune_dac.spice
-* 4-bit tuning current DAC, vcm replica and power-up pulse
+* 4-bit tuning current DAC, Q setting, vcm replica and power-up pulse
 * ==============================================================================
-.subckt tune_dac iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst
-+ vcm vdd vss
+.subckt tune_dac iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2
++ rst vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -58,6 +58,37 @@ XMonp3a  on3    off3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0
 XMonp3b  on3    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
+* Q setting
+* ------------------------------------------------------------------------------
+* Thermometer of the Q rank: 01 (Bessel) 0, 00 (default) 1, 10 (1 dB
+* Chebyshev) 2, 11 (3 dB Chebyshev) 3. tq1 = q1 OR NOT q0, tq2 = q1,
+* tq3 = q1 AND q0, each beside its complement for the other tail.
+XMq0bn   q0b    q0     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMq0bp   q0b    q0     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ntq1 = NOR(q1, q0b), series PMOS twice as wide
+XMnt1n1  ntq1   q1     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnt1n2  ntq1   q0b    vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnt1p1  nt1m   q1     vdd  vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnt1p2  ntq1   q0b    nt1m vdd  sg13_lv_pmos  w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1n    tq1    ntq1   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1p    tq1    ntq1   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ntq2 = NOT q1
+XMnt2n   ntq2   q1     vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnt2p   ntq2   q1     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2n    tq2    ntq2   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2p    tq2    ntq2   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ntq3 = NAND(q1, q0), series NMOS twice as wide
+XMnt3n1  ntq3   q1     nt3m vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnt3n2  nt3m   q0     vss  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnt3p1  ntq3   q1     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnt3p2  ntq3   q0     vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt3n    tq3    ntq3   vss  vss  sg13_lv_nmos  w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3p    tq3    ntq3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
 * Transconductor tails
 * ------------------------------------------------------------------------------
 * The switches sit on the drain side, so the shared gate lines never move with
@@ -65,34 +96,122 @@ XMonp3b  on3    rstbd  vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0
 * The switches are thick oxide, because an off leg pulls the switch source to
 * vss and a thin-oxide switch then leaks 10 nA a leg at ff_hot. Their 10u
 * width keeps the Vgs low, and they still set the lowest supply of the DAC.
+*
+* A unit of code is counted in half fingers (1.33 nA). itail1 carries 8, 10,
+* 13 or 16 a unit and itail2 17, 14, 11 or 9 at Q rank 0 to 3, so gm1/gm2
+* moves Q while the product, near 140, holds f0. Each leg is a fixed part and
+* three groups, each group behind a Q switch in series with the code switch.
+* The Q switch carries a share of the leg's current at the same gate drive,
+* so it sits in triode with a few mV across it. Whole fingers of one geometry
+* hold the ratios, and a half finger is two of them in series.
 
-* itail2, 7 fingers a unit (18.7 nA)
-XMt2b    tail2_base  iref  vss  vss  sg13_hv_nmos  w=14u  l=8u  ng=14  as=3.01p ad=2.66p ps=22.4u pd=19.3u
-XMt2l1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=7u   l=8u  ng=7   as=1.50p ad=1.33p ps=11.2u pd=9.7u
-XMt2l2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=14u  l=8u  ng=14  as=3.01p ad=2.66p ps=22.4u pd=19.3u
-XMt2l4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=28u  l=8u  ng=28  as=6.02p ad=5.32p ps=44.8u pd=38.6u
-XMt2l8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=56u  l=8u  ng=56  as=12.04p ad=10.64p ps=89.6u pd=77.3u
+* itail1: fixed 8 half fingers a unit, then +2 on tq1, +3 on tq2, +3 on tq3
+XMt1fb   tail1_base  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XMt1f1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt1f2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XMt1f4   tail1_leg4  iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
+XMt1f8   tail1_leg8  iref  vss  vss  sg13_hv_nmos  w=32u  l=8u  ng=32  as=6.5p  ad=6.08p ps=46.6u pd=44.2u
 
-XMt2sb   itail2 vdd  tail2_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XMt2s1   itail2 on0  tail2_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XMt2s2   itail2 on1  tail2_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XMt2s4   itail2 on2  tail2_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XMt2s8   itail2 on3  tail2_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt1ab   t1a_base    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt1a1   t1a_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1a2   t1a_leg2    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt1a4   t1a_leg4    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt1a8   t1a_leg8    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
 
-* itail1, 5 fingers a unit (13.3 nA). Whole fingers set the 5/7 ratio to VDIBA2,
-* because a narrower finger carries more current per width. The ratio centres
-* Q, which the buffers' lag raises most at code 15.
-XMt1b    tail1_base  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
-XMt1l1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
-XMt1l2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
-XMt1l4   tail1_leg4  iref  vss  vss  sg13_hv_nmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u
-XMt1l8   tail1_leg8  iref  vss  vss  sg13_hv_nmos  w=40u  l=8u  ng=40  as=7.9p  ad=7.6p  ps=57.8u pd=55.2u
+XMt1bb   t1b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt1b1   t1b_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1b1h  t1b_leg1    iref  t1b_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1b1s  t1b_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1b2   t1b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt1b4   t1b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
+XMt1b8   t1b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
 
+XMt1cb   t1c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt1c1   t1c_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c1h  t1c_leg1    iref  t1c_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c1s  t1c_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
+XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+
+* Q switches, half the code switch's width
+XMt1qab  tail1_base  tq1   t1a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qa1  tail1_leg1  tq1   t1a_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qa2  tail1_leg2  tq1   t1a_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qa4  tail1_leg4  tq1   t1a_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qa8  tail1_leg8  tq1   t1a_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qbb  tail1_base  tq2   t1b_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qb1  tail1_leg1  tq2   t1b_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qb2  tail1_leg2  tq2   t1b_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qb4  tail1_leg4  tq2   t1b_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qb8  tail1_leg8  tq2   t1b_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qcb  tail1_base  tq3   t1c_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qc1  tail1_leg1  tq3   t1c_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qc2  tail1_leg2  tq3   t1c_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qc4  tail1_leg4  tq3   t1c_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt1qc8  tail1_leg8  tq3   t1c_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+
+* Code switches
 XMt1sb   itail1 vdd  tail1_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt1s1   itail1 on0  tail1_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt1s2   itail1 on1  tail1_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt1s4   itail1 on2  tail1_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt1s8   itail1 on3  tail1_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* itail2: fixed 9 half fingers a unit, then +2 on ntq3, +3 on ntq2, +3 on ntq1
+XMt2fb   tail2_base  iref  vss  vss  sg13_hv_nmos  w=9u   l=8u  ng=9   as=1.9p  ad=1.71p ps=13.9u pd=12.4u
+XMt2f1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt2f1h  tail2_leg1  iref  t2f_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2f1s  t2f_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2f2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=9u   l=8u  ng=9   as=1.9p  ad=1.71p ps=13.9u pd=12.4u
+XMt2f4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=18u  l=8u  ng=18  as=3.8p  ad=3.42p ps=27.1u pd=24.8u
+XMt2f8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=36u  l=8u  ng=36  as=7.3p  ad=6.84p ps=52.4u pd=49.7u
+
+XMt2ab   t2a_base    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt2a1   t2a_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2a2   t2a_leg2    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt2a4   t2a_leg4    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt2a8   t2a_leg8    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+
+XMt2bb   t2b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2b1   t2b_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2b1h  t2b_leg1    iref  t2b_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2b1s  t2b_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2b2   t2b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2b4   t2b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
+XMt2b8   t2b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+
+XMt2cb   t2c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2c1   t2c_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2c1h  t2c_leg1    iref  t2c_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2c1s  t2c_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2c2   t2c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2c4   t2c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
+XMt2c8   t2c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+
+* Q switches
+XMt2qab  tail2_base  ntq3  t2a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qa1  tail2_leg1  ntq3  t2a_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qa2  tail2_leg2  ntq3  t2a_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qa4  tail2_leg4  ntq3  t2a_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qa8  tail2_leg8  ntq3  t2a_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qbb  tail2_base  ntq2  t2b_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qb1  tail2_leg1  ntq2  t2b_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qb2  tail2_leg2  ntq2  t2b_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qb4  tail2_leg4  ntq2  t2b_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qb8  tail2_leg8  ntq2  t2b_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qcb  tail2_base  ntq1  t2c_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qc1  tail2_leg1  ntq1  t2c_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qc2  tail2_leg2  ntq1  t2c_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qc4  tail2_leg4  ntq1  t2c_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qc8  tail2_leg8  ntq1  t2c_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+
+* Code switches
+XMt2sb   itail2 vdd  tail2_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s1   itail2 on0  tail2_leg1  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s2   itail2 on1  tail2_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s4   itail2 on2  tail2_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMt2s8   itail2 on3  tail2_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * ------------------------------------------------------------------------------
 * Buffer tails
@@ -211,6 +330,12 @@ Xpar_on0    on0     vss  cparasitic  c=10f
 Xpar_on1    on1     vss  cparasitic  c=10f
 Xpar_on2    on2     vss  cparasitic  c=10f
 Xpar_on3    on3     vss  cparasitic  c=10f
+Xpar_tq1    tq1     vss  cparasitic  c=10f
+Xpar_tq2    tq2     vss  cparasitic  c=10f
+Xpar_tq3    tq3     vss  cparasitic  c=10f
+Xpar_ntq1   ntq1    vss  cparasitic  c=10f
+Xpar_ntq2   ntq2    vss  cparasitic  c=10f
+Xpar_ntq3   ntq3    vss  cparasitic  c=10f
 Xpar_vcm    vcm     vss  cparasitic  c=10f
 Xpar_ready  ready   vss  cparasitic  c=5f
 Xpar_pval   pvalid  vss  cparasitic  c=5f

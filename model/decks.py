@@ -68,7 +68,7 @@ def dac_deck(header, netlist, root):
     lines = _head("tune_dac pin currents at every code", header, netlist, root)
     lines += [
         ".param code=0",
-        "Xdac   iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
+        "Xdac   iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
         "",
         "* Each pin lands on a copy of the vdiba diode that receives it",
         "Vtail1 itail1 t1 0",
@@ -171,7 +171,7 @@ def _fixtures(header, netlist, root, title, code, nodesets=()):
     lines = _head(title, header, netlist, root)
     lines += [f".param code={code}", ".param ad=0", ".param az=0", ".param aw=0", ".param cz=1",
               "",
-              "Xdac iref b0 b1 b2 b3 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
+              "Xdac iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
               ""]
     lines += _fixture(1) + _fixture(2)
     lines += [f".nodeset v({node})={value}" for node, value in nodesets]
@@ -256,7 +256,7 @@ def filter_deck(header, netlist, root, codes=MEASURED):
     lines += [
         f".include {root}/circuits/biquad.spice",
         ".param code=0",
-        "xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad",
+        "xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad",
         f"Cload   out    0      {OUT_LOAD_F:g}",
         "Vsig    src    vcmbuf DC 0 AC 1",
         f"Rsource src    in_lp  {SOURCE_OHM:g}",
@@ -289,7 +289,7 @@ def filter_noise_deck(header, netlist, root, code=8):
     lines += [
         f".include {root}/circuits/biquad.spice",
         f".param code={code}",
-        "xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 vdd 0 biquad",
+        "xdut    in_lp 0 0 out vcm iref b0 b1 b2 b3 q0 q1 vdd 0 biquad",
         f"Cload   out    0      {OUT_LOAD_F:g}",
         "Vsig    src    vcmbuf DC 0 AC 1",
         f"Rsource src    in_lp  {SOURCE_OHM:g}",
