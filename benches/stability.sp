@@ -1,4 +1,4 @@
-Biquad loop gain by double injection at out, codes 0 and 15
+Biquad loop gain by double injection at out, codes 0 and 15, Q settings 00 and 11
 * ============================================================================
 * stability.sp  Filter loop gain by double injection
 * ============================================================================
@@ -39,32 +39,41 @@ save v(out) v(outw) i(Vinj) v(xdut.rst)
 set wr_singlescale
 set wr_vecnames
 
-foreach c 0 15
-  alterparam code=$c
-  alterparam vinj=1
-  alterparam iinj=0
-  reset
-  op
-  if v(xdut.rst) > 0.3
-    echo "stability: rst is high at the operating point, which is not the released state"
-    quit 1
+* The default setting, then q1 q0 = 11, whose Q of 1.3 leaves the least margin
+foreach s 0 3
+  if $s = 0
+    set tag = code
+  else
+    set tag = q11_code
   end
-  ac dec 50 10 100meg
-  let tv = -v(outw)/v(out)
-  set voltage_plot = $curplot
+  foreach c 0 15
+    alterparam qset=$s
+    alterparam code=$c
+    alterparam vinj=1
+    alterparam iinj=0
+    reset
+    op
+    if v(xdut.rst) > 0.3
+      echo "stability: rst is high at the operating point, which is not the released state"
+      quit 1
+    end
+    ac dec 50 10 100meg
+    let tv = -v(outw)/v(out)
+    set voltage_plot = $curplot
 
-  alterparam vinj=0
-  alterparam iinj=1
-  reset
-  op
-  if v(xdut.rst) > 0.3
-    echo "stability: rst is high at the operating point, which is not the released state"
-    quit 1
+    alterparam vinj=0
+    alterparam iinj=1
+    reset
+    op
+    if v(xdut.rst) > 0.3
+      echo "stability: rst is high at the operating point, which is not the released state"
+      quit 1
+    end
+    ac dec 50 10 100meg
+    let ti = i(Vinj)/(1 - i(Vinj))
+    let tv = {$voltage_plot}.tv
+    wrdata stability_{$tag}{$c}.txt tv ti
   end
-  ac dec 50 10 100meg
-  let ti = i(Vinj)/(1 - i(Vinj))
-  let tv = {$voltage_plot}.tv
-  wrdata stability_code{$c}.txt tv ti
 end
 .endc
 

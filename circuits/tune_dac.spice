@@ -98,41 +98,40 @@ XMt3p    tq3    ntq3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0
 * width keeps the Vgs low, and they still set the lowest supply of the DAC.
 *
 * A unit of code is counted in half fingers (1.33 nA). itail1 carries 8, 10,
-* 13 or 16 a unit and itail2 17, 14, 11 or 9 at Q rank 0 to 3, so gm1/gm2
-* moves Q while the product, near 140, holds f0. Each leg is a fixed part and
+* 13 or 17 a unit and itail2 17, 14, 11 or 8 at Q rank 0 to 3, so gm1/gm2
+* moves Q while the product, 136 to 143, holds f0. Each ratio centres 1/Q
+* between its extremes over code and corner, because the lags shift 1/Q. Each leg is a fixed part and
 * three groups, each group behind a Q switch in series with the code switch.
 * The Q switch carries a share of the leg's current at the same gate drive,
 * so it sits in triode with a few mV across it. Whole fingers of one geometry
 * hold the ratios, and a half finger is two of them in series.
 
-* itail1: fixed 8 half fingers a unit, then +2 on tq1, +3 on tq2, +3 on tq3
-XMt1fb   tail1_base  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+* itail1: fixed 8 half fingers a unit, then +2 on tq1, +3 on tq2, +4 on tq3
+XMt1fb   tail1_base  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 XMt1f1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt1f2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XMt1f2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 XMt1f4   tail1_leg4  iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
-XMt1f8   tail1_leg8  iref  vss  vss  sg13_hv_nmos  w=32u  l=8u  ng=32  as=6.5p  ad=6.08p ps=46.6u pd=44.2u
+XMt1f8   tail1_leg8  iref  vss  vss  sg13_hv_nmos  w=32u  l=8u  ng=32  as=6.5p ad=6.08p ps=46.6u pd=44.2u
 
 XMt1ab   t1a_base    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMt1a1   t1a_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt1a2   t1a_leg2    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMt1a4   t1a_leg4    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt1a8   t1a_leg8    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XMt1a8   t1a_leg8    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 
-XMt1bb   t1b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt1bb   t1b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
 XMt1b1   t1b_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt1b1h  t1b_leg1    iref  t1b_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt1b1s  t1b_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt1b2   t1b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
-XMt1b4   t1b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
-XMt1b8   t1b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+XMt1b2   t1b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt1b4   t1b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
+XMt1b8   t1b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
-XMt1cb   t1c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
-XMt1c1   t1c_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt1c1h  t1c_leg1    iref  t1c_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt1c1s  t1c_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
-XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
-XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+XMt1cb   t1c_base    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt1c1   t1c_leg1    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
+XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
 
 * Q switches, half the code switch's width
 XMt1qab  tail1_base  tq1   t1a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
@@ -158,36 +157,36 @@ XMt1s2   itail1 on1  tail1_leg2  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p a
 XMt1s4   itail1 on2  tail1_leg4  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMt1s8   itail1 on3  tail1_leg8  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* itail2: fixed 9 half fingers a unit, then +2 on ntq3, +3 on ntq2, +3 on ntq1
-XMt2fb   tail2_base  iref  vss  vss  sg13_hv_nmos  w=9u   l=8u  ng=9   as=1.9p  ad=1.71p ps=13.9u pd=12.4u
+* itail2: fixed 8 half fingers a unit, then +3 on ntq3, +3 on ntq2, +3 on ntq1
+XMt2fb   tail2_base  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 XMt2f1   tail2_leg1  iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt2f1h  tail2_leg1  iref  t2f_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt2f1s  t2f_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt2f2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=9u   l=8u  ng=9   as=1.9p  ad=1.71p ps=13.9u pd=12.4u
-XMt2f4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=18u  l=8u  ng=18  as=3.8p  ad=3.42p ps=27.1u pd=24.8u
-XMt2f8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=36u  l=8u  ng=36  as=7.3p  ad=6.84p ps=52.4u pd=49.7u
+XMt2f2   tail2_leg2  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
+XMt2f4   tail2_leg4  iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
+XMt2f8   tail2_leg8  iref  vss  vss  sg13_hv_nmos  w=32u  l=8u  ng=32  as=6.5p ad=6.08p ps=46.6u pd=44.2u
 
-XMt2ab   t2a_base    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMt2ab   t2a_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
 XMt2a1   t2a_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt2a2   t2a_leg2    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMt2a4   t2a_leg4    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt2a8   t2a_leg8    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p  ad=1.36p ps=12.7u pd=10.4u
+XMt2a1h  t2a_leg1    iref  t2a_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2a1s  t2a_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt2a2   t2a_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt2a4   t2a_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
+XMt2a8   t2a_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
-XMt2bb   t2b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2bb   t2b_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
 XMt2b1   t2b_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt2b1h  t2b_leg1    iref  t2b_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt2b1s  t2b_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt2b2   t2b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
-XMt2b4   t2b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
-XMt2b8   t2b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+XMt2b2   t2b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt2b4   t2b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
+XMt2b8   t2b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
-XMt2cb   t2c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
+XMt2cb   t2c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
 XMt2c1   t2c_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt2c1h  t2c_leg1    iref  t2c_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt2c1s  t2c_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMt2c2   t2c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p  ad=0.6p  ps=5.4u  pd=4.1u
-XMt2c4   t2c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p  ad=1.14p ps=9.5u  pd=8.3u
-XMt2c8   t2c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+XMt2c2   t2c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt2c4   t2c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
+XMt2c8   t2c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
 * Q switches
 XMt2qab  tail2_base  ntq3  t2a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u

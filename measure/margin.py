@@ -50,6 +50,7 @@ def main(argv=None):
         prog="python3 -m measure.margin",
         description="Phase margin from tv and ti written against frequency.")
     parser.add_argument("cases", nargs="+", metavar="LABEL=FILE")
+    parser.add_argument("--name", default="pm_deg", help="name of the least margin (default pm_deg)")
     args = parser.parse_args(argv)
 
     lines = []
@@ -69,7 +70,7 @@ def main(argv=None):
 
     for name, value in lines:
         print_figure(name, value)
-    print_figure("pm_deg", min(margins))
+    print_figure(args.name, min(margins))
 
 
 if __name__ == "__main__":

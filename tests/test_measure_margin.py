@@ -129,6 +129,15 @@ def test_worst_case_in_either_order(tmp_path, capsys):
             two_pole_margin(100, 1e3, 100e3)[1] / 1e3, rel=0.01)
 
 
+def test_least_margin_under_its_own_name(tmp_path, capsys):
+    low = write_case(tmp_path, "low", two_pole(100, 1e3, 100e3))
+    high = write_case(tmp_path, "high", two_pole(100, 1e3, 1e6))
+    figures = run([f"q11_code0={high}", f"q11_code15={low}", "--name", "pm_q11_deg"], capsys)
+    assert "pm_deg" not in figures
+    assert figures["pm_q11_deg"] == figures["pm_q11_code15_deg"]
+    assert figures["pm_q11_deg"] == pytest.approx(two_pole_margin(100, 1e3, 100e3)[0], abs=0.5)
+
+
 def expect_failure(arguments):
     with pytest.raises(SystemExit) as stop:
         main([str(argument) for argument in arguments])
