@@ -21,6 +21,7 @@ from model.reading import lowpass_f0_q
 CONFIGURATION = "signoff/biquad.toml"
 PARAMETER_FILE = "model_params.json"
 NOISE_CODE = 8
+SETTING_CODES = (0, 15)
 LEVEL_TOLERANCE_V = 2e-3
 
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.I | re.M)
@@ -180,6 +181,11 @@ def summary(params):
                  f"ro {1e-6 / max(entry['go_s'], 1e-30):.1f} MOhm, Cp {entry['cp_f'] * 1e15:.0f} fF, "
                  f"beta {entry['beta']:.4f}, Rw {entry['rw_ohm'] * 1e-3:.1f} kOhm, "
                  f"Cw {entry['cw_f'] * 1e15:.0f} fF")
+    for setting in model_params.SETTINGS:
+        currents = params["dac_a"][str(setting)]
+        note(f"Q setting {setting}, code 8: itail1 {currents['itail1'][8] * 1e9:.2f} nA, "
+             f"itail2 {currents['itail2'][8] * 1e9:.2f} nA, "
+             f"ratio {currents['itail1'][8] / currents['itail2'][8]:.4f}")
     caps = params["capbank_f"]
     note(f"capbank: Cf1 {caps['cf1'] * 1e12:.4f} pF, Cf2 {caps['cf2'] * 1e12:.4f} pF, "
          f"z1 other {caps['z1_other'] * 1e15:.1f} fF, z2 other {caps['z2_other'] * 1e15:.1f} fF")
@@ -208,6 +214,13 @@ def main():
                   (f"noise_spice_code{NOISE_CODE}_uvrms", noise_spice),
                   ("q_error_pct", 100 * max(q_errors)),
                   ("f0_error_pct", 100 * max(f0_errors))]
+
+        # the model alone at each Q setting
+        for setting in model_params.SETTINGS:
+            for code in SETTING_CODES:
+                lines += [(f"f0_model_q{setting}_code{code}_khz",
+                           biquad.f0_hz(params, code, setting) / 1e3),
+                          (f"q_model_q{setting}_code{code}", biquad.q(params, code, setting))]
     except (BenchError, extract.ExtractError, decks.DeckError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 

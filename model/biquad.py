@@ -64,11 +64,11 @@ class Loop:
     lp_pin: np.ndarray  # admittance of the in_lp pin to ground
 
 
-def loop(params, code, frequency_hz):
+def loop(params, code, frequency_hz, setting=0):
     grid = np.asarray(params["frequency_hz"])
     frequency = _frequency(frequency_hz, grid, "band")
     s = 2j * np.pi * frequency
-    v1, v2 = vdiba_at(params, "vdiba1", code), vdiba_at(params, "vdiba2", code)
+    v1, v2 = vdiba_at(params, "vdiba1", code, setting), vdiba_at(params, "vdiba2", code, setting)
     caps, wires, bench = params["capbank_f"], params["wires_f"], params["bench"]
 
     # z nodes, C = Cf + Cp
@@ -98,8 +98,9 @@ def loop(params, code, frequency_hz):
 # ------------------------------------------------------------------------------
 # Responses
 # ------------------------------------------------------------------------------
-def response(params, code, freq_hz, mode, source=False):
-    """out over the driven pin (or over the 10 kOhm source when source is True).
+def response(params, code, freq_hz, mode, source=False, setting=0):
+    """out over the driven pin (or over the 10 kOhm source when source is True),
+    at a code and Q setting (q1 q0 read as a number, 0 the default).
 
     out D = b1 b2 t1 t2 in_lp - b1 b2 t2 k1 in_bp - b2 k2 in_hp, which is the
     loop's out D(s) = w0^2 in_lp - beta1 (beta2 gm2 / C2) s in_bp - beta2 s^2 in_hp
@@ -107,7 +108,7 @@ def response(params, code, freq_hz, mode, source=False):
     """
     if mode not in MODES:
         raise ValueError(f"mode {mode!r} is not one of {', '.join(MODES)}")
-    terms = loop(params, code, freq_hz)
+    terms = loop(params, code, freq_hz, setting)
     if mode == "lp":
         h = terms.b1 * terms.b2 * terms.t1 * terms.t2 / terms.d
     elif mode == "bp":
@@ -135,19 +136,19 @@ def _pin_admittance(params, terms, h, mode):
 # ------------------------------------------------------------------------------
 # f0 and Q, as the lp_ac bench reads them
 # ------------------------------------------------------------------------------
-def f0_hz(params, code):
+def f0_hz(params, code, setting=0):
     """LP f0 at the -90 degree point: lp_ac's sweep finds the step, and the
     continuous response gives the crossing within it."""
-    h = response(params, code, LP_AC_HZ, "lp")
+    h = response(params, code, LP_AC_HZ, "lp", setting=setting)
     try:
         k, phase = minus_90_bracket(LP_AC_HZ, h)
     except MeasureError as error:
-        raise ValueError(f"model LP response at code {code}: {error}") from None
+        raise ValueError(f"model LP response at code {code}, Q setting {setting}: {error}") from None
     low, high = LP_AC_HZ[k - 1], LP_AC_HZ[k]
-    start = response(params, code, low, "lp")[0]
+    start = response(params, code, low, "lp", setting=setting)[0]
 
     def past_minus_90(hz):
-        turn = np.angle(response(params, code, hz, "lp")[0] / start)
+        turn = np.angle(response(params, code, hz, "lp", setting=setting)[0] / start)
         return phase[k - 1] + np.degrees(turn) + 90
 
     if past_minus_90(high) == 0:
@@ -155,21 +156,22 @@ def f0_hz(params, code):
     return float(brentq(past_minus_90, low, high, xtol=1e-6, rtol=1e-12))
 
 
-def q(params, code):
+def q(params, code, setting=0):
     """|h(f0)| over |h(1 kHz)|, as lp_ac reads Q."""
-    gains = np.abs(response(params, code, [f0_hz(params, code), REFERENCE_HZ], "lp"))
+    gains = np.abs(response(params, code, [f0_hz(params, code, setting), REFERENCE_HZ], "lp",
+                            setting=setting))
     return float(gains[0] / gains[1])
 
 
 # ------------------------------------------------------------------------------
 # LP output noise
 # ------------------------------------------------------------------------------
-def noise_parts(params, code, freq_hz):
+def noise_parts(params, code, freq_hz, setting=0):
     """Output noise densities in V^2/Hz of each source, with in_bp and in_hp on vss."""
     grid = np.asarray(params["noise_frequency_hz"])
     frequency = _frequency(freq_hz, grid, "noise band")
-    terms = loop(params, code, frequency)
-    v1, v2 = vdiba_at(params, "vdiba1", code), vdiba_at(params, "vdiba2", code)
+    terms = loop(params, code, frequency, setting)
+    v1, v2 = vdiba_at(params, "vdiba1", code, setting), vdiba_at(params, "vdiba2", code, setting)
 
     lowpass = terms.b1 * terms.b2 * terms.t1 * terms.t2 / terms.d
     source_ohm = params["bench"]["source_ohm"]
@@ -192,10 +194,10 @@ def noise_parts(params, code, freq_hz):
     }
 
 
-def noise_uvrms(params, code, low_hz=NOISE_LOW_HZ, high_hz=NOISE_HIGH_HZ):
+def noise_uvrms(params, code, low_hz=NOISE_LOW_HZ, high_hz=NOISE_HIGH_HZ, setting=0):
     """Integrated LP output noise in uVrms, 100 Hz to 200 kHz unless told."""
     if not 0 < low_hz < high_hz:
         raise ValueError("the noise band must run upwards from a positive frequency")
     frequency = np.logspace(np.log10(low_hz), np.log10(high_hz), 1001)
-    total = sum(noise_parts(params, code, frequency).values())
+    total = sum(noise_parts(params, code, frequency, setting).values())
     return float(1e6 * np.sqrt(np.trapezoid(total, frequency)))

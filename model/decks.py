@@ -13,6 +13,7 @@ SOURCE_OHM   = 10e3
 OUT_LOAD_F   = 2e-12
 MEASURED     = (0, 8, 15)
 CODES        = tuple(range(16))
+SETTINGS     = tuple(range(4))
 WIRE_NETS    = ("out", "w1", "z1", "z2", "in_lp")
 
 # Fixture loads on w, near the filter's: VDIBA2's vn and wire on w1, the
@@ -62,10 +63,10 @@ def _released(name):
 
 
 # ------------------------------------------------------------------------------
-# DAC pin currents at every code
+# DAC pin currents at every code and Q setting
 # ------------------------------------------------------------------------------
 def dac_deck(header, netlist, root):
-    lines = _head("tune_dac pin currents at every code", header, netlist, root)
+    lines = _head("tune_dac pin currents at every code and Q setting", header, netlist, root)
     lines += [
         ".param code=0",
         "Xdac   iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
@@ -83,6 +84,8 @@ def dac_deck(header, netlist, root):
         ".control",
         "set num_threads=1",
         "save v(rst) v(vcm) vtail1#branch vtail2#branch vbuf1#branch vbuf2#branch",
+        f"foreach q {' '.join(str(setting) for setting in SETTINGS)}",
+        "alterparam qset=$q",
         f"foreach c {' '.join(str(code) for code in CODES)}",
         "  alterparam code=$c",
         "  reset",
@@ -94,7 +97,8 @@ def dac_deck(header, netlist, root):
         "  let itail2 = -i(vtail2)",
         "  let ibuf1 = i(vbuf1)",
         "  let ibuf2 = i(vbuf2)",
-        '  echo "dac code $c itail1 $&itail1 itail2 $&itail2 ibuf1 $&ibuf1 ibuf2 $&ibuf2"',
+        '  echo "dac setting $q code $c itail1 $&itail1 itail2 $&itail2 ibuf1 $&ibuf1 ibuf2 $&ibuf2"',
+        "end",
         "end",
         ".endc",
         ".end",

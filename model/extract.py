@@ -10,7 +10,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure import wrdata
-from model.decks import CAPBANK_PORTS, CODES, FIXTURE_LOAD_F, WIRE_NETS
+from model.decks import CAPBANK_PORTS, CODES, FIXTURE_LOAD_F, SETTINGS, WIRE_NETS
 
 READ_HZ = 10e3
 NUMBER  = r"[-+0-9.eE]+"
@@ -38,16 +38,30 @@ def _lines(log, pattern, what):
 # DAC and capacitors
 # ------------------------------------------------------------------------------
 def dac_currents(log):
-    rows = _lines(log, rf"^dac code (\d+) itail1 ({NUMBER}) itail2 ({NUMBER}) "
+    """{setting: {pin: [current at each code]}}, every Q setting and code."""
+    rows = _lines(log, rf"^dac setting (\d+) code (\d+) itail1 ({NUMBER}) itail2 ({NUMBER}) "
                        rf"ibuf1 ({NUMBER}) ibuf2 ({NUMBER})\s*$", "DAC")
-    table = {int(row[0]): [float(value) for value in row[1:]] for row in rows}
-    if sorted(table) != list(CODES):
-        raise ExtractError(f"the DAC run gave codes {sorted(table)}, not 0 to 15")
-    currents = {name: [table[code][index] for code in CODES]
-                for index, name in enumerate(("itail1", "itail2", "ibuf1", "ibuf2"))}
-    for name, values in currents.items():
-        if min(values) <= 0:
-            raise ExtractError(f"the DAC run gave a {name} current that is not positive")
+    table = {}
+    for row in rows:
+        point = (int(row[0]), int(row[1]))
+        if point in table:
+            raise ExtractError(f"the DAC run gave setting {point[0]} code {point[1]} twice")
+        table[point] = [float(value) for value in row[2:]]
+
+    currents = {}
+    for setting in SETTINGS:
+        codes = sorted(code for found, code in table if found == setting)
+        if codes != list(CODES):
+            raise ExtractError(f"the DAC run gave codes {codes} at Q setting {setting}, not 0 to 15")
+        currents[str(setting)] = {
+            name: [table[(setting, code)][index] for code in CODES]
+            for index, name in enumerate(("itail1", "itail2", "ibuf1", "ibuf2"))}
+        for name, values in currents[str(setting)].items():
+            if min(values) <= 0:
+                raise ExtractError(f"the DAC run gave a {name} current at Q setting {setting} "
+                                   "that is not positive")
+    if set(setting for setting, _ in table) != set(SETTINGS):
+        raise ExtractError(f"the DAC run gave Q settings {sorted({s for s, _ in table})}, not 0 to 3")
     return currents
 
 

@@ -5,11 +5,13 @@
 
 import json
 import math
+import numbers
 from pathlib import Path
 
 import numpy as np
 
-CODES = range(16)
+CODES    = range(16)
+SETTINGS = range(4)
 
 # Per-code figures of one VDIBA, and the DAC current each follows between codes
 TRANSCONDUCTOR = ("gm_s", "go_s", "vp_g_s", "vp_c_f", "vn_g_s", "vn_c_f")
@@ -27,6 +29,9 @@ SECTIONS = {
     "capbank_f": ("cf1", "cf2", "z1_other", "z2_other", "bp_other", "hp_other"),
 }
 DAC = ("itail1", "itail2", "ibuf1", "ibuf2")
+
+# Furthest a figure is carried past the measured currents, as a current ratio
+EXTRAPOLATION = 2.0
 
 
 def load(path):
@@ -91,14 +96,21 @@ def check(params, name="parameters"):
         if params["capbank_f"][key] <= 0:
             raise ValueError(f"{name}: capbank_f.{key} is not positive")
 
-    # DAC currents at every code
+    # DAC currents at every code of every Q setting
     dac = params.get("dac_a")
     if not isinstance(dac, dict):
         raise ValueError(f"{name}: section dac_a is missing")
-    for key in DAC:
-        _series(dac.get(key), len(CODES), f"{name}: dac_a.{key}")
-        if min(dac[key]) <= 0:
-            raise ValueError(f"{name}: dac_a.{key} holds a current that is not positive")
+    if set(dac) != {str(setting) for setting in SETTINGS}:
+        raise ValueError(f"{name}: dac_a holds Q settings {sorted(dac)}, not 0 to 3")
+    for setting in SETTINGS:
+        currents = dac[str(setting)]
+        if not isinstance(currents, dict):
+            raise ValueError(f"{name}: dac_a.{setting} is not an object")
+        for key in DAC:
+            where = f"{name}: dac_a.{setting}.{key}"
+            _series(currents.get(key), len(CODES), where)
+            if min(currents[key]) <= 0:
+                raise ValueError(f"{where} holds a current that is not positive")
 
     # grids
     points = _grid(params, "frequency_hz", name)
@@ -160,45 +172,85 @@ def _response(pairs):
     return pairs[:, 0] + 1j * pairs[:, 1]
 
 
+def _figure(entry, key):
+    if key in RESPONSES:
+        return _response(entry[key])
+    if key in DENSITIES:
+        return np.asarray(entry[key], dtype=float)
+    return float(entry[key])
+
+
 def _entry(entry):
-    figures = {key: float(entry[key]) for key in TRANSCONDUCTOR + BUFFER}
-    figures.update({key: _response(entry[key]) for key in RESPONSES})
-    figures.update({key: np.asarray(entry[key], dtype=float) for key in DENSITIES})
-    return figures
+    return {key: _figure(entry, key) for key in TRANSCONDUCTOR + BUFFER + tuple(RESPONSES)
+            + tuple(DENSITIES)}
 
 
-def vdiba_at(params, vdiba, code):
-    """Figures of vdiba ("vdiba1" or "vdiba2") at a code, between measured codes
-    by the DAC current that each figure follows."""
-    if isinstance(code, bool) or int(code) != code or int(code) not in CODES:
+def _whole(value, allowed):
+    return (isinstance(value, numbers.Real) and not isinstance(value, bool)
+            and int(value) == value and int(value) in allowed)
+
+
+def _check_point(code, setting):
+    if not _whole(code, CODES):
         raise ValueError(f"code {code!r} is not an integer from 0 to 15")
-    code = int(code)
+    if not _whole(setting, SETTINGS):
+        raise ValueError(f"Q setting {setting!r} is not an integer from 0 to 3")
+    return int(code), int(setting)
+
+
+def _placed(measured, current, what):
+    """The two measured codes around a current and its place between them in
+    log current, below 0 or above 1 when the current lies outside them."""
+    codes = sorted(measured, key=measured.get)
+    logs = np.log([measured[code] for code in codes])
+    at = math.log(current)
+    if len(codes) < 2:
+        raise ValueError(f"{what}: one measured code, nothing to interpolate from")
+    if at < logs[0] - math.log(EXTRAPOLATION) or at > logs[-1] + math.log(EXTRAPOLATION):
+        raise ValueError(f"{what}: {current:.4g} A lies outside the measured currents "
+                         f"({measured[codes[0]]:.4g} to {measured[codes[-1]]:.4g} A) by more "
+                         f"than a factor {EXTRAPOLATION:g}")
+    index = int(np.clip(np.searchsorted(logs, at), 1, len(codes) - 1))
+    if logs[index] <= logs[index - 1]:
+        raise ValueError(f"{what}: codes {codes[index - 1]} and {codes[index]} were measured "
+                         "at the same current")
+    return codes[index - 1], codes[index], (at - logs[index - 1]) / (logs[index] - logs[index - 1])
+
+
+def vdiba_at(params, vdiba, code, setting=0):
+    """Figures of vdiba ("vdiba1" or "vdiba2") at a code and Q setting.
+
+    The blocks are measured at the default setting. Every figure is taken
+    from the measured codes by the DAC current that it follows at the asked
+    code and setting, in log current, and carried on from the nearest two
+    measured codes where that current lies outside them.
+    """
+    code, setting = _check_point(code, setting)
     entries = params[vdiba]
-    if str(code) in entries:
+    if setting == 0 and str(code) in entries:
         return _entry(entries[str(code)])
 
-    measured = sorted(int(c) for c in entries)
-    below = [c for c in measured if c < code]
-    above = [c for c in measured if c > code]
-    if not below or not above:
-        raise ValueError(f"code {code} lies outside the measured codes {measured}")
-    low, high = _entry(entries[str(below[-1])]), _entry(entries[str(above[0])])
-
     k = vdiba[-1]
-    fractions = {}
+    default, asked = params["dac_a"]["0"], params["dac_a"][str(setting)]
+    places = {}
     for current in ("itail", "ibuf"):
-        table = np.log(params["dac_a"][f"{current}{k}"])
-        fractions[current] = (table[code] - table[below[-1]]) / (table[above[0]] - table[below[-1]])
+        measured = {int(c): default[f"{current}{k}"][int(c)] for c in entries}
+        places[current] = _placed(measured, asked[f"{current}{k}"][code],
+                                  f"{vdiba} {current} at code {code}, Q setting {setting}")
+
+    def between(key, current, interpolate):
+        low, high, fraction = places[current]
+        return interpolate(_figure(entries[str(low)], key), _figure(entries[str(high)], key), fraction)
 
     figures = {}
     for key in TRANSCONDUCTOR:
-        figures[key] = float(_between(low[key], high[key], fractions["itail"]))
+        figures[key] = float(between(key, "itail", _between))
     for key in BUFFER:
-        figures[key] = float(_between(low[key], high[key], fractions["ibuf"]))
+        figures[key] = float(between(key, "ibuf", _between))
     for key, current in RESPONSES.items():
-        figures[key] = _complex_between(low[key], high[key], fractions[current])
+        figures[key] = between(key, current, _complex_between)
     for key, current in DENSITIES.items():
-        figures[key] = _between(low[key], high[key], fractions[current])
+        figures[key] = between(key, current, _between)
     return figures
 
 

@@ -260,7 +260,11 @@ def test_incomplete_file_fails():
     (lambda p: p["vdiba1"]["0"].update(gm_s=-1e-6), "gm_s is not positive"),
     (lambda p: p["vdiba2"]["15"].update(gm_response=[[1, 0]]), "gm_response"),
     (lambda p: p["vdiba2"].pop("15"), "different codes"),
-    (lambda p: p["dac_a"]["itail1"].pop(), "itail1"),
+    (lambda p: p["dac_a"]["0"]["itail1"].pop(), "itail1"),
+    (lambda p: p["dac_a"].pop("2"), "Q settings"),
+    (lambda p: p["dac_a"]["3"].pop("itail2"), "dac_a.3.itail2"),
+    (lambda p: p["dac_a"]["1"]["itail1"].__setitem__(4, "30n"), r"dac_a.1.itail1\[4\]"),
+    (lambda p: p["dac_a"]["3"]["itail1"].__setitem__(0, -1e-9), "not positive"),
     (lambda p: p["vdiba1"].update({"16": p["vdiba1"]["0"]}), "not a code"),
     (lambda p: p["capbank_f"].update(cf2="8p"), "cf2 is not a finite number"),
 ])
@@ -280,15 +284,68 @@ def test_codes_between_follow_the_tail_current(ideal):
         assert gm(ideal, "vdiba2", code) == pytest.approx(expected, rel=1e-12)
 
 
-def test_codes_outside_the_measured_ones_fail(ideal):
+def test_codes_far_outside_the_measured_ones_fail(ideal):
+    # measured at codes 0 and 2 only, so code 15 lies 17/4 past the top current
     reduced = copy.deepcopy(ideal)
     for vdiba in ("vdiba1", "vdiba2"):
-        reduced[vdiba]["8"] = reduced[vdiba].pop("15")
+        reduced[vdiba]["2"] = reduced[vdiba].pop("15")
+    assert params.vdiba_at(reduced, "vdiba1", 3)["gm_s"] > 0
     with pytest.raises(ValueError, match="outside"):
-        params.vdiba_at(reduced, "vdiba1", 12)
+        params.vdiba_at(reduced, "vdiba1", 15)
     for code in (16, -1, 2.5, "8"):
         with pytest.raises(ValueError, match="integer"):
             params.vdiba_at(ideal, "vdiba1", code)
+    for setting in (4, -1, 0.5, "1", True):
+        with pytest.raises(ValueError, match="Q setting"):
+            params.vdiba_at(ideal, "vdiba1", 8, setting)
+
+
+# ------------------------------------------------------------------------------
+# Q setting
+# ------------------------------------------------------------------------------
+# The ideal file scales itail1 by k and itail2 by 1/k
+SETTING_K = {0: 1.0, 1: 0.82, 2: 1.35, 3: 1.85}
+
+
+def tail_ratio(model_params, setting, code):
+    currents = model_params["dac_a"][str(setting)]
+    return currents["itail1"][code] / currents["itail2"][code]
+
+
+@pytest.mark.parametrize("setting", [1, 2, 3])
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_q_setting_scales_q_by_the_root_of_the_tail_ratio(ideal, setting, code):
+    change = tail_ratio(ideal, setting, code) / tail_ratio(ideal, 0, code)
+    assert change == pytest.approx(SETTING_K[setting] ** 2, rel=1e-12)
+    f0, q = closed_form(ideal, code)
+    expected = q * np.sqrt(change)
+    assert biquad.f0_hz(ideal, code, setting) == pytest.approx(f0, rel=1e-6)
+    read = expected * abs(1 / lowpass(f0, expected, 1e3))
+    assert biquad.q(ideal, code, setting) == pytest.approx(read, rel=1e-6)
+
+
+def test_q_setting_reads_the_currents_of_its_own_setting(ideal):
+    # settings 1 and 3 exchanged: Bessel's Q where the 3 dB Chebyshev's was
+    swapped = copy.deepcopy(ideal)
+    swapped["dac_a"]["1"], swapped["dac_a"]["3"] = swapped["dac_a"]["3"], swapped["dac_a"]["1"]
+    _, q = closed_form(ideal, 15)
+    assert biquad.q(ideal, 15, 3) / biquad.q(ideal, 15, 1) == pytest.approx(1.85 / 0.82, rel=1e-3)
+    assert biquad.q(swapped, 15, 3) / biquad.q(swapped, 15, 1) == pytest.approx(0.82 / 1.85, rel=1e-3)
+    assert biquad.q(swapped, 15, 3) == pytest.approx(biquad.q(ideal, 15, 1), rel=1e-9)
+
+
+def test_q_setting_past_the_measured_currents_follows_the_power_law(ideal):
+    # setting 3 puts itail1 at code 15 and itail2 at code 0 outside codes 0 to 15 of setting 0
+    gm1 = params.vdiba_at(ideal, "vdiba1", 15, 3)["gm_s"]
+    gm2 = params.vdiba_at(ideal, "vdiba2", 0, 3)["gm_s"]
+    assert gm1 == pytest.approx(gm(ideal, "vdiba1", 15) * 1.85, rel=1e-12)
+    assert gm2 == pytest.approx(gm(ideal, "vdiba2", 0) / 1.85, rel=1e-12)
+
+
+def test_default_setting_is_the_one_measured(ideal):
+    for code in (0, 15):
+        assert gm(ideal, "vdiba1", code) == ideal["vdiba1"][str(code)]["gm_s"]
+    assert biquad.f0_hz(ideal, 8, 0) == biquad.f0_hz(ideal, 8)
 
 
 # ------------------------------------------------------------------------------
@@ -338,14 +395,26 @@ def test_reading_of_a_table_as_the_bench_writes_it(tmp_path):
 # ------------------------------------------------------------------------------
 # Block readings of the bench
 # ------------------------------------------------------------------------------
+def dac_log():
+    return "\n".join(f"dac setting {s} code {c} itail1 {(10 + s) * 1e-9 * (2 + c):g} "
+                     f"itail2 {(14 - s) * 1e-9 * (2 + c):g} ibuf1 {60e-9 * (2 + c):g} "
+                     f"ibuf2 {61e-9 * (2 + c):g}" for s in range(4) for c in range(16))
+
+
 def test_dac_currents_from_the_log():
-    log = "\n".join(f"dac code {c} itail1 {10e-9 * (2 + c):g} itail2 {14e-9 * (2 + c):g} "
-                    f"ibuf1 {60e-9 * (2 + c):g} ibuf2 {61e-9 * (2 + c):g}" for c in range(16))
+    log = dac_log()
     currents = extract.dac_currents(log)
-    assert currents["itail2"][15] == pytest.approx(14e-9 * 17)
-    assert currents["ibuf2"][0] == pytest.approx(122e-9)
-    with pytest.raises(extract.ExtractError, match="not 0 to 15"):
+    assert currents["0"]["itail2"][15] == pytest.approx(14e-9 * 17)
+    assert currents["3"]["itail1"][15] == pytest.approx(13e-9 * 17)
+    assert currents["3"]["itail2"][0] == pytest.approx(11e-9 * 2)
+    assert currents["2"]["ibuf2"][0] == pytest.approx(122e-9)
+    with pytest.raises(extract.ExtractError, match="at Q setting 3"):
         extract.dac_currents(log.rsplit("\n", 1)[0])
+    with pytest.raises(extract.ExtractError, match="Q setting 2"):
+        extract.dac_currents("\n".join(line for line in log.splitlines()
+                                       if not line.startswith("dac setting 2 ")))
+    with pytest.raises(extract.ExtractError, match="twice"):
+        extract.dac_currents(log + "\n" + log.splitlines()[0])
     with pytest.raises(extract.ExtractError, match="no line"):
         extract.dac_currents("")
 
