@@ -15,7 +15,7 @@ import numpy as np
 from model import biquad
 from model import params as model_params
 from model.decks import MEASURED
-from model.params import CODES
+from model.params import CODES, SETTINGS
 
 CONFIGURATION = "signoff/biquad.toml"
 CORNERS       = "signoff/corners.toml"
@@ -66,6 +66,20 @@ def corner_section(corner, command, params, figures):
               f"is {figures['noise_model_code8_uvrms']:.0f} uVrms from the model and "
               f"{figures['noise_spice_code8_uvrms']:.0f} uVrms from the filter's .noise in the same "
               "run.", ""]
+
+    lines += ["The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. "
+              "The blocks were run at the default setting only, and the whole filter was not run "
+              "at the other settings.", "",
+              "| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | "
+              "f0, code 15 (kHz) | Q, code 15 |",
+              "|---|---|---|---|---|---|---|"]
+    for setting in SETTINGS:
+        row = f"| {setting} |"
+        for code in MEASURED:
+            row += f" {biquad.f0_hz(params, code, setting) / 1e3:.2f} | " \
+                   f"{biquad.q(params, code, setting):.3f} |"
+        lines.append(row)
+    lines.append("")
 
     lines += ["The blocks' figures at the measured codes are listed below. The buffer poles hold "
               "each buffer's own capacitance and its load in the filter.", "",
