@@ -621,6 +621,70 @@ def plot_layout(gds, path, inches):
 
 
 # ------------------------------------------------------------------------------
+# Q settings of the model
+# ------------------------------------------------------------------------------
+# q1 q0 read as a number, with the response that each setting gives
+Q_SETTINGS = {
+    0: ("0 0", "Butterworth (default)", 0.707),
+    1: ("0 1", "Bessel", 0.577),
+    2: ("1 0", "Chebyshev, 1 dB ripple", 0.956),
+    3: ("1 1", "Chebyshev, 3 dB ripple", 1.305),
+}
+Q_SETTING_ORDER = [1, 0, 2, 3]
+Q_TABLE_CODES = [0, 8, 15]
+Q_PLOT_CODE = 8
+Q_PLOT_BYTES = 60_000
+
+
+def q_settings_table(model, parameters, codes=Q_TABLE_CODES):
+    """Model f0 and Q of each Q setting at a few codes, in order of Q."""
+    header = ["q1 q0", "Response", "Nominal Q"]
+    header += [f"f0, code {code} (kHz)" for code in codes] + [f"Q, code {code}" for code in codes]
+    lines = []
+    for setting in Q_SETTING_ORDER:
+        pins, response, nominal = Q_SETTINGS[setting]
+        f0 = [model.biquad.f0_hz(parameters, code, setting) / 1e3 for code in codes]
+        q = [model.biquad.q(parameters, code, setting) for code in codes]
+        lines.append([pins, response, f"{nominal:.3f}", *(number(value) for value in f0),
+                      *(f"{value:.3f}" for value in q)])
+    return markdown_table(header, lines)
+
+
+def model_netlist(parameters):
+    kinds = parameters.get("netlists", {})
+    drawn = [cell for cell in ("vdiba", "capbank") if kinds.get(cell, "").startswith("extracted")]
+    plain = [cell for cell in ("vdiba", "capbank", "tune_dac") if cell not in drawn]
+    words = [f"{join(drawn)} extracted"] if drawn else []
+    return ", ".join(words + ([f"{join(plain)} schematic"] if plain else []))
+
+
+def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE):
+    """LP magnitude of the model at each Q setting, one code."""
+    import numpy as np
+
+    plt = pyplot()
+    frequency = np.logspace(3, 6.5, 241)
+    figure, axis = plt.subplots(figsize=(SIZE[0] * 0.8, SIZE[1] * 0.9))
+    for index, setting in enumerate(Q_SETTING_ORDER):
+        pins, response, _ = Q_SETTINGS[setting]
+        gain = 20 * np.log10(np.abs(model.biquad.response(parameters, code, frequency, "lp",
+                                                          setting=setting)))
+        q = model.biquad.q(parameters, code, setting)
+        axis.semilogx(frequency, gain, color=f"C{index}", linewidth=1,
+                      label=f"q1 q0 = {pins}, {response}, Q {q:.2f}")
+    axis.set_ylim(-40, 6)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("LP gain (dB)")
+    axis.set_title(f"LP at code {code}, each Q setting")
+    axis.legend(loc="lower left", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    saved = save(plt, figure, path, source, colours=64)
+    if path.stat().st_size > Q_PLOT_BYTES:
+        raise DatasheetError(f"{path.name} is {path.stat().st_size // 1000} kB, over {Q_PLOT_BYTES // 1000} kB")
+    return saved
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def arguments(argv):
@@ -681,8 +745,10 @@ def main(argv):
         print(f"datasheet: wrote {plot_responses(model, parameters['tt'], figures, plots / 'responses.png', source)}")
         source = f"model at each corner, circles from the lp_ac runs ({lp_netlist})"
         print(f"datasheet: wrote {plot_f0(model, parameters, figures, plots / 'f0_code.png', source)}")
+        source = f"model at tt from the model run ({model_netlist(parameters['tt'])})"
+        print(f"datasheet: wrote {plot_q_settings(model, parameters['tt'], plots / 'q_settings.png', source)}")
     except DatasheetError as error:
-        failures.append(f"responses.png and f0_code.png are not drawn: {error}")
+        failures.append(f"responses.png, f0_code.png and q_settings.png are not drawn: {error}")
 
     datasheet.write_text(text)
     print(f"datasheet: wrote {shown(datasheet)} from {len(paths)} values files")

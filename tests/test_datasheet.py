@@ -319,3 +319,20 @@ def test_pending_rows_are_read(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.read_pending(tmp_path / "pending")
+
+
+# ------------------------------------------------------------------------------
+# Q settings of the model
+# ------------------------------------------------------------------------------
+def test_q_settings_table_follows_each_setting():
+    model = datasheet.load_model()
+    parameters = model.params.load(CASES / "model_ideal.json")
+    header, _, *lines = datasheet.q_settings_table(model, parameters, codes=[15])
+    assert [cell.strip() for cell in header.strip("|").split("|")][-1] == "Q, code 15"
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    assert [row[0] for row in cells] == ["0 1", "0 0", "1 0", "1 1"]
+    q = {row[0]: float(row[-1]) for row in cells}
+    # the ideal file scales the tail ratio by 0.82 ** 2 and 1.85 ** 2 at 0 1 and 1 1
+    assert q["0 1"] / q["0 0"] == pytest.approx(0.82, abs=2e-3)
+    assert q["1 1"] / q["0 0"] == pytest.approx(1.85, abs=5e-3)
+    assert len({row[3] for row in cells}) == 1
