@@ -68,6 +68,10 @@ def _released(name):
 def dac_deck(header, netlist, root):
     lines = _head("tune_dac pin currents at every code and Q setting", header, netlist, root)
     lines += [
+        "* Newton from scratch fails at every point of tune_dac alone, and gmin",
+        "* stepping then finds it. A first attempt of 100 iterations, not the",
+        "* configuration's 1000, gives the same currents in a quarter of the time.",
+        ".options itl1=100",
         ".param code=0",
         "Xdac   iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
         "",
