@@ -1,6 +1,6 @@
 # Biquad Model
 
-The model in model/ gives the LP, BP and HP responses, f0, Q and the LP output noise of the filter at every code from figures of its blocks alone. Each VDIBA is a transconductor into its z node followed by an inverting buffer with its own output resistance, and the two VDIBAs close the loop of the architecture (Tuned VDIBA Biquad, Architecture, section 1). The model bench, `model` in signoff/biquad.toml, draws those figures from vdiba, capbank and tune_dac at the corner of the run and then simulates the whole filter at codes 0, 8 and 15 to check the model's f0. The specification's row model_f0 holds the largest of the three f0 errors to 5 %.
+The model in model/ gives the LP, BP and HP responses, f0, Q and the LP output noise of the filter at every code and Q setting from figures of its blocks alone. Each VDIBA is a transconductor into its z node followed by an inverting buffer with its own output resistance, and the two VDIBAs close the loop of the architecture (Tuned VDIBA Biquad, Architecture, section 1). The model bench, `model` in signoff/biquad.toml, draws those figures from vdiba, capbank and tune_dac at the corner of the run and then simulates the whole filter at codes 0, 8 and 15 to check the model's f0. The specification's row model_f0 holds the largest of the three f0 errors to 5 %.
 
 ## 1 Equations
 
@@ -25,7 +25,7 @@ The LP output noise is the sum of the sources below, each through its own path w
 | VDIBA2 buffer | open-circuit at w | out | 1 / (D (1 + Rw2 (s Cw2 + Yload2))) |
 | vcm pin and 10 kOhm source | the vcm node, 4kTR | in_lp, through the source | LP over the source |
 
-The API is `model.params.load(path)`, `model.biquad.response(params, code, freq_hz, mode)` with mode lp, bp or hp, `model.biquad.f0_hz(params, code)`, `model.biquad.q(params, code)` and `model.biquad.noise_uvrms(params, code)`. A missing parameter file raises FileNotFoundError, and a garbled or incomplete one ValueError.
+The API is `model.params.load(path)`, `model.biquad.response(params, code, freq_hz, mode)` with mode lp, bp or hp, `model.biquad.f0_hz(params, code)`, `model.biquad.q(params, code)` and `model.biquad.noise_uvrms(params, code)`. Each takes the keyword `setting`, the Q pins q1 q0 read as a number from 0 to 3, which is 0 (the default setting) unless given. A missing parameter file raises FileNotFoundError, and a garbled or incomplete one ValueError, as does a file that lacks the DAC currents of any setting.
 
 ## 2 Parameters
 
@@ -43,17 +43,50 @@ Each VDIBA is simulated with its own DAC legs from one tune_dac, in a fixture th
 | vcm noise | V^2/Hz | .noise at the vcm pin, code 8 | 100 Hz to 251 kHz |
 | Cf1, Cf2 and their other capacitance | Cf, Cp | capbank, one port driven, the others held | 10 kHz |
 | Wire loads | C | the top level's cparasitic loads at the corner | 10 kHz |
-| DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code |
+| DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code at each Q setting |
 
 The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's mirror loop lifts gm by 3.2 to 3.6 % and lags it by 1.2 to 1.6 degrees at f0, and the buffer gain lags by 1.3 degrees there (tt parameter file). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the block tables of the vdiba before its cascode source capacitors, a trial outside the repository).
 
-Codes 0, 8 and 15 are measured. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes. The codes in between are not compared with the filter.
+Codes 0, 8 and 15 are measured at the default Q setting. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes of all four settings. The codes in between are not compared with the filter.
 
 The operating point of the fixtures takes about 5 s a code from scratch. Each code's analyses therefore start from the nodes of its own operating point (.nodeset), which finds the same point again in a few Newton steps, and the bench stops when z or w moves by more than 2 mV between the two. The simulations of a whole run took 70 to 126 s a corner.
 
 The model leaves out the 20 fF between z1 and z2 in the extracted capbank (0.25 % of Cf2), the feedforward from the inputs to w inside vdiba (under 2 mV/V at 100 kHz in the fixture), and mismatch.
 
-## 3 Agreement
+## 3 Q Setting
+
+The Q pins scale the two transconductor tails in opposite directions and leave the buffer tails where they are. The model takes a setting from the DAC run alone, which gives itail1, itail2, ibuf1 and ibuf2 at every code of every setting. Each VDIBA's figures at a code and setting are read from the measured codes by that setting's tail current, in the same way as between codes, so the finger counts of tune_dac are never assumed.
+
+Some settings put a tail outside the currents of codes 0 to 15 at the default setting. Those figures are carried on in the logarithm of the current from the nearest two measured codes (codes 0 and 8 below, codes 8 and 15 above). The model refuses a current more than a factor of 2 outside the measured ones. The furthest reaches at tt are listed below (tail current over that of the default setting at the same code, from the DAC run of the model bench).
+
+| Setting (q1 q0) | itail1 | itail2 | Outside the measured currents |
+|---|---|---|---|
+| 1 (0 1, Bessel) | 0.800 | 1.214 | VDIBA1 at code 0, VDIBA2 at code 15 |
+| 2 (1 0, 1 dB Chebyshev) | 1.300 | 0.786 | VDIBA1 at code 15, VDIBA2 at code 0 |
+| 3 (1 1, 3 dB Chebyshev) | 1.600 | 0.643 | VDIBA1 at code 15, VDIBA2 at code 0 |
+
+The blocks could instead be measured at those currents, by four more fixture runs (settings 1 and 3 at codes 0 and 15). That would add about 80 s a corner, some 40 % of a model bench, to every corner of CI and to every corner of the fault that reruns the model row. The extrapolation was kept, and it was checked against the whole filter at tt instead (below). The DAC run itself takes 45 s at tt for its 64 operating points.
+
+The model's f0 and Q at each setting are listed below (model, `signoff sim signoff/biquad.toml model --corner tt`, vdiba and capbank extracted, tune_dac schematic). The same run prints them as f0_model_qS_codeC_khz and q_model_qS_codeC.
+
+| Setting (q1 q0) | Response | Nominal Q | f0, code 0 | Q, code 0 | f0, code 15 | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 1 (0 1) | Bessel | 0.577 | 16.17 kHz | 0.561 | 121.34 kHz | 0.610 |
+| 0 (0 0) | Butterworth, default | 0.707 | 16.54 kHz | 0.691 | 125.45 kHz | 0.750 |
+| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 16.86 kHz | 0.898 | 129.17 kHz | 0.977 |
+| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 17.01 kHz | 1.120 | 131.27 kHz | 1.228 |
+
+The model was compared once with the whole filter at the other settings, by `signoff sim signoff/biquad.toml lp_ac --corner tt --at qset=1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the run above. The errors of the model are listed below.
+
+| Setting (q1 q0) | f0 error, code 0 | f0 error, code 8 | f0 error, code 15 | Q error, code 0 | Q error, code 8 | Q error, code 15 |
+|---|---|---|---|---|---|---|
+| 1 (0 1) | +0.03 % | -1.02 % | -0.23 % | +0.22 % | +1.23 % | -0.17 % |
+| 2 (1 0) | -0.25 % | -0.52 % | -0.12 % | +0.55 % | +0.91 % | -0.27 % |
+| 3 (1 1) | -0.21 % | -0.47 % | +0.11 % | +0.38 % | +1.42 % | -0.40 % |
+
+The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 1.0 to 1.4 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.559 to 0.611 at the Bessel setting, 0.893 to 0.980 at the 1 dB Chebyshev setting and 1.116 to 1.233 at the 3 dB Chebyshev setting over the three codes, so the 3 dB setting sits 14.5 % below its nominal Q at code 0 (lp_ac run, tt, qset=3).
+
+## 4 Agreement
 
 Every figure below comes from `signoff sim signoff/biquad.toml model --corner CORNER`, with vdiba and capbank extracted and tune_dac as a schematic. The filter figures are the whole filter's LP response at codes 0, 8 and 15 as the lp_ac bench drives and reads it, and its .noise at code 8 as the noise bench runs it, both in the same run.
 
@@ -88,6 +121,6 @@ The BP and HP responses were compared once, at tt, with `signoff sim signoff/biq
 | HP gain a decade above the peak | -2.11 dB | -1.85 dB | -3.81 dB | -3.86 dB |
 | HP gain a decade below the peak | -37.13 dB | -37.34 dB | -35.33 dB | -35.33 dB |
 
-## 4 Not Run
+## 5 Not Run
 
-The BP and HP responses were not compared at the other corners. The interpolated codes (1 to 7 and 9 to 14) are not simulated as a whole filter. The model holds the typical sample only, and no mismatch run was compared with it.
+The Q settings were compared with the whole filter at tt alone, and the model bench does not simulate the filter at any setting but the default. The BP and HP responses were not compared at the other corners. The interpolated codes (1 to 7 and 9 to 14) are not simulated as a whole filter. The model holds the typical sample only, and no mismatch run was compared with it.
