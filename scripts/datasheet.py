@@ -664,7 +664,7 @@ def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE):
 
     plt = pyplot()
     frequency = np.logspace(3, 6.5, 241)
-    figure, axis = plt.subplots(figsize=(SIZE[0] * 0.8, SIZE[1] * 0.9))
+    figure, axis = plt.subplots(figsize=(SIZE[0], SIZE[1] * 0.9))
     for index, setting in enumerate(Q_SETTING_ORDER):
         pins, response, _ = Q_SETTINGS[setting]
         gain = 20 * np.log10(np.abs(model.biquad.response(parameters, code, frequency, "lp",
@@ -745,7 +745,7 @@ def main(argv):
         print(f"datasheet: wrote {plot_responses(model, parameters['tt'], figures, plots / 'responses.png', source)}")
         source = f"model at each corner, circles from the lp_ac runs ({lp_netlist})"
         print(f"datasheet: wrote {plot_f0(model, parameters, figures, plots / 'f0_code.png', source)}")
-        source = f"model at tt from the model run ({model_netlist(parameters['tt'])})"
+        source = f"model at tt, model run ({model_netlist(parameters['tt'])})"
         print(f"datasheet: wrote {plot_q_settings(model, parameters['tt'], plots / 'q_settings.png', source)}")
     except DatasheetError as error:
         failures.append(f"responses.png, f0_code.png and q_settings.png are not drawn: {error}")
