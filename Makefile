@@ -67,18 +67,22 @@ model_records: layout
 # Datasheet from the sign-off values
 # ------------------------------------------------------------------------------
 # VALUES is a folder of what signoff run left for biquad, vdiba and capbank.
-# Sign-off runs the power bench at code 8 alone, so it is swept over code here.
+# Sign-off runs the power bench at code 8 alone, so it is swept over code here,
+# and the figures of each Q setting at tt, code 8, come from a sweep over qset.
 # signoff sim exits 1 on a missed row, and the generator checks the sweep.
 # PYTHON needs matplotlib and KLayout's module for the plots.
-VALUES      ?= build/signoff
-POWER_SWEEP := build/datasheet/power_code
+VALUES         ?= build/signoff
+POWER_SWEEP    := build/datasheet/power_code
+SETTINGS_SWEEP := build/datasheet/q_settings
 
 .PHONY: datasheet
 datasheet: layout
 	@mkdir -p build/datasheet
 	-$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
 	    --out $(POWER_SWEEP) > build/datasheet/power_code.log 2>&1
-	$(PYTHON) scripts/datasheet.py --values $(VALUES) --sweep $(POWER_SWEEP)
+	-$(SIGNOFF) sim $(CONFIG) lp_ac noise thd power --corner tt -j $(JOBS) --at qset=0,1,2,3 \
+	    --out $(SETTINGS_SWEEP) > build/datasheet/q_settings.log 2>&1
+	$(PYTHON) scripts/datasheet.py --values $(VALUES) --sweep $(POWER_SWEEP) --settings $(SETTINGS_SWEEP)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

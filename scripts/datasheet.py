@@ -650,6 +650,67 @@ def q_settings_table(model, parameters, codes=Q_TABLE_CODES):
     return markdown_table(header, lines)
 
 
+SETTING_CODE = 8
+SETTING_ROWS = {"noise": "noise", "thd": "thd", "power": "power"}
+
+
+def settings_sweep(folder, rows, corners):
+    """{setting: {figure: value}} of the runs swept over qset at tt, code 8."""
+    folder = Path(folder)
+    sweep = {setting: {} for setting in Q_SETTINGS}
+    for (name, where), found in merge_values(values_files([folder]), rows, corners).items():
+        setting = conditions_of(where).get("qset")
+        if name in SETTING_ROWS.values() and corner_of(where) == "tt" and setting is not None:
+            sweep.setdefault(int(float(setting)), {})[name] = found[0][0]
+    for setting in Q_SETTINGS:
+        log = folder / "spec" / "lp_ac" / f"tt_qset_{setting}.0" / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        printed = {name: float(text) for name, text in PRINTED.findall(log.read_text(errors="replace"))}
+        for name in (f"f0_code{SETTING_CODE}_khz", f"q_code{SETTING_CODE}"):
+            if name not in printed:
+                raise DatasheetError(f"{log} prints no {name}")
+            sweep[setting][name] = printed[name]
+    for setting, figures in sweep.items():
+        if missing := [name for name in SETTING_ROWS.values() if name not in figures]:
+            raise DatasheetError(f"the settings sweep in {folder} lacks {', '.join(missing)} at qset={setting}")
+    return sweep
+
+
+def settings_table(sweep):
+    """Transistor figures of each Q setting at tt, code 8, in order of Q."""
+    header = ["q1 q0", "Response", "Nominal Q", "f0 (kHz)", "Q", "Noise (uVrms)", "THD (dB)", "Power (uW)"]
+    lines = []
+    for setting in Q_SETTING_ORDER:
+        pins, response, nominal = Q_SETTINGS[setting]
+        figures = sweep[setting]
+        lines.append([pins, response, f"{nominal:.3f}", number(figures[f"f0_code{SETTING_CODE}_khz"]),
+                      f"{figures[f'q_code{SETTING_CODE}']:.3f}", number(figures["noise"]),
+                      number(figures["thd"]), number(figures["power"])])
+    return markdown_table(header, lines)
+
+
+def settings_against_model(model, parameters, printed, codes=(0, 15)):
+    """Model f0 and Q of each setting beside the qmodes run at tt."""
+    header = ["q1 q0"]
+    for code in codes:
+        header += [f"f0, code {code}, model (kHz)", f"f0, code {code}, qmodes (kHz)",
+                   f"Q, code {code}, model", f"Q, code {code}, qmodes"]
+    figures = printed.get(("qmodes", "tt"), {})
+    lines = []
+    for setting in Q_SETTING_ORDER:
+        pins = Q_SETTINGS[setting][0]
+        key = pins.replace(" ", "")
+        line = [pins]
+        for code in codes:
+            line += [number(model.biquad.f0_hz(parameters, code, setting) / 1e3),
+                     number(figures.get(f"f0_q{key}_code{code}_khz")),
+                     f"{model.biquad.q(parameters, code, setting):.3f}",
+                     number(figures.get(f"q_q{key}_code{code}"))]
+        lines.append(line)
+    return markdown_table(header, lines)
+
+
 def model_netlist(parameters):
     kinds = parameters.get("netlists", {})
     drawn = [cell for cell in ("vdiba", "capbank") if kinds.get(cell, "").startswith("extracted")]
@@ -658,8 +719,9 @@ def model_netlist(parameters):
     return ", ".join(words + ([f"{join(plain)} schematic"] if plain else []))
 
 
-def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE):
-    """LP magnitude of the model at each Q setting, one code."""
+def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE, points=None):
+    """LP magnitude of the model at each Q setting, one code, with the
+    transistor runs' f0 and Q at that code as circles at (f0, 20 log Q)."""
     import numpy as np
 
     plt = pyplot()
@@ -672,6 +734,8 @@ def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE):
         q = model.biquad.q(parameters, code, setting)
         axis.semilogx(frequency, gain, color=f"C{index}", linewidth=1,
                       label=f"q1 q0 = {pins}, {response}, Q {q:.2f}")
+        if points and setting in points:
+            axis.plot(*points[setting], "o", color=f"C{index}", markersize=4, fillstyle="none")
     axis.set_ylim(-40, 6)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("LP gain (dB)")
@@ -691,6 +755,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="datasheet.py")
     parser.add_argument("--values", nargs="+", required=True, help="signoff output folders")
     parser.add_argument("--sweep", help="signoff sim folder of the power bench swept over code")
+    parser.add_argument("--settings", help="signoff sim folder of lp_ac, noise, thd and power swept over qset")
     parser.add_argument("--model", default="doc/records/model", help="folder of the model's corner files")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
@@ -737,6 +802,15 @@ def main(argv):
     else:
         failures.append("no power sweep was given (--sweep), so power_code.png is not drawn")
 
+    points = None
+    if args.settings:
+        settings = settings_sweep(args.settings, rows, corners)
+        text = replace_block(text, "settings", settings_table(settings))
+        points = {setting: (1e3 * found[f"f0_code{SETTING_CODE}_khz"], 20 * math.log10(found[f"q_code{SETTING_CODE}"]))
+                  for setting, found in settings.items()}
+    else:
+        failures.append("no settings sweep was given (--settings), so the Q settings table is not written")
+
     try:
         model = load_model()
         parameters = model_parameters(model, ROOT / args.model, PLOT_CORNERS)
@@ -745,8 +819,9 @@ def main(argv):
         print(f"datasheet: wrote {plot_responses(model, parameters['tt'], figures, plots / 'responses.png', source)}")
         source = f"model at each corner, circles from the lp_ac runs ({lp_netlist})"
         print(f"datasheet: wrote {plot_f0(model, parameters, figures, plots / 'f0_code.png', source)}")
-        source = f"model at tt, model run ({model_netlist(parameters['tt'])})"
-        print(f"datasheet: wrote {plot_q_settings(model, parameters['tt'], plots / 'q_settings.png', source)}")
+        source = f"model at tt, model run ({model_netlist(parameters['tt'])}); circles from lp_ac over qset at tt"
+        print(f"datasheet: wrote {plot_q_settings(model, parameters['tt'], plots / 'q_settings.png', source, points=points)}")
+        text = replace_block(text, "q_model", settings_against_model(model, parameters["tt"], figures))
     except DatasheetError as error:
         failures.append(f"responses.png, f0_code.png and q_settings.png are not drawn: {error}")
 

@@ -336,3 +336,45 @@ def test_q_settings_table_follows_each_setting():
     assert q["0 1"] / q["0 0"] == pytest.approx(0.82, abs=2e-3)
     assert q["1 1"] / q["0 0"] == pytest.approx(1.85, abs=5e-3)
     assert len({row[3] for row in cells}) == 1
+
+
+# ------------------------------------------------------------------------------
+# Q settings of the filter
+# ------------------------------------------------------------------------------
+def settings_run(folder, logs=(0, 1, 2, 3), left_out=()):
+    units = {"noise": "uV", "thd": "dB", "power": "uW"}
+    lines = [f"{row},tt qset={setting}.0,{value},{units[row]},schematic"
+             for setting in (0, 1, 2, 3) for row, value in
+             (("noise", 280 + setting), ("thd", -50 - setting), ("power", 24 + setting / 10))
+             if (row, setting) not in left_out]
+    write_run(folder, lines)
+    for setting in logs:
+        log = folder / "spec" / "lp_ac" / f"tt_qset_{setting}.0" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"f0_code8_khz = {70 + setting}\nq_code8 = {[0.72, 0.58, 0.94, 1.27][setting]}\n")
+    return folder
+
+
+def test_settings_table_in_order_of_q(config, tmp_path):
+    sweep = datasheet.settings_sweep(settings_run(tmp_path / "run"), *config)
+    assert sweep[3] == {"noise": 283, "thd": -53, "power": 24.3, "f0_code8_khz": 73, "q_code8": 1.27}
+    _, _, *lines = datasheet.settings_table(sweep)
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    assert [row[0] for row in cells] == ["0 1", "0 0", "1 0", "1 1"]
+    assert [row[4] for row in cells] == ["0.580", "0.720", "0.940", "1.270"]
+    assert [row[3] for row in cells] == ["71.00", "70.00", "72.00", "73.00"]
+    assert cells[0][5:] == ["281.0", "-51.00", "24.10"]
+
+
+def test_settings_sweep_needs_every_setting(config, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="tt_qset_2.0/run.log is missing"):
+        datasheet.settings_sweep(settings_run(tmp_path / "log", logs=(0, 1, 3)), *config)
+    with pytest.raises(datasheet.DatasheetError, match="lacks thd at qset=1"):
+        datasheet.settings_sweep(settings_run(tmp_path / "row", left_out=[("thd", 1)]), *config)
+
+
+def test_settings_sweep_needs_the_printed_figures(config, tmp_path):
+    folder = settings_run(tmp_path / "run")
+    (folder / "spec" / "lp_ac" / "tt_qset_1.0" / "run.log").write_text("f0_code8_khz = 71\nq_code8 = garbled\n")
+    with pytest.raises(datasheet.DatasheetError, match="prints no q_code8"):
+        datasheet.settings_sweep(folder, *config)

@@ -30,3 +30,21 @@ max = 30
 unit = "uW"
 corners = ["tt"]
 reason = "typical only"
+
+[[spec]]
+name = "noise"
+about = "LP output noise"
+figure = "noise.noise_uvrms"
+max = 400
+unit = "uV"
+corners = ["tt"]
+reason = "typical only"
+
+[[spec]]
+name = "thd"
+about = "THD"
+figure = "thd.thd_db"
+max = -40
+unit = "dB"
+corners = ["tt"]
+reason = "typical only"
