@@ -1,6 +1,6 @@
 # Current-Tuned VDIBA Biquad, IHP SG13G2
 
-A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 16.6 kHz at code 0 to 125.8 kHz at code 15 while Q stays between 0.69 and 0.75 (lp_ac run, extracted vdiba and capbank, typical corner), and the filter draws 24 uW from 1.2 V at code 8 (power run, extracted vdiba and capbank, typical corner). The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load.
+A continuous-time second-order filter for the analog input of a low-power microcontroller, placed between the input pin and the ADC's sampling input. Two bulk-driven quasi-floating-gate VDIBAs and two MIM capacitors form a two-integrator loop, and a 4-bit current DAC sets the transconductance and buffer current of both VDIBAs together. f0 moves from 16.6 kHz at code 0 to 125.8 kHz at code 15 while Q stays between 0.69 and 0.75 (lp_ac run, extracted vdiba and capbank, typical corner), and the filter draws 24 uW from 1.2 V at code 8 (power run, extracted vdiba and capbank, typical corner). The filter has LP, BP and HP inputs and one output that drives a 2 pF sampling load. Two Q pins select a Bessel, Butterworth (the default), 1 dB Chebyshev or 3 dB Chebyshev response.
 
 ## 1 Block Diagram
 
@@ -13,7 +13,7 @@ The LP input drives VDIBA1's vn, the output closes both loops, and the BP and HP
           │     │          w├── w1 ──────┘ │   │          w├── out ──┬──► 2 pF
           │     └───────────┘   in_bp      │   └───────────┘   in_hp │
           └────────────────────────────────┴─────────────────────────┘
-    iref, b[3:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
+    iref, b[3:0], q[1:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
 ```
 
 The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by klayout.db scripts with the kit's PCells, and every row of the filter runs on their extracted netlists. tune_dac stays a schematic with junction areas and estimated wire loads.
@@ -21,7 +21,7 @@ The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by kla
 | File | Subcircuit | Contents | Layout |
 |---|---|---|---|
 | circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, NMOS mirrors with a two-Vgs level shift and cascoded copies with source capacitors, symmetric pseudo-resistors with their floating bias and reset switches, QF-level follower, code-sliced inverting buffer with its reference level | layout/vdiba.py, 129,047 um2 |
-| circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, switch drivers, fixed bias legs, vcm replica, power-up pulse | none |
+| circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, each transconductor leg a fixed part and three Q groups, switch drivers, Q decoder, fixed bias legs, vcm replica, power-up pulse | none |
 | circuits/capbank.spice | capbank | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim in a 5 x 5 common-centroid array, centre dummy and a ring of 24 dummies | layout/capbank.py, 68,105 um2 |
 | circuits/biquad.spice | biquad | two vdiba, one capbank, one tune_dac and estimated wire loads between the blocks | top level only |
 
@@ -32,6 +32,7 @@ The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by kla
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 200 nA reference current into the pin |
 | b0 to b3 | input | tuning code, static CMOS levels, b3 is the MSB |
+| q0, q1 | input | Q setting, static CMOS levels: 00 Butterworth (default), 01 Bessel, 10 Chebyshev 1 dB, 11 Chebyshev 3 dB |
 | in_lp | input | LP input, DC at vcm |
 | in_bp, in_hp | input | BP and HP inputs on the capacitor bottom plates, tied to vss when unused |
 | out | output | filter output, DC at vcm, 2 pF load |
@@ -98,7 +99,7 @@ The project needs `signoff`, the sign-off command installed on the machine, ngsp
 | `make offset200` | runs the offset bench with 200 mismatch samples into doc/records/offset200.md |
 | `make thd20` | runs THD with a 20 ms record at ss_cold and ff_hot_lowv into doc/records/thd20.md |
 | `make model_records` | runs the model bench at the five corners and writes the model's parameter files into doc/records/model/ and its f0 against code into doc/records/model_codes.md |
-| `make datasheet VALUES=DIR` | sweeps the power bench over the 16 codes at tt, then writes the datasheet's tables and plots and the results table of this README from the sign-off values under DIR (default build/signoff) |
+| `make datasheet VALUES=DIR` | sweeps the power bench over the 16 codes at tt and lp_ac, noise, thd and power over the four Q settings at tt, then writes the datasheet's tables and plots and the results table of this README from the sign-off values under DIR (default build/signoff) |
 
 On a fresh machine, `.ci/run` installs the packages and calls `make test`. The targets after `make test` take too long for CI, and their results are committed.
 
@@ -106,7 +107,7 @@ On a fresh machine, `.ci/run` installs the packages and calls `make test`. The t
 
 | Document | Holds |
 |---|---|
-| doc/datasheet.md | the datasheet for a user who integrates the IP: pins, operating conditions, characteristics over the five corners, responses, f0 and power against code, start-up, layout and open items, with the plots in doc/plots/ |
+| doc/datasheet.md | the datasheet for a user who integrates the IP: pins, operating conditions, characteristics over the five corners, responses, f0 against code, Q settings, power against code, supply rejection, start-up and code steps, input overload, layout and open items, with the plots in doc/plots/ |
 | doc/model.md | the Python model in model/, its equations and parameters, and its agreement with the transistors |
 | doc/faults.md | the planted faults (two in the circuits, one in the vdiba layout), the row that catches each and the figure it gave |
 | doc/crossings.md | the skewed and crossed corners, run by `make crossings` and generated |

@@ -15,7 +15,7 @@ Each VDIBA is a transconductor, whose z current is gm (Vvp - Vvn), followed by a
           │     │          w├── w1 ──────┘ │   │          w├── out ──┬──► 2 pF
           │     └───────────┘   in_bp      │   └───────────┘   in_hp │
           └────────────────────────────────┴─────────────────────────┘
-    iref, b[3:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
+    iref, b[3:0], q[1:0] ──► tune_dac ──► tails, biases, power-up pulse (rst), vcm
 ```
 
 With C1 and C2 the capacitance on z1 and z2, gm1 and gm2 the transconductances and beta1 and beta2 the buffer gains, the output is
