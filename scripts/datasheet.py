@@ -28,8 +28,8 @@ CHARACTERISTICS = [
     "f0_code0", "f0_code15", "q_code0", "q_code15",
     "bp_peak_code0", "bp_peak_code15", "bp_phase_code0", "bp_phase_code15",
     "hp_pass_code0", "hp_pass_code15", "hp_stop_code0", "hp_stop_code15",
-    "function_tt", "function", "thd", "thd_stretch", "noise", "offset", "power",
-    "loop_stability", "buffer_startup", "settle_slow", "start_offset",
+    "function_tt", "function", "thd", "thd_stretch", "noise", "offset", "power", "psrr_vcm_1k",
+    "loop_stability", "buffer_startup", "settle_slow", "start_offset", "code_step_settle",
     "buffer_headroom", "qfg_corner", "bulk_leakage", "model_f0",
     "gm_span", "cf_ratio",
 ]
@@ -685,6 +685,149 @@ def plot_q_settings(model, parameters, path, source, code=Q_PLOT_CODE):
 
 
 # ------------------------------------------------------------------------------
+# Supply rejection (psrr run)
+# ------------------------------------------------------------------------------
+PSRR_BENCH = "psrr"
+PSRR_CODES = [0, 15]
+# Frequency as the deck names it in its figures, and as the datasheet writes it
+PSRR_FREQUENCIES = [("1k", "1 kHz"), ("10k", "10 kHz"), ("100k", "100 kHz"), ("1meg", "1 MHz")]
+# Reading as the deck names it, the vector of its wrdata file, and its words
+PSRR_READINGS = [("vcm", "riding", "out - vcm, source riding vcm"), ("out", "fixed", "out, source fixed")]
+# vcm's own ripple, which the plot adds to explain the two readings
+PSRR_NODE = ("node", "vcm_alone", "vcm alone")
+PSRR_PLOT_CORNER = "tt"
+
+
+def psrr_table(figures, corners=PLOT_CORNERS):
+    """Both readings of the psrr runs at each corner, code and frequency, in dB."""
+    header = ["Corner", "Code", "Reading", *[f"{words} (dB)" for _, words in PSRR_FREQUENCIES]]
+    lines = []
+    for corner in corners:
+        printed = figures.get((PSRR_BENCH, corner), {})
+        for code in PSRR_CODES:
+            for reading, _, words in PSRR_READINGS:
+                lines.append([corner, str(code), words,
+                              *[number(printed.get(f"psrr_{reading}_{frequency}_code{code}_db"))
+                                for frequency, _ in PSRR_FREQUENCIES]])
+    return markdown_table(header, lines)
+
+
+def psrr_curves(folder, corner=PSRR_PLOT_CORNER):
+    """{code: (Hz, {reading: dB})} from the wrdata files of one psrr run."""
+    import numpy as np
+
+    sys.path.insert(0, str(ROOT))
+    from measure import MeasureError, wrdata
+
+    run = Path(folder) / PSRR_BENCH / corner
+    curves = {}
+    for code in PSRR_CODES:
+        try:
+            table = wrdata.read(run / f"psrr_code{code}.txt")
+            gains = {reading: table[vector] for reading, vector, _ in PSRR_READINGS + [PSRR_NODE]}
+        except MeasureError as error:
+            raise DatasheetError(f"the psrr run at {corner}: {error}") from None
+        if any(np.any(gain <= 0) for gain in gains.values()):
+            raise DatasheetError(f"{run}: psrr_code{code}.txt holds a gain of zero or less, not a magnitude")
+        curves[code] = (table.scale, {reading: 20 * np.log10(gain) for reading, gain in gains.items()})
+    return curves
+
+
+def plot_psrr(curves, path, source):
+    """Supply ripple to out - vcm, to out and to vcm against frequency, codes 0 and 15."""
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(SIZE[0], SIZE[1] * 0.9))
+    for index, code in enumerate(PSRR_CODES):
+        frequency, gains = curves[code]
+        for (reading, _, words), style, width in zip(PSRR_READINGS + [PSRR_NODE], ("-", "--", ":"), (1.2, 1, 0.8)):
+            axis.semilogx(frequency, gains[reading], style, color=f"C{index}", linewidth=width,
+                          label=f"code {code}, {words}")
+    axis.plot([600, 1700], [-40, -40], color="0.3", linewidth=1.5)
+    axis.text(1.9e3, -40, "row: out - vcm at most -40 dB at 1 kHz", ha="left", va="center", fontsize=6, color="0.3")
+    axis.set_ylim(-80, 10)
+    axis.set_xlabel("Ripple frequency (Hz)")
+    axis.set_ylabel("Ripple gain from vdd (dB)")
+    axis.set_title(f"Supply ripple to the output at {PSRR_PLOT_CORNER}")
+    axis.legend(loc="lower right", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return save(plt, figure, path, source, colours=64)
+
+
+# ------------------------------------------------------------------------------
+# Code and Q steps (code_step run)
+# ------------------------------------------------------------------------------
+CODE_STEP_BENCH = "code_step"
+CODE_STEPS = {
+    1: "code 0 to 15, q1 q0 = 00",
+    2: "code 15 to 0, q1 q0 = 00",
+    3: "q1 q0 00 to 11, code 0",
+    4: "q1 q0 11 to 00, code 0",
+}
+
+
+def code_step_figures(paths):
+    """{step: {corner: {figure: value}}} from what measure.settle printed after each code_step run."""
+    found = {}
+    for path in paths:
+        for log in sorted((path.parent / CODE_STEP_BENCH).glob("*/post.log")):
+            match = re.fullmatch(r"(\w+?)_step_(\d+)", log.parent.name)
+            if not match or int(match[2]) not in CODE_STEPS:
+                raise DatasheetError(f"{log}: the folder names no step of {', '.join(map(str, CODE_STEPS))}")
+            printed = {figure: float(text) for figure, text in PRINTED.findall(log.read_text(errors="replace"))}
+            found.setdefault(int(match[2]), {})[match[1]] = printed
+    return found
+
+
+def settle_text(printed):
+    """A settle time, marked where the record ended outside the band (its length, not a settle time)."""
+    if "settle_us" not in printed:
+        return NOT_RUN
+    return number(printed["settle_us"]) + " (not settled)" * (printed.get("settled") != 1)
+
+
+def code_step_table(steps, corners=PLOT_CORNERS):
+    """Glitch and settle time of each step at tt, and the worst of each over the corners."""
+    header = ["Step", "Glitch at tt (mV)", "Settle at tt (us)", "Largest glitch (mV)", "at",
+              "Longest settle (us)", "at", "Corners run"]
+    lines = []
+    for step, words in CODE_STEPS.items():
+        runs = {corner: printed for corner, printed in steps.get(step, {}).items()
+                if corner in corners and "settle_us" in printed and "glitch_mv" in printed}
+        typical = runs.get("tt", {})
+        if runs:
+            glitch_corner = max(runs, key=lambda corner: abs(runs[corner]["glitch_mv"]))
+            settle_corner = max(runs, key=lambda corner: runs[corner]["settle_us"])
+            tied = len({printed["settle_us"] for printed in runs.values()}) == 1 and len(runs) > 1
+            worst = [number(runs[glitch_corner]["glitch_mv"]), glitch_corner,
+                     settle_text(runs[settle_corner]), "each corner run" if tied else settle_corner]
+        else:
+            worst = [NOT_RUN, "", NOT_RUN, ""]
+        ran = [corner for corner in corners if corner in runs]
+        lines.append([words, number(typical.get("glitch_mv")), settle_text(typical), *worst,
+                      f"{len(ran)} of {len(corners)}"])
+    return markdown_table(header, lines)
+
+
+def supply_and_steps(text, figures, paths, plots, failures):
+    """The psrr and code_step blocks of the datasheet and the psrr plot."""
+    text = replace_block(text, "psrr", psrr_table(figures))
+    text = replace_block(text, "code_step", code_step_table(code_step_figures(paths)))
+    runs = [path.parent for path in paths if (path.parent / PSRR_BENCH / PSRR_PLOT_CORNER).is_dir()]
+    if len(runs) != 1:
+        failures.append(f"psrr_supply.png is not drawn: {len(runs)} values folders hold a psrr run at "
+                        f"{PSRR_PLOT_CORNER}, one is needed")
+        return text
+    try:
+        curves = psrr_curves(runs[0])
+        source = f"psrr run at {PSRR_PLOT_CORNER} in {shown(runs[0].parent)} " \
+                 f"({describe_netlist('layout', cells_of(runs[0], PSRR_BENCH))})"
+        print(f"datasheet: wrote {plot_psrr(curves, plots / 'psrr_supply.png', source)}")
+    except DatasheetError as error:
+        failures.append(f"psrr_supply.png is not drawn: {error}")
+    return text
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def arguments(argv):
@@ -697,6 +840,9 @@ def arguments(argv):
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--only-supply-and-steps", action="store_true",
+                        help="rewrite only the psrr and code_step blocks and the psrr plot, from runs of "
+                             "those benches alone")
     return parser.parse_args(argv)
 
 
@@ -712,10 +858,19 @@ def main(argv):
     datasheet = ROOT / args.datasheet
 
     text = datasheet.read_text()
+    if args.only_supply_and_steps:
+        text = supply_and_steps(text, figures, paths, plots, failures)
+        datasheet.write_text(text)
+        print(f"datasheet: wrote the psrr and code_step blocks of {shown(datasheet)}")
+        for failure in failures:
+            print(f"datasheet: FAILED: {failure}", file=sys.stderr)
+        return 1 if failures else 0
+
     text = replace_block(text, "characteristics",
                          [runs_sentence(rows, values), "", *characteristics_table(rows, values, netlist)])
     text = replace_block(text, "margins", margins_table(rows, values, netlist))
     text = replace_block(text, "f0", f0_table(figures))
+    text = supply_and_steps(text, figures, paths, plots, failures)
 
     sizes = {}
     for block in ("vdiba", "capbank"):

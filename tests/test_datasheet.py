@@ -336,3 +336,84 @@ def test_q_settings_table_follows_each_setting():
     assert q["0 1"] / q["0 0"] == pytest.approx(0.82, abs=2e-3)
     assert q["1 1"] / q["0 0"] == pytest.approx(1.85, abs=5e-3)
     assert len({row[3] for row in cells}) == 1
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection and code and Q steps
+# ------------------------------------------------------------------------------
+def table_cells(lines):
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+
+
+def test_psrr_table_takes_each_reading_at_its_place():
+    printed = {f"psrr_{reading}_{frequency}_code{code}_db": -(5 + 10 * code + 100 * index + 1000 * (reading == "out"))
+               for code in (0, 15) for index, frequency in enumerate(("1k", "10k", "100k", "1meg"))
+               for reading in ("vcm", "out")}
+    lines = table_cells(datasheet.psrr_table({("psrr", "tt"): printed}, corners=["tt", "ss_cold"]))
+    assert [line[:3] for line in lines[:4]] == [["tt", "0", "out - vcm, source riding vcm"],
+                                                ["tt", "0", "out, source fixed"],
+                                                ["tt", "15", "out - vcm, source riding vcm"],
+                                                ["tt", "15", "out, source fixed"]]
+    assert lines[0][3:] == ["-5.000", "-105.0", "-205.0", "-305.0"]
+    assert lines[3][3:] == ["-1155", "-1255", "-1355", "-1455"]
+    assert lines[4][3:] == ["not run"] * 4
+
+
+def write_psrr(folder, code, fixed, riding, alone=1.0, frequency=np.logspace(2, 7, 11)):
+    sys.path.insert(0, str(ROOT))
+    from measure import wrdata
+    run = folder / "psrr" / "tt"
+    run.mkdir(parents=True, exist_ok=True)
+    wrdata.write(run / f"psrr_code{code}.txt", "frequency", frequency,
+                 {"fixed": np.full_like(frequency, fixed), "riding": np.full_like(frequency, riding),
+                  "vcm_alone": np.full_like(frequency, alone)})
+
+
+def test_psrr_curves_in_db(tmp_path):
+    write_psrr(tmp_path, 0, 0.1, 0.01)
+    write_psrr(tmp_path, 15, 1.0, 0.001, alone=0.5)
+    curves = datasheet.psrr_curves(tmp_path)
+    assert np.allclose(curves[0][1]["out"], -20) and np.allclose(curves[0][1]["vcm"], -40)
+    assert np.allclose(curves[0][1]["node"], 0) and np.allclose(curves[15][1]["node"], 20 * np.log10(0.5))
+    assert np.allclose(curves[15][1]["out"], 0) and np.allclose(curves[15][1]["vcm"], -60)
+
+
+def test_psrr_curves_need_both_codes_and_vectors(tmp_path):
+    write_psrr(tmp_path, 0, 0.1, 0.01)
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.psrr_curves(tmp_path)
+    write_psrr(tmp_path, 15, 0.1, 0.0)
+    with pytest.raises(datasheet.DatasheetError, match="zero or less"):
+        datasheet.psrr_curves(tmp_path)
+    (tmp_path / "psrr" / "tt" / "psrr_code15.txt").write_text(" frequency fixed\n 1 2\n")
+    with pytest.raises(datasheet.DatasheetError, match="psrr run at tt"):
+        datasheet.psrr_curves(tmp_path)
+
+
+def write_step(folder, where, text):
+    log = folder / "spec" / "code_step" / where / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_code_step_table_gives_tt_and_the_worst(tmp_path):
+    figures = {"tt": (19.7, 2.9, 1), "ss_cold": (-25.0, 3.5, 1), "ff_hot": (12.0, 150.0, 0)}
+    for corner, (glitch, settle, settled) in figures.items():
+        write_step(tmp_path, f"{corner}_step_1",
+                   f"settle_us = {settle}\nsettled = {settled}\nglitch_mv = {glitch}\nbefore_mv = -3.6\n")
+    write_step(tmp_path, "tt_step_3", "settle_us = 7.5\nsettled = 1\nglitch_mv = -4.0\n")
+    for corner, glitch in (("tt", 3.0), ("ff_hot", -5.0)):
+        write_step(tmp_path, f"{corner}_step_4", f"settle_us = 0\nsettled = 1\nglitch_mv = {glitch}\n")
+    steps = datasheet.code_step_figures([tmp_path / "spec" / "values.csv"])
+    lines = table_cells(datasheet.code_step_table(steps))
+    assert lines[0] == ["code 0 to 15, q1 q0 = 00", "19.70", "2.900", "-25.00", "ss_cold",
+                        "150.0 (not settled)", "ff_hot", "3 of 5"]
+    assert lines[1][1:] == ["not run", "not run", "not run", "", "not run", "", "0 of 5"]
+    assert lines[2][1:3] == ["-4.000", "7.500"]
+    assert lines[3][1:] == ["3.000", "0", "-5.000", "ff_hot", "0", "each corner run", "2 of 5"]
+
+
+def test_code_step_folder_without_a_step_fails(tmp_path):
+    write_step(tmp_path, "tt", "settle_us = 2.9\n")
+    with pytest.raises(datasheet.DatasheetError, match="names no step"):
+        datasheet.code_step_figures([tmp_path / "spec" / "values.csv"])
