@@ -33,10 +33,10 @@ But     ut     0      V=8.617333e-5*(temper+273.15)
 * ---- Analysis --------------------------------------------------------------
 * The mirror gate voltage over the test current is 1/gm of the mirror input
 * well below the loop's crossover. Peaking is its largest value over that
-* low-frequency value, on either side of either VDIBA. A Q setting thins one
-* tail (VDIBA1's at 01, VDIBA2's at 11), so each setting is run. The
-* drain-source voltage of the mirror inputs, the least of both VDIBAs, is
-* read at the operating point.
+* low-frequency value, on either side of either VDIBA. A Q setting thickens
+* one tail (VDIBA2's at 01, VDIBA1's at 11) and the thickest tail peaks
+* most, so each setting is run. The drain-source voltage of the mirror
+* inputs, the least of both VDIBAs, is read at the operating point.
 * The operating point search can end in ngspice's transient fallback with the
 * power-up pulse still running. The run then stops with an error, so no
 * figure comes from a state that the filter never holds in use.
