@@ -156,8 +156,8 @@ XJB   gb    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p 
 * Bypass from each mirror input to its gates, 0.6 pF against some 0.55 pF on
 * the gates, so that the follower loop acts as a diode near its 2 MHz peak.
 * A larger one loads the mirror input with the gates and lifts Q
-XCBA  da    ga    cap_cmim w=20u l=20u
-XCBB  db    gb    cap_cmim w=20u l=20u
+XCBA  da    ga    cap_cmim w=23u l=23u
+XCBB  db    gb    cap_cmim w=23u l=23u
 
 * Output mirror at W/L of 0.1, turns the vn side around into z
 XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=1u    l=10u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -212,8 +212,8 @@ DEVICES = slice_devices() + [
     ("XCN2",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN1",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCZA",  "cmim", 15.0, 15.0,  1, "caps", "", "za vss"),
-    ("XCBA",  "cmim", 20.0, 20.0,  1, "caps", "", "da ga"),
-    ("XCBB",  "cmim", 20.0, 20.0,  1, "caps", "", "db gb"),
+    ("XCBA",  "cmim", 23.0, 23.0,  1, "caps", "", "da ga"),
+    ("XCBB",  "cmim", 23.0, 23.0,  1, "caps", "", "db gb"),
     ("XCZB",  "cmim", 15.0, 15.0,  1, "caps", "", "zb vss"),
     ("XCP1",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP2",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
@@ -554,6 +554,15 @@ def cap_pins(cap, trunk_x):
         if net in LOCAL_TRUNKS and cap.x + TAP_EDGE < trunk_x.get(net, -1.0) < cap.x + side - TAP_EDGE:
             x = trunk_x[net]
         pins.append((net, on_grid(x), cap.y - STACK_AT))
+
+    # A tap moved onto its trunk can land on the other tap's quarter, which
+    # then takes the quarter farther from it
+    snapped = [index for index, (net, x, _) in enumerate(pins)
+               if net in LOCAL_TRUNKS and x == on_grid(trunk_x.get(net, -1.0))]
+    if abs(pins[0][1] - pins[1][1]) < TAP_CLEAR and len(snapped) == 1:
+        fixed, other = pins[snapped[0]], pins[1 - snapped[0]]
+        free = max((cap.x + share * side for share in (0.25, 0.75)), key=lambda x: abs(x - fixed[1]))
+        pins[1 - snapped[0]] = (other[0], on_grid(free), other[2])
     if abs(pins[0][1] - pins[1][1]) < TAP_CLEAR:
         sys.exit(f"vdiba.py: the plate taps of {cap.name} lie closer than {TAP_CLEAR} um")
     return pins
