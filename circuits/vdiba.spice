@@ -135,9 +135,10 @@ XCB   pm    db    zb    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p 
 * so the capacitor's current s C v(da) adds to the copy and puts a zero near
 * the mirror input pole. Both are set by the mirror's gm and track over code
 * and corner. Without them that pole took some 10 deg of the filter loop's
-* phase margin at code 15
-XCZA  za    vss   cap_cmim w=15u l=15u
-XCZB  zb    vss   cap_cmim w=15u l=15u
+* phase margin at code 15. 0.49 pF also takes back the lag of the larger
+* bypass below
+XCZA  za    vss   cap_cmim w=18u l=18u
+XCZB  zb    vss   cap_cmim w=18u l=18u
 
 * Level shift: each input drain sits the difference of two Vgs above its
 * mirror gate, a follower at 75 nA against a diode at 25 nA and 1.5 times its
@@ -153,9 +154,10 @@ XJD   lsp   lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p 
 XJA   ga    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XJB   gb    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Bypass from each mirror input to its gates, 0.6 pF against some 0.55 pF on
+* Bypass from each mirror input to its gates, 0.8 pF against some 0.55 pF on
 * the gates, so that the follower loop acts as a diode near its 2 MHz peak.
-* A larger one loads the mirror input with the gates and lifts Q
+* The thickest tail of a Q setting at code 0, ff_hot, peaks most. A larger
+* bypass loads the mirror input with the gates and lifts Q at code 15
 XCBA  da    ga    cap_cmim w=23u l=23u
 XCBB  db    gb    cap_cmim w=23u l=23u
 
