@@ -14,7 +14,7 @@ MAIN_BENCHES := lp_ac lp_tran thd noise offset power stability startup \
 
 LAYOUTS := capbank vdiba
 
-.PHONY: main layout crossings offset200 thd20 model_records test pytest signoff pending clean
+.PHONY: main layout crossings offset200 thd20 overload10 model_records test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at tt, several at once, then one results table
@@ -58,6 +58,10 @@ offset200:
 
 thd20:
 	$(PYTHON) scripts/record.py thd20
+
+# The overload bench at ss_cold over 10 ms, both rails, on the drawn blocks
+overload10: layout
+	$(PYTHON) scripts/record.py overload10
 
 # The model bench at every corner, one run at a time
 model_records: layout

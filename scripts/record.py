@@ -24,6 +24,17 @@ RECORDS = {
         "runs": [("signoff/records.toml", "thd_long", "ss_cold", []),
                  ("signoff/records.toml", "thd_long", "ff_hot_lowv", [])],
     },
+    "overload10": {
+        "title": "Input Overload Recovery, 10 ms Record",
+        "about": "The overload bench at the cold slow corner with a 10 ms record after the release, "
+                 "one run for each rail (rail 0: in_lp held at vss, rail 1: at vdd, each for 0.5 ms "
+                 "through 10 kOhm, code 8), vdiba and capbank extracted, tune_dac schematic. The LP "
+                 "error out - in_lp 1, 5 and 10 ms after the release is held to the overload_recovery "
+                 "row's 10 mV; gate_shift_mv, gate_shift_5ms_mv and gate_shift_10ms_mv give how far "
+                 "VDIBA1's QF gate gn sits from its level before the step, and gp_shift_mv the same for "
+                 "gp 1 ms after the release (review entry R22).",
+        "runs": [("signoff/records.toml", "overload_long", "ss_cold", ["-j", "2"])],
+    },
 }
 
 
