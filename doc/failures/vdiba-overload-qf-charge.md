@@ -49,4 +49,4 @@ The 10 ms record at ss_cold (doc/records/overload10.md, `make overload10`), befo
 | 0 (vss) | +2.92 mV | +2.81 mV | +2.67 mV | +4.5, +3.3, +2.3 mV | +4.0 mV |
 | 1 (vdd) | +0.36 mV | +0.36 mV | +0.36 mV | -2.0, -1.5, -1.0 mV | -2.0 mV |
 
-The new devices move the pseudo-resistor's current a little: the QFG corner is 11.8 Hz at ss_cold and 92.7 Hz at ff_hot (82.1 Hz before), pr_ratio at most 1.123 (ss_cold), pr_margin at least 14.0 at ss_hot (33.6 before: the QF node's leakage there rose from 2.0 to 5.2 pA, of which the off PMOS of the reset switch, 1u/0.13u with its gate at vdd, gives some 3.3 pA in a DC run of the device alone), qfg_error at most 4.7 mV (ss_hot, 2.1 mV before), all within their rows (qfg runs). A narrower PMOS would take most of that leakage back at the cost of reset current at tt and ff; it was not tried. The locked lp_ac rows hold at tt and ss_cold, start-up settles in 71 to 98 us (startup runs; 68 to 91 us before), and the drawn vdiba is DRC and LVS clean (`signoff run signoff/vdiba.toml`), 571.34 by 233.73 um against 560.61 by 230.19 um before.
+The new devices move the pseudo-resistor's current a little: the QFG corner is 11.8 Hz at ss_cold and 92.7 Hz at ff_hot (82.1 Hz before), pr_ratio at most 1.123 (ss_cold), pr_margin at least 14.0 at ss_hot (33.6 before: the QF node's leakage there rose from 2.0 to 5.2 pA, of which the off PMOS of the reset switch, 1u/0.13u with its gate at vdd, gives some 3.3 pA in a DC run of the device alone), qfg_error at most 4.7 mV (ss_hot, 2.1 mV before), all within their rows (qfg runs). A narrower PMOS would take most of that leakage back at the cost of reset current at tt and ff; it was not tried. The locked lp_ac rows hold at tt and ss_cold, start-up settles in 71 to 98 us (startup runs; 68 to 91 us before), the DC error after a power-up under a tone is -0.92 to -1.56 mV (startup_signal runs; -0.83 to -1.40 mV before), and the drawn vdiba is DRC and LVS clean (`signoff run signoff/vdiba.toml`), 571.34 by 233.73 um against 560.61 by 230.19 um before.
