@@ -172,7 +172,52 @@ The first cut was read as a design review: its netlists, the operating point of 
      - benches/common.spice holds them, and each bench keeps only its own lines.
      - every bench
 
-4 Open Items
+4 Review of the Drawn Filter and of the Q Setting
+=================================================
+
+The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26 and R28), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - An input taken to a rail left charge on VDIBA1's QF gates. At ss_cold, code 8, in_lp from vcm to 0.04 V for 0.5 ms through 10 kOhm left out +26.8 mV off in_lp 1 ms after the release and +26.0 mV after 5 ms. The overload bench, which takes the source to the rail itself, gave +39.5 to +118.2 mV with in_lp at vss and -17.7 to -35.4 mV at vdd over the corners.
+     - high
+     - Traced by a 0 V source in series with every element on gn and gp (design failure note "QF Gates Charged by an Input Held at a Rail"). With in_lp at vss, gn fell 0.28 V below the gate of its thin-oxide reset NMOS, which conducted from the gn side (0.88 pC at ss_cold). With in_lp at vdd, the pseudo-resistor's bias ran into vdd and its fixed sink turned the element on (0.27 pC), and its gate lagged a step through its wiring capacitance (0.37 pC, extracted). Junctions below vss and gate tunnelling were measured and are not the path. Each reset switch is now a thick-oxide NMOS beside a thin-oxide PMOS, the pseudo-resistor's sink copies its follower's current, and a PMOS capacitor bootstraps its gate to its middle node.
+     - overload_recovery, from overload with in_lp at each rail; ``make overload10`` for the 10 ms record at ss_cold
+   * - R23
+     - Supply rejection was not characterised. At tt, code 8, a ripple on vdd reached out at -33.3 dB at 1 kHz and +3.6 dB at 100 kHz with the source fixed, because out and vcm sit one PMOS Vsg below vdd and the loop corrects only within its band.
+     - medium
+     - The datasheet gives both readings, out alone and out against vcm with the source riding vcm, and tells the user to sample out against vcm. No circuit was changed: the figure above 10 kHz is set by out following vdd less closely than vcm's replica does, and closing that needs a replica that follows out at each code (datasheet, Supply Rejection).
+     - psrr_vcm_1k, from psrr at codes 0 and 15, with both readings at 1 kHz, 10 kHz, 100 kHz and 1 MHz printed
+   * - R24
+     - A change of code during use was never simulated. At tt, steps 8 to 15 to 0 to 8 settled within 10 mV after 0.7, 18.4 and 1.4 us, with rst low and the QF gates unmoved.
+     - low
+     - No fix was needed. The steps code 0 to 15 and back and Q setting 00 to 11 and back each run from the operating point of the first setting, and the settle time is found by measure.settle.
+     - code_step_settle, from code_step, each step at every corner
+   * - R25
+     - No figure of the model was shown to move under a circuit fault. short_msb_legs was caught by lp_ac's f0_code15, and the model bench was not run against it.
+     - medium
+     - A project row holds the model's own f0 at code 15 at 80 kHz or more, and a second fault entry plants short_msb_legs and must fail it (document "Planted Faults").
+     - f0_model_code15, from model; the fault short_msb_legs_model
+   * - R26
+     - The lags of the buffers and mirrors shift 1/Q by a nearly fixed amount, so a setting centred on Q at one point leaves its window at Q = 1.3.
+     - high
+     - Each setting's tail ratio was centred on the middle of 1/Q between its extremes over codes 0 and 15 and the corners, in half-unit fingers: VDIBA1 and VDIBA2 at 8 and 17 (01), 10 and 14 (00), 13 and 11 (10), 17 and 8 (11) half fingers a unit. The ratio at 11 was moved from 16 : 9 to 17 : 8 after the qmodes runs at tt (datasheet, Q Settings).
+     - q_setting_00 to q_setting_11 and f0_setting_01 to f0_setting_11, from qmodes at codes 0 and 15; loop_stability_q11, from stability
+   * - R28
+     - A Q setting changes a tail's mirror loop, and mirror_loop probed VDIBA1 alone. Probed on both VDIBAs at ff_hot, code 0, the thickest tail peaked most, not the thinnest: 1.62 dB on VDIBA2 at the default setting, 1.65 dB on VDIBA2 at 01 and 1.67 dB on VDIBA1 at 11, against 1.5 dB. VDIBA2 had missed the row at the default setting since the mirror was built.
+     - high
+     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). At ff_hot the worst peaking is then 1.30 dB, and Q at code 15, the loop margin and the BP and HP figures are no worse than before.
+     - mirror_peaking and mirror_input_vds, from mirror_loop on both sides of both VDIBAs at the settings 00, 01 and 11, codes 0 and 15
+
+5 Open Items
 ============
 
 The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner.
