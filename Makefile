@@ -82,7 +82,7 @@ SETTINGS_SWEEP := build/datasheet/q_settings
 .PHONY: datasheet
 datasheet: layout
 	@mkdir -p build/datasheet
-	-$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	-$(SIGNOFF) sim $(CONFIG) power --corner tt -j $(JOBS) --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
 	    --out $(POWER_SWEEP) > build/datasheet/power_code.log 2>&1
 	-$(SIGNOFF) sim $(CONFIG) lp_ac noise thd power --corner tt -j $(JOBS) --at qset=0,1,2,3 \
 	    --out $(SETTINGS_SWEEP) > build/datasheet/q_settings.log 2>&1
@@ -96,9 +96,17 @@ test: pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The blocks' own sign-off runs beside the filter's, and its report follows
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	@for block in $(LAYOUTS); do $(SIGNOFF) run signoff/$$block.toml || exit 1; done
+	@mkdir -p build/logs; rm -f build/logs/*.rc; \
+	for block in $(LAYOUTS); do \
+	    ( $(SIGNOFF) run signoff/$$block.toml > build/logs/$$block.log 2>&1; echo $$? > build/logs/$$block.rc ) & \
+	done; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; wait; \
+	for block in $(LAYOUTS); do \
+	    cat build/logs/$$block.log; \
+	    [ "$$(cat build/logs/$$block.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -20,7 +20,15 @@ xdut    w vcmbuf z w itail2 ibuf2 ibias2 rst b0 b1 b2 b3 vdd_dut 0 vdiba
 Vsense  vdd    vdd_dut 0
 Cload   w      0      2p
 Cnext   w      0      0.3p
-Vz      z      0      DC {zbias} AC 1 SIN({zbias} {zpeak} 5k)
+Vz      zsrc   0      DC {zbias} AC 1 SIN({zbias} {zpeak} 5k)
+* The swing sweep drives z through Vsweep, 10 mV a step from -0.3 to 0.1 V
+* and 1 mV a step from 0.1 to 1 V. Below 0.1 V the buffer input is off and
+* its output sits at the top of its range, where the buffer has a second DC
+* state and some sweep points fail to converge. Each costs the sign-off's
+* whole fallback, so that range gets few points. Vsweep rests at 0.03 V,
+* where it adds nothing
+Vsweep  sweep  0      DC 0.03
+Bz      z      zsrc   V = v(sweep) < 0.04 ? 10*v(sweep) - 0.3 : v(sweep) + 0.06
 xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 
 * The power-up pulse has two DC states, released and latched in reset, and
@@ -51,25 +59,27 @@ foreach c 0 15
     echo "headroom: rst is high at the operating point, which is not the released state"
     quit 1
   end
-  dc Vz -0.3 1.0 1m
+  alter vz dc=0
+  dc Vsweep 0 0.94 1m
 
-  let gain = -deriv(v(w))
+  let gain = -deriv(v(w))/deriv(v(z))
   let vcm_level = v(vcm)
-  meas dc vcm_code{$c} find vcm_level at=0.6
+  meas dc vcm_code{$c} find vcm_level at=0.54
   let level = vcm_code{$c}
-  meas dc zq_code{$c} when v(w)=$&level fall=last
+  meas dc sq when v(w)=$&level fall=last
+  meas dc zq_code{$c} find v(z) at=$&sq
   let zq = zq_code{$c}
-  meas dc gain_code{$c} find gain at=$&zq
+  meas dc gain_code{$c} find gain at=$&sq
   let half = gain_code{$c}/2
   let peak = 0.1/gain_code{$c}
   set peak_now = $&peak
 
-  meas dc zdown_code{$c} when gain=$&half fall=last
-  meas dc zup_code{$c} when gain=$&half rise=1
-  let zd = zdown_code{$c}
-  let zu = zup_code{$c}
-  meas dc wdown_code{$c} find v(w) at=$&zd
-  meas dc wup_code{$c} find v(w) at=$&zu
+  meas dc sdown when gain=$&half fall=last
+  meas dc sup when gain=$&half rise=1
+  meas dc zdown_code{$c} find v(z) at=$&sdown
+  meas dc zup_code{$c} find v(z) at=$&sup
+  meas dc wdown_code{$c} find v(w) at=$&sdown
+  meas dc wup_code{$c} find v(w) at=$&sup
   let down_code{$c}_mv = 1000*(level - wdown_code{$c})
   let up_code{$c}_mv = 1000*(wup_code{$c} - level)
   let swing_code{$c}_mv = min(down_code{$c}_mv, up_code{$c}_mv)

@@ -1,4 +1,4 @@
-VDIBA mirror loop peaking and mirror input drain voltage, codes 0 and 15, Q settings 00, 01 and 11
+VDIBA mirror loop peaking and mirror input drain voltage, codes 0 and 15, by Q setting
 * ============================================================================
 * mirror_loop.sp  Local loop of the level-shifted NMOS mirrors
 * ============================================================================
@@ -7,6 +7,10 @@ VDIBA mirror loop peaking and mirror input drain voltage, codes 0 and 15, Q sett
 .include benches/common.spice
 
 .param code=0
+* Settings run: 0 the default setting, 1 the settings 01 and 11. The planted
+* fault of the bypass reruns the default alone
+.param settings=0
+.csparam settings_run={settings}
 
 * ---- Device under test -----------------------------------------------------
 * The whole filter, so every node sits at its level in use. Large capacitors
@@ -46,7 +50,12 @@ save v(xdut.xloop.xv1.da) v(xdut.xloop.xv1.db) v(xdut.xloop.xv2.da) v(xdut.xloop
 
 set peak_least = 0
 set vds_least = 1e9
-foreach s 0 1 3
+if settings_run = 0
+  set qlist = ( 0 )
+else
+  set qlist = ( 1 3 )
+end
+foreach s $qlist
   foreach c 0 15
     alterparam qset=$s
     alterparam code=$c

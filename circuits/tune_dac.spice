@@ -133,22 +133,22 @@ XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p 
 XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
 
-* Q switches, half the code switch's width
-XMt1qab  tail1_base  tq1   t1a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qa1  tail1_leg1  tq1   t1a_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qa2  tail1_leg2  tq1   t1a_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qa4  tail1_leg4  tq1   t1a_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qa8  tail1_leg8  tq1   t1a_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qbb  tail1_base  tq2   t1b_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qb1  tail1_leg1  tq2   t1b_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qb2  tail1_leg2  tq2   t1b_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qb4  tail1_leg4  tq2   t1b_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qb8  tail1_leg8  tq2   t1b_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qcb  tail1_base  tq3   t1c_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qc1  tail1_leg1  tq3   t1c_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qc2  tail1_leg2  tq3   t1c_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qc4  tail1_leg4  tq3   t1c_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt1qc8  tail1_leg8  tq3   t1c_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* Q switches, a fifth of the code switch's width
+XMt1qab  tail1_base  tq1   t1a_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qa1  tail1_leg1  tq1   t1a_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qa2  tail1_leg2  tq1   t1a_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qa4  tail1_leg4  tq1   t1a_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qa8  tail1_leg8  tq1   t1a_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qbb  tail1_base  tq2   t1b_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qb1  tail1_leg1  tq2   t1b_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qb2  tail1_leg2  tq2   t1b_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qb4  tail1_leg4  tq2   t1b_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qb8  tail1_leg8  tq2   t1b_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qcb  tail1_base  tq3   t1c_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qc1  tail1_leg1  tq3   t1c_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qc2  tail1_leg2  tq3   t1c_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qc4  tail1_leg4  tq3   t1c_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1qc8  tail1_leg8  tq3   t1c_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Code switches
 XMt1sb   itail1 vdd  tail1_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -189,21 +189,21 @@ XMt2c4   t2c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p a
 XMt2c8   t2c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
 * Q switches
-XMt2qab  tail2_base  ntq3  t2a_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qa1  tail2_leg1  ntq3  t2a_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qa2  tail2_leg2  ntq3  t2a_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qa4  tail2_leg4  ntq3  t2a_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qa8  tail2_leg8  ntq3  t2a_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qbb  tail2_base  ntq2  t2b_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qb1  tail2_leg1  ntq2  t2b_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qb2  tail2_leg2  ntq2  t2b_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qb4  tail2_leg4  ntq2  t2b_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qb8  tail2_leg8  ntq2  t2b_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qcb  tail2_base  ntq1  t2c_base  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qc1  tail2_leg1  ntq1  t2c_leg1  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qc2  tail2_leg2  ntq1  t2c_leg2  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qc4  tail2_leg4  ntq1  t2c_leg4  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMt2qc8  tail2_leg8  ntq1  t2c_leg8  vss  sg13_hv_nmos  w=5u l=0.5u ng=1  as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMt2qab  tail2_base  ntq3  t2a_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qa1  tail2_leg1  ntq3  t2a_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qa2  tail2_leg2  ntq3  t2a_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qa4  tail2_leg4  ntq3  t2a_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qa8  tail2_leg8  ntq3  t2a_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qbb  tail2_base  ntq2  t2b_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qb1  tail2_leg1  ntq2  t2b_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qb2  tail2_leg2  ntq2  t2b_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qb4  tail2_leg4  ntq2  t2b_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qb8  tail2_leg8  ntq2  t2b_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qcb  tail2_base  ntq1  t2c_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qc1  tail2_leg1  ntq1  t2c_leg1  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qc2  tail2_leg2  ntq1  t2c_leg2  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qc4  tail2_leg4  ntq1  t2c_leg4  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2qc8  tail2_leg8  ntq1  t2c_leg8  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Code switches
 XMt2sb   itail2 vdd  tail2_base  vss  sg13_hv_nmos  w=10u l=0.5u ng=2  as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -233,8 +233,9 @@ XMb1s2   buf1_leg2  on1  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad
 XMb1s4   buf1_leg4  on2  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1s8   buf1_leg8  on3  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ibuf2
-XMb2b    buf2_base   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
+* ibuf2, the out buffer. Its base is 12 fingers, not 10, which lifts the out
+* pole at code 0, where it sets the HP gain a decade above the BP peak
+XMb2b    buf2_base   pbias  vdd  vdd  sg13_lv_pmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
 XMb2l1   buf2_leg1   pbias  vdd  vdd  sg13_lv_pmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
 XMb2l2   buf2_leg2   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
 XMb2l4   buf2_leg4   pbias  vdd  vdd  sg13_lv_pmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u

@@ -21,8 +21,8 @@ XBS5  vqb   ibias vss   vss  sg13_lv_nmos w=0.15u l=40u  ng=1 as=0.1p  ad=0.1p  
 XBS2  xa    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 XBS3  xb    ibias vss   vss  sg13_lv_nmos w=4u    l=16u  ng=4 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 
-* Pseudo-resistor bias, three narrow sink units that XI1 copies into each
-* pseudo-resistor, where XH and XI2, narrow devices too, split them two to one
+* Pseudo-resistor bias, three times the sink inside each pseudo-resistor.
+* Same narrow device as that sink, so the ratio holds at every corner
 XBS6  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XBS7  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XBS8  vprp  ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -93,20 +93,10 @@ XSN3  vcml  rst   cin   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p
 XPRP  gp    vqf   vprp  ibias vdd   vss   vdiba_pr
 XPRN  gn    vqf   vprp  ibias vdd   vss   vdiba_pr
 
-* Reset switches to vqf, each a thick-oxide NMOS and a thin-oxide PMOS in
-* parallel. An input taken to vss couples its QF gate below vss, by up to
-* 0.28 V at ss_cold, while the NMOS gate sits at vss: a thin-oxide NMOS then
-* turns on from the gate side and, at ss_cold, put 0.9 pC into gn within the
-* 0.5 ms of the overload bench (60 mV). The thick-oxide threshold holds that
-* under 30 fC, switch and PMOS together, at ss_cold and at ff_hot, where gn
-* falls to -0.1 V at 85 C and a minimum-length thin-oxide NMOS still put in
-* 0.9 pC. It passes the reset level where vqf is low (ss, -40 C: 0.25 V),
-* and the PMOS, off with its gate at vdd for every gate level below vdd,
-* passes it where vqf is high (ff, 85 C: 0.81 V)
-XRSP  gp    rst   vqf   vss  sg13_hv_nmos w=1u    l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRTP  gp    rstb  vqf   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRSN  gn    rst   vqf   vss  sg13_hv_nmos w=1u    l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRTN  gn    rstb  vqf   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Reset switches to vqf, long so that their off leakage stays under the
+* pseudo-resistors'; on, they still pass microamps, well over the buffer's slew
+XRSP  gp    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRSN  gn    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Transconductor
@@ -267,42 +257,22 @@ XSL   sl    enb   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p
 * Pseudo-resistor, symmetric for either sign
 * ----------------------------------------------------------------------------
 .subckt vdiba_pr a b pbias ibias vdd vss
-* ibias is no longer used inside (XI2 copies XH), and stays a port for the
-* qfg bench's probe element
 * Anti-series pair with its own n-well on the middle node. A gate held a
 * fixed Vsg below m gives Is tanh(V / 2 UT) for either sign of V. Wide and
 * short, so that the gate stays above vss at ss and -40 C, where vqf is 0.25 V
 XA    a     g     m     m    sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
 XB    b     g     m     m    sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
 
-* Bootstrap from m to g, a PMOS in the same well used as a capacitor. A step
-* on a moves m at once, and g, held by a few nA, rides on the gate
-* capacitance of XA and XB alone. The drawn wiring puts some 20 fF from g to
-* fixed nets, so that g lagged a 0.54 V step on gn by up to 0.4 V for some
-* 4 us and XB passed near 0.1 uA (0.37 pC off gn at ss_cold, extracted)
-XC    m     g     m     m    sg13_lv_pmos w=5u    l=4u   ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-
 * Floating gate bias. Only the gate of XF sits on m, so no DC current is
 * drawn from it. The loop XF, XD1, XD2 sets Vsg(XA) = Vsg(XD1) + Vsg(XD2) -
 * Vsg(XF), so Is follows the sink current. XF runs at some 65 times the
 * density of XD1, which lifts XD2's Vsg above XA's. At ff and 85 C XA runs at
 * -0.1 V of Vsg, and XD2 still at 36 mV
-* m follows the higher of a and b, so a QF gate driven up by an input at vdd
-* takes m to within 0.3 V of vdd or past it, and f = m + Vsg(XF) runs out of
-* room under XI1. The sink XI2 therefore copies half of XF's current through
-* the diode XH instead of a fixed share of ibias: when XI1 starves, the sink
-* starves with it, Is falls with XI1's current and the element turns off.
-* With a fixed sink, g fell to vss there and the element conducted
-* nanoamps, which took 0.27 pC off gn at ss_cold in the overload bench
-XF    h     m     f     f    sg13_lv_pmos w=0.6u  l=1u   ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
-XH    h     h     vss   vss  sg13_lv_nmos w=0.3u  l=24u  ng=2 as=0.1p  ad=0.05p ps=1.96u pd=0.98u
+XF    vss   m     f     f    sg13_lv_pmos w=0.6u  l=1u   ng=1 as=0.2p  ad=0.2p  ps=1.88u pd=1.88u
 XD1   f2    f2    f     f    sg13_lv_pmos w=20u   l=1u   ng=4 as=5.1p  ad=3.4p  ps=32u   pd=21.4u
 XD2   g     g     f2    f2   sg13_lv_pmos w=14.4u l=0.3u ng=8 as=3.06p ad=2.45p ps=21.4u pd=17.1u
 
-* Chain currents: 3 narrow sink units, 5.4 nA a unit at tt, from XI1, of
-* which XH takes two and the XD chain, through XI2, one. XH is two fingers of
-* XI2's own size: a single XH of half XI2's length moved the split and about
-* doubled Is, which put the QFG corner at 105 Hz at ff_hot
+* Chain currents, 3 and 1 narrow sink units, 5.4 nA a unit at tt
 XI1   f     pbias vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XI2   g     h     vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XI2   g     ibias vss   vss  sg13_lv_nmos w=0.15u l=24u  ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends vdiba_pr

@@ -81,9 +81,8 @@ def pseudo_resistor(name, gate_end, mirrored):
     middle, follower, diode, bias = (f"{name}.{node}" for node in ("m", "f", "f2", "g"))
     wells = [
         [(f"{name}.XA",  "pmos", 14.4, 0.3, 8, "signal_p", middle,   f"{gate_end} {bias} {middle} {middle}"),
-         (f"{name}.XB",  "pmos", 14.4, 0.3, 8, "signal_p", middle,   f"vqf {bias} {middle} {middle}"),
-         (f"{name}.XC",  "pmos",  5.0, 4.0, 1, "signal_p", middle,   f"{middle} {bias} {middle} {middle}")],
-        [(f"{name}.XF",  "pmos",  0.6, 1.0, 1, "signal_p", follower, f"{name}.h {middle} {follower} {follower}"),
+         (f"{name}.XB",  "pmos", 14.4, 0.3, 8, "signal_p", middle,   f"vqf {bias} {middle} {middle}")],
+        [(f"{name}.XF",  "pmos",  0.6, 1.0, 1, "signal_p", follower, f"vss {middle} {follower} {follower}"),
          (f"{name}.XD1", "pmos", 20.0, 1.0, 4, "signal_p", follower, f"{diode} {diode} {follower} {follower}")],
         [(f"{name}.XD2", "pmos", 14.4, 0.3, 8, "signal_p", diode,    f"{bias} {bias} {diode} {diode}")],
     ]
@@ -96,10 +95,8 @@ def pseudo_resistor_source(name, well):
     return (f"{name}.XI1", "pmos", 1.0, 8.0, 1, "signal_p", well, f"{name}.f vprp vdd vdd")
 
 
-# The sink copies half of the follower's current through the diode XH
 def pseudo_resistor_sink(name):
-    return [(f"{name}.XH",  "nmos", 0.3, 24.0, 2, "signal_n", "", f"{name}.h {name}.h vss vss"),
-            (f"{name}.XI2", "nmos", 0.15, 24.0, 1, "signal_n", "", f"{name}.g {name}.h vss vss")]
+    return (f"{name}.XI2", "nmos", 0.15, 24.0, 1, "signal_n", "", f"{name}.g ibias vss vss")
 
 
 # ------------------------------------------------------------------------------
@@ -150,16 +147,15 @@ DEVICES = slice_devices() + [
     ("XBFT",  "nmos", 24.0,  4.0, 12, "signal_n", "", "tail ibuf vss vss"),
     ("XBFD",  "nmos",  2.0,  4.0,  1, "signal_n", "", "ibuf ibuf vss vss"),
 
-    # QF-gate reset and capacitor input switches, under the pair. The reset
-    # NMOS are thick-oxide
-] + pseudo_resistor_sink("XPRN") + [
-    ("XRSN",  "nmosHV", 1.0, 1.0,  1, "signal_n", "", "gn rst vqf vss"),
+    # QF-gate reset and capacitor input switches, under the pair
+    pseudo_resistor_sink("XPRN"),
+    ("XRSN",  "nmos", 0.15,  1.0,  1, "signal_n", "", "gn rst vqf vss"),
     ("XSN1",  "nmos",  2.0, 0.13,  1, "signal_n", "", "vn rstb cin vss"),
     ("XSN3",  "nmos",  0.5, 0.13,  1, "signal_n", "", "vcml rst cin vss"),
     ("XSP3",  "nmos",  0.5, 0.13,  1, "signal_n", "", "vcml rst cip vss"),
     ("XSP1",  "nmos",  2.0, 0.13,  1, "signal_n", "", "vp rstb cip vss"),
-    ("XRSP",  "nmosHV", 1.0, 1.0,  1, "signal_n", "", "gp rst vqf vss"),
-] + pseudo_resistor_sink("XPRP") + [
+    ("XRSP",  "nmos", 0.15,  1.0,  1, "signal_n", "", "gp rst vqf vss"),
+    pseudo_resistor_sink("XPRP"),
 
     # Reference level, QF-gate level buffer and reset inverter
     ("XRN",   "nmos", 0.15, 16.0,  1, "signal_n", "", "bref bref vss vss"),
@@ -176,7 +172,6 @@ DEVICES = slice_devices() + [
     ("XTD",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd", "itail itail vdd vdd"),
     ("XTB",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sb itail vdd vdd"),
     ("XSP2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd", "vp rst cip vdd"),
-    ("XRTN",  "pmos",  1.0, 0.13,  1, "signal_p", "vdd", "gn rstb vqf vdd"),
     pseudo_resistor_source("XPRN", "vdd"),
 ] + pseudo_resistor("XPRN", "gn", mirrored=True) + [
     # Output mirror and level-shift diode current of the vp side
@@ -201,7 +196,6 @@ DEVICES = slice_devices() + [
 ] + pseudo_resistor("XPRP", "gp", mirrored=False) + [
     # QF-gate level buffer and bias replica
     ("XSN2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd_qf", "vn rst cin vdd"),
-    ("XRTP",  "pmos",  1.0, 0.13,  1, "signal_p", "vdd_qf", "gp rstb vqf vdd"),
     pseudo_resistor_source("XPRP", "vdd_qf"),
     ("XPRB",  "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qf", "vprp vprp vdd vdd"),
     ("XQ1",   "pmos",  8.0,  1.0,  2, "signal_p", "qs",     "qd vqb qs qs"),
@@ -321,10 +315,6 @@ LAYERS = {
 LABELS = {"Metal3": (30, 25), "Metal4": (50, 25)}
 
 
-# Kit cells that are transistors
-MOS = ("nmos", "nmosHV", "pmos")
-
-
 def on_grid(value):
     return round(value / 0.005) * 0.005
 
@@ -345,7 +335,7 @@ class Kit:
         key = (kind, w, l, ng)
         if key not in self.cells:
             params = {"w": w * 1e-6, "l": l * 1e-6}
-            if kind in MOS:
+            if kind in ("nmos", "pmos"):
                 params["ng"] = ng
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", params)
         return self.cells[key]
@@ -385,7 +375,7 @@ class Device:
         self.x = 0.0
         self.y = 0.0
         self.top = self.frame.top
-        if kind in MOS:
+        if kind in ("nmos", "pmos"):
             self.strips = sorted(boxes_on(layout, cell, LAYERS["Metal1"]), key=lambda box: box.center().x)
             poly = boxes_on(layout, cell, LAYERS["GatPoly"])
             self.poly_left = min(box.left for box in poly)
@@ -405,7 +395,7 @@ class Device:
     def pins(self):
         """(net, x, y, side): S/D and tie pins go down to the channel under
         the row, gates up to the channel over it."""
-        if self.kind not in MOS:
+        if self.kind not in ("nmos", "pmos"):
             centre = self.frame.center()
             return [(self.nets[0], self.x + centre.x, self.y + centre.y, "down")]
         drain, gate, source, _ = self.nets
@@ -447,7 +437,7 @@ class Drawing:
     def device(self, device):
         x, y = device.x, device.y
         self.place(device.cell, x, y)
-        if device.kind not in MOS:
+        if device.kind not in ("nmos", "pmos"):
             centre = device.frame.center()
             self.via("Via1", "Metal1", "Metal2", x + centre.x, y + centre.y, (PAD, PAD_TALL), (STUB, PAD))
             return

@@ -20,7 +20,7 @@ The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by kla
 
 | File | Subcircuit | Contents | Layout |
 |---|---|---|---|
-| circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, NMOS mirrors with a two-Vgs level shift and cascoded copies with source capacitors, symmetric pseudo-resistors with their floating bias and bootstrapped gates, reset switches of a thick-oxide NMOS and a thin-oxide PMOS, QF-level follower, code-sliced inverting buffer with its reference level | layout/vdiba.py, 129,047 um2 |
+| circuits/vdiba.spice | vdiba | bulk-driven QFG PMOS pair with degeneration on the QF gates, NMOS mirrors with a two-Vgs level shift and cascoded copies with source capacitors, symmetric pseudo-resistors with their floating bias and reset switches, QF-level follower, code-sliced inverting buffer with its reference level | layout/vdiba.py, 129,047 um2 |
 | circuits/tune_dac.spice | tune_dac | binary-weighted legs beside a base of two units, each transconductor leg a fixed part and three Q groups, switch drivers, Q decoder, fixed bias legs, vcm replica, power-up pulse | none |
 | circuits/capbank.spice | capbank | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim in a 5 x 5 common-centroid array, centre dummy and a ring of 24 dummies | layout/capbank.py, 68,105 um2 |
 | circuits/biquad.spice | biquad | two vdiba, one capbank, one tune_dac and estimated wire loads between the blocks | top level only |

@@ -30,7 +30,7 @@ The IP is built from the blocks below. vdiba and capbank are drawn and every fig
 
 | Block    | Contents                                                                                                                             | Layout       |
 |----------|--------------------------------------------------------------------------------------------------------------------------------------|--------------|
-| vdiba    | bulk-driven QFG PMOS pair, each half in its own n-well, MOS degeneration on the QF gates, level-shifted NMOS mirrors, symmetric pseudo-resistors with bootstrapped gates, reset switches of a thick-oxide NMOS and a thin-oxide PMOS, QF-level follower, inverting buffer in code-switched slices | drawn, placed twice |
+| vdiba    | bulk-driven QFG PMOS pair, each half in its own n-well, MOS degeneration on the QF gates, level-shifted NMOS mirrors, symmetric pseudo-resistors with reset switches, QF-level follower, inverting buffer in code-switched slices | drawn, placed twice |
 | capbank  | Cf1 of 16 and Cf2 of 8 units of 1 pF cap_cmim in a 5 x 5 common-centroid array with a centre dummy and a ring of 24 dummies        | drawn        |
 | tune_dac | binary-weighted legs of 1, 2, 4 and 8 units beside a base of 2 units, each transconductor leg split into a fixed part and three Q groups, switch drivers, Q decoder, fixed bias legs, vcm replica, power-up pulse | schematic |
 | biquad   | two vdiba, one capbank, one tune_dac and the wire loads between them                                                                | top level    |
