@@ -187,10 +187,10 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
      - Fix
      - Covered by
    * - R22
-     - An input taken to a rail left charge on VDIBA1's QF gates. At ss_cold, code 8, in_lp from vcm to 0.04 V for 0.5 ms through 10 kOhm left out +26.8 mV off in_lp 1 ms after the release and +26.0 mV after 5 ms. The overload bench, which takes the source to the rail itself, gave +39.5 to +118.2 mV with in_lp at vss and -17.7 to -35.4 mV at vdd over the corners.
-     - high
-     - Traced by a 0 V source in series with every element on gn and gp (design failure note "QF Gates Charged by an Input Held at a Rail"). With in_lp at vss, gn fell 0.28 V below the gate of its thin-oxide reset NMOS, which conducted from the gn side (0.88 pC at ss_cold). With in_lp at vdd, the pseudo-resistor's bias ran into vdd and its fixed sink turned the element on (0.27 pC), and its gate lagged a step through its wiring capacitance (0.37 pC, extracted). Junctions below vss and gate tunnelling were measured and are not the path. Each reset switch is now a thick-oxide NMOS beside a thin-oxide PMOS, the pseudo-resistor's sink copies its follower's current, and a PMOS capacitor bootstraps its gate to its middle node.
-     - overload_recovery, from overload with in_lp at each rail; ``make overload10`` for the 10 ms record at ss_cold
+     - An input taken to a rail leaves charge on VDIBA1's QF gates. At ss_cold, code 8, in_lp from vcm to 0.04 V for 0.5 ms through 10 kOhm left out +26.8 mV off in_lp 1 ms after the release and +26.0 mV after 5 ms. The overload bench, which takes the source to the rail itself, gives errors of tens of millivolts with in_lp at either rail (datasheet, Input Overload).
+     - high, open
+     - Traced by a 0 V source in series with every element on gn and gp (design failure note "QF Gates Charged by an Input Held at a Rail"). With in_lp at vss, gn falls 0.28 V below the gate of its thin-oxide reset NMOS, which conducts from the gn side (0.88 pC at ss_cold). With in_lp at vdd, the pseudo-resistor's bias runs into vdd and its fixed sink turns the element on (0.27 pC), and its gate lags a step through its wiring capacitance (0.37 pC, extracted). Junctions below vss and gate tunnelling were measured and are not the path. Thick-oxide reset switches beside thin-oxide PMOS, a pseudo-resistor sink that copies its follower's current and a bootstrap capacitor met the row at every corner, but left the offset row without margin, so they are not in the product (record "Overload Recovery").
+     - overload_recovery, from overload with in_lp at each rail, on the pending list; ``make overload10`` for the 10 ms record at ss_cold
    * - R23
      - Supply rejection was not characterised. At tt, code 8, a ripple on vdd reached out at -33.3 dB at 1 kHz and +3.6 dB at 100 kHz with the source fixed, because out and vcm sit one PMOS Vsg below vdd and the loop corrects only within its band.
      - medium
@@ -214,10 +214,12 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
    * - R28
      - A Q setting changes a tail's mirror loop, and mirror_loop probed VDIBA1 alone. Probed on both VDIBAs at ff_hot, code 0, the thickest tail peaked most, not the thinnest: 1.62 dB on VDIBA2 at the default setting, 1.65 dB on VDIBA2 at 01 and 1.67 dB on VDIBA1 at 11, against 1.5 dB. VDIBA2 had missed the row at the default setting since the mirror was built.
      - high
-     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). At ff_hot the worst peaking is then 1.30 dB, and Q at code 15, the loop margin and the BP and HP figures are no worse than before.
-     - mirror_peaking and mirror_input_vds, from mirror_loop on both sides of both VDIBAs at the settings 00, 01 and 11, codes 0 and 15
+     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before.
+     - mirror_peaking and mirror_input_vds at the default setting, mirror_peaking_q and mirror_input_vds_q at 01 and 11, from mirror_loop on both sides of both VDIBAs, codes 0 and 15
 
 5 Open Items
 ============
 
 The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner.
+
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work. Four of the offset run's 40 mismatch samples take their operating point from ngspice's transient fallback, whose state is not settled (design failure note "Offset Samples in the Transient Fallback"), and the whole sign-off run took 32.8 minutes on 8 cores, over the 30 minutes that CI is allowed.

@@ -63,55 +63,55 @@ Some settings put a tail outside the currents of codes 0 to 15 at the default se
 |---|---|---|---|
 | 1 (0 1, Bessel) | 0.800 | 1.214 | VDIBA1 at code 0, VDIBA2 at code 15 |
 | 2 (1 0, 1 dB Chebyshev) | 1.300 | 0.786 | VDIBA1 at code 15, VDIBA2 at code 0 |
-| 3 (1 1, 3 dB Chebyshev) | 1.600 | 0.643 | VDIBA1 at code 15, VDIBA2 at code 0 |
+| 3 (1 1, 3 dB Chebyshev) | 1.700 | 0.571 | VDIBA1 at code 15, VDIBA2 at code 0 |
 
 The blocks could instead be measured at those currents, by four more fixture runs (settings 1 and 3 at codes 0 and 15). That would add about 80 s a corner, some 40 % of a model bench, to every corner of CI and to every corner of the fault that reruns the model row. The extrapolation was kept, and it was checked against the whole filter at tt instead (below). The DAC run itself takes 45 s at tt for its 64 operating points.
 
-The model's f0 and Q at each setting are listed below (model, `signoff sim signoff/biquad.toml model --corner tt`, vdiba and capbank extracted, tune_dac schematic). The same run prints them as f0_model_qS_codeC_khz and q_model_qS_codeC.
+The model's f0 and Q at each setting are listed below (model bench of the sign-off run at tt, vdiba and capbank extracted, tune_dac schematic). The same run prints them as f0_model_qS_codeC_khz and q_model_qS_codeC.
 
 | Setting (q1 q0) | Response | Nominal Q | f0, code 0 | Q, code 0 | f0, code 15 | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | Bessel | 0.577 | 16.17 kHz | 0.561 | 121.34 kHz | 0.610 |
-| 0 (0 0) | Butterworth, default | 0.707 | 16.54 kHz | 0.691 | 125.45 kHz | 0.750 |
-| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 16.86 kHz | 0.898 | 129.17 kHz | 0.977 |
-| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 17.01 kHz | 1.120 | 131.27 kHz | 1.228 |
+| 1 (0 1) | Bessel | 0.577 | 16.35 kHz | 0.553 | 122.03 kHz | 0.605 |
+| 0 (0 0) | Butterworth, default | 0.707 | 16.72 kHz | 0.682 | 125.95 kHz | 0.743 |
+| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 17.03 kHz | 0.885 | 129.47 kHz | 0.967 |
+| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 16.76 kHz | 1.210 | 128.52 kHz | 1.333 |
 
-The model was compared once with the whole filter at the other settings, by `signoff sim signoff/biquad.toml lp_ac --corner tt --at qset=1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the run above. The errors of the model are listed below.
+The model was compared with the whole filter at the other settings by the sweep that `make datasheet` runs, `signoff sim signoff/biquad.toml lp_ac noise thd power --corner tt --at qset=0,1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the tt parameter file of the model records. The errors of the model are listed below.
 
 | Setting (q1 q0) | f0 error, code 0 | f0 error, code 8 | f0 error, code 15 | Q error, code 0 | Q error, code 8 | Q error, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | +0.03 % | -1.02 % | -0.23 % | +0.22 % | +1.23 % | -0.17 % |
-| 2 (1 0) | -0.25 % | -0.52 % | -0.12 % | +0.55 % | +0.91 % | -0.27 % |
-| 3 (1 1) | -0.21 % | -0.47 % | +0.11 % | +0.38 % | +1.42 % | -0.40 % |
+| 1 (0 1) | +0.06 % | -1.04 % | -0.16 % | +0.19 % | +1.27 % | -0.20 % |
+| 2 (1 0) | -0.26 % | -0.49 % | -0.08 % | +0.57 % | +0.90 % | -0.30 % |
+| 3 (1 1) | -0.18 % | -0.41 % | +0.22 % | +0.10 % | +1.74 % | -0.42 % |
 
-The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 1.0 to 1.4 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.559 to 0.611 at the Bessel setting, 0.893 to 0.980 at the 1 dB Chebyshev setting and 1.116 to 1.233 at the 3 dB Chebyshev setting over the three codes, so the 3 dB setting sits 14.5 % below its nominal Q at code 0 (lp_ac run, tt, qset=3).
+The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 0.4 to 1.7 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.552 to 0.606 at the Bessel setting, 0.880 to 0.970 at the 1 dB Chebyshev setting and 1.208 to 1.339 at the 3 dB Chebyshev setting over the three codes (same sweep).
 
 ## 4 Agreement
 
-Every figure below comes from `signoff sim signoff/biquad.toml model --corner CORNER`, with vdiba and capbank extracted and tune_dac as a schematic. The filter figures are the whole filter's LP response at codes 0, 8 and 15 as the lp_ac bench drives and reads it, and its .noise at code 8 as the noise bench runs it, both in the same run.
+Every figure below comes from the model bench of the sign-off run at each corner (`signoff run signoff/biquad.toml`), with vdiba and capbank extracted and tune_dac as a schematic. The filter figures are the whole filter's LP response at codes 0, 8 and 15 as the lp_ac bench drives and reads it, and its .noise at code 8 as the noise bench runs it, both in the same run.
 
 | Corner | f0 error, worst code | Q error, worst code | Noise at code 8, model | Noise at code 8, filter | Row model_f0 |
 |---|---|---|---|---|---|
-| tt | 0.43 % | 0.52 % | 289 uVrms | 284 uVrms | met |
-| ss_cold | 0.38 % | 0.68 % | 254 uVrms | 249 uVrms | met |
-| ss_hot | 0.37 % | 0.65 % | 319 uVrms | 313 uVrms | met |
-| ff_hot | 0.33 % | 0.31 % | 319 uVrms | 313 uVrms | met |
-| ff_hot_lowv | 0.28 % | 0.45 % | 307 uVrms | 301 uVrms | met |
+| tt | 0.41 % | 0.51 % | 286 uVrms | 281 uVrms | met |
+| ss_cold | 0.39 % | 0.67 % | 253 uVrms | 248 uVrms | met |
+| ss_hot | 0.37 % | 0.62 % | 316 uVrms | 310 uVrms | met |
+| ff_hot | 0.33 % | 0.29 % | 316 uVrms | 310 uVrms | met |
+| ff_hot_lowv | 0.29 % | 0.45 % | 304 uVrms | 298 uVrms | met |
 
-The model reads f0 0.16 to 0.43 % low at every corner and code, Q within -0.3 and +0.7 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it.
+The model reads f0 at most 0.41 % low at every corner and code, Q within -0.3 and +0.7 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it.
 
-At code 8, tt, the model splits the 289 uVrms of LP output noise as below (tt parameter file). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
+At code 8, tt, the model splits the 286 uVrms of LP output noise as below (tt parameter file of the model records). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
 
 | Source | Noise, 100 Hz to 200 kHz |
 |---|---|
-| VDIBA1 buffer | 210 uVrms |
-| VDIBA2 buffer | 174 uVrms |
+| VDIBA1 buffer | 208 uVrms |
+| VDIBA2 buffer | 173 uVrms |
 | VDIBA2 transconductor | 58 uVrms |
 | VDIBA1 transconductor | 55 uVrms |
-| vcm pin | 50 uVrms |
+| vcm pin | 49 uVrms |
 | 10 kOhm source | 4 uVrms |
 
-The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted). The model's figures come from the tt parameter file, read on the modes bench's sweep in the same way, and are listed below.
+The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted), on the revision before the Q setting and the larger mirror capacitors. That comparison was not repeated for this revision. The model's figures come from the tt parameter file, read on the modes bench's sweep in the same way, and are listed below.
 
 | Figure | Code 0, model | Code 0, filter | Code 15, model | Code 15, filter |
 |---|---|---|---|---|

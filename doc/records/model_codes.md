@@ -10,32 +10,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 16.54 | 0.691 | 16.57 | 0.688 | -0.19 |
-| 1 | 24.33 | 0.697 | | | |
-| 2 | 32.00 | 0.701 | | | |
-| 3 | 39.61 | 0.704 | | | |
-| 4 | 47.16 | 0.707 | | | |
-| 5 | 54.69 | 0.710 | | | |
-| 6 | 62.19 | 0.711 | | | |
-| 7 | 69.68 | 0.713 | | | |
-| 8 | 77.12 | 0.714 | 77.45 | 0.710 | -0.43 |
-| 9 | 84.21 | 0.719 | | | |
-| 10 | 91.24 | 0.725 | | | |
-| 11 | 98.22 | 0.729 | | | |
-| 12 | 105.10 | 0.735 | | | |
-| 13 | 111.92 | 0.741 | | | |
-| 14 | 118.71 | 0.746 | | | |
-| 15 | 125.45 | 0.750 | 125.76 | 0.752 | -0.24 |
+| 0 | 16.72 | 0.682 | 16.75 | 0.678 | -0.19 |
+| 1 | 24.58 | 0.688 | | | |
+| 2 | 32.32 | 0.693 | | | |
+| 3 | 39.99 | 0.696 | | | |
+| 4 | 47.60 | 0.699 | | | |
+| 5 | 55.18 | 0.701 | | | |
+| 6 | 62.73 | 0.703 | | | |
+| 7 | 70.24 | 0.705 | | | |
+| 8 | 77.70 | 0.706 | 78.02 | 0.702 | -0.41 |
+| 9 | 84.81 | 0.712 | | | |
+| 10 | 91.85 | 0.717 | | | |
+| 11 | 98.84 | 0.722 | | | |
+| 12 | 105.69 | 0.728 | | | |
+| 13 | 112.49 | 0.734 | | | |
+| 14 | 119.24 | 0.739 | | | |
+| 15 | 125.95 | 0.743 | 126.18 | 0.745 | -0.18 |
 
-The largest f0 error is 0.43 % and the largest Q error 0.52 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 289 uVrms from the model and 284 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.41 % and the largest Q error 0.51 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 286 uVrms from the model and 281 uVrms from the filter's .noise in the same run.
+
+The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
+
+| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 0 | 16.72 | 0.682 | 77.70 | 0.706 | 125.95 | 0.743 |
+| 1 | 16.35 | 0.553 | 75.20 | 0.578 | 122.03 | 0.605 |
+| 2 | 17.03 | 0.885 | 79.29 | 0.919 | 129.47 | 0.967 |
+| 3 | 16.76 | 1.210 | 78.10 | 1.268 | 128.52 | 1.333 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.913 | 1.264 | 1.1715 | 260 | 409 | 644 | 158 |
-| 8 | 4.298 | 5.912 | 1.1657 | 357 | 100 | 2790 | 747 |
-| 15 | 7.100 | 9.711 | 1.1650 | 439 | 62 | 4234 | 1219 |
+| 0 | 0.913 | 1.264 | 1.1938 | 265 | 405 | 643 | 158 |
+| 8 | 4.298 | 5.912 | 1.1712 | 362 | 100 | 2789 | 747 |
+| 15 | 7.100 | 9.711 | 1.1684 | 445 | 62 | 4230 | 1218 |
 
 capbank gives Cf1 = 16.044 pF and Cf2 = 8.022 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -45,32 +54,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 18.62 | 0.688 | 18.66 | 0.684 | -0.20 |
-| 1 | 27.54 | 0.694 | | | |
-| 2 | 36.37 | 0.699 | | | |
-| 3 | 45.16 | 0.702 | | | |
-| 4 | 53.91 | 0.705 | | | |
-| 5 | 62.68 | 0.707 | | | |
-| 6 | 71.44 | 0.709 | | | |
-| 7 | 80.22 | 0.710 | | | |
-| 8 | 88.94 | 0.711 | 89.28 | 0.707 | -0.38 |
-| 9 | 97.30 | 0.717 | | | |
-| 10 | 105.58 | 0.723 | | | |
-| 11 | 113.80 | 0.729 | | | |
-| 12 | 121.95 | 0.734 | | | |
-| 13 | 130.05 | 0.740 | | | |
-| 14 | 138.05 | 0.747 | | | |
-| 15 | 146.02 | 0.752 | 146.40 | 0.751 | -0.26 |
+| 0 | 18.82 | 0.679 | 18.86 | 0.675 | -0.21 |
+| 1 | 27.82 | 0.686 | | | |
+| 2 | 36.72 | 0.691 | | | |
+| 3 | 45.58 | 0.695 | | | |
+| 4 | 54.40 | 0.697 | | | |
+| 5 | 63.23 | 0.699 | | | |
+| 6 | 72.05 | 0.702 | | | |
+| 7 | 80.87 | 0.703 | | | |
+| 8 | 89.63 | 0.704 | 89.98 | 0.700 | -0.39 |
+| 9 | 98.02 | 0.710 | | | |
+| 10 | 106.31 | 0.717 | | | |
+| 11 | 114.53 | 0.723 | | | |
+| 12 | 122.67 | 0.729 | | | |
+| 13 | 130.72 | 0.736 | | | |
+| 14 | 138.66 | 0.743 | | | |
+| 15 | 146.56 | 0.749 | 146.88 | 0.748 | -0.22 |
 
-The largest f0 error is 0.38 % and the largest Q error 0.68 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 254 uVrms from the model and 249 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.39 % and the largest Q error 0.67 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 253 uVrms from the model and 248 uVrms from the filter's .noise in the same run.
+
+The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
+
+| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 0 | 18.82 | 0.679 | 89.63 | 0.704 | 146.56 | 0.749 |
+| 1 | 18.40 | 0.549 | 86.65 | 0.575 | 141.89 | 0.606 |
+| 2 | 19.18 | 0.884 | 91.49 | 0.923 | 150.85 | 0.981 |
+| 3 | 18.87 | 1.214 | 90.07 | 1.281 | 149.76 | 1.365 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.897 | 1.247 | 1.2085 | 255 | 289 | 770 | 182 |
-| 8 | 4.314 | 5.965 | 1.2068 | 354 | 74 | 3283 | 855 |
-| 15 | 7.185 | 9.879 | 1.2075 | 441 | 47 | 4898 | 1389 |
+| 0 | 0.897 | 1.247 | 1.2332 | 259 | 287 | 769 | 183 |
+| 8 | 4.314 | 5.964 | 1.2127 | 358 | 74 | 3279 | 856 |
+| 15 | 7.185 | 9.877 | 1.2111 | 446 | 47 | 4900 | 1390 |
 
 capbank gives Cf1 = 14.446 pF and Cf2 = 7.224 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -80,32 +98,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 12.47 | 0.678 | 12.50 | 0.674 | -0.20 |
-| 1 | 18.41 | 0.682 | | | |
-| 2 | 24.29 | 0.686 | | | |
-| 3 | 30.13 | 0.689 | | | |
-| 4 | 35.94 | 0.691 | | | |
-| 5 | 41.74 | 0.693 | | | |
-| 6 | 47.53 | 0.694 | | | |
-| 7 | 53.31 | 0.695 | | | |
-| 8 | 59.07 | 0.696 | 59.29 | 0.692 | -0.37 |
-| 9 | 64.55 | 0.701 | | | |
-| 10 | 69.97 | 0.707 | | | |
-| 11 | 75.36 | 0.712 | | | |
-| 12 | 80.70 | 0.717 | | | |
-| 13 | 85.97 | 0.723 | | | |
-| 14 | 91.22 | 0.728 | | | |
-| 15 | 96.44 | 0.733 | 96.62 | 0.732 | -0.19 |
+| 0 | 12.60 | 0.669 | 12.62 | 0.666 | -0.21 |
+| 1 | 18.59 | 0.674 | | | |
+| 2 | 24.51 | 0.678 | | | |
+| 3 | 30.40 | 0.681 | | | |
+| 4 | 36.25 | 0.683 | | | |
+| 5 | 42.10 | 0.685 | | | |
+| 6 | 47.92 | 0.686 | | | |
+| 7 | 53.74 | 0.687 | | | |
+| 8 | 59.51 | 0.688 | 59.73 | 0.684 | -0.37 |
+| 9 | 65.01 | 0.693 | | | |
+| 10 | 70.44 | 0.699 | | | |
+| 11 | 75.83 | 0.704 | | | |
+| 12 | 81.16 | 0.710 | | | |
+| 13 | 86.42 | 0.716 | | | |
+| 14 | 91.64 | 0.721 | | | |
+| 15 | 96.84 | 0.726 | 96.98 | 0.726 | -0.15 |
 
-The largest f0 error is 0.37 % and the largest Q error 0.65 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 319 uVrms from the model and 313 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.37 % and the largest Q error 0.62 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 316 uVrms from the model and 310 uVrms from the filter's .noise in the same run.
+
+The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
+
+| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 0 | 12.60 | 0.669 | 59.51 | 0.688 | 96.84 | 0.726 |
+| 1 | 12.33 | 0.544 | 57.63 | 0.564 | 93.96 | 0.591 |
+| 2 | 12.82 | 0.867 | 60.62 | 0.895 | 99.45 | 0.940 |
+| 3 | 12.60 | 1.181 | 59.58 | 1.229 | 98.58 | 1.283 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.794 | 1.103 | 1.1083 | 261 | 375 | 556 | 137 |
-| 8 | 3.800 | 5.246 | 1.1002 | 356 | 90 | 2441 | 648 |
-| 15 | 6.310 | 8.609 | 1.0989 | 437 | 51 | 3742 | 1058 |
+| 0 | 0.794 | 1.103 | 1.1279 | 268 | 372 | 555 | 137 |
+| 8 | 3.800 | 5.245 | 1.1051 | 363 | 90 | 2441 | 648 |
+| 15 | 6.310 | 8.610 | 1.1019 | 445 | 51 | 3741 | 1058 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -115,32 +142,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 17.61 | 0.710 | 17.67 | 0.708 | -0.32 |
-| 1 | 25.50 | 0.716 | | | |
-| 2 | 33.21 | 0.721 | | | |
-| 3 | 40.76 | 0.724 | | | |
-| 4 | 48.27 | 0.728 | | | |
-| 5 | 55.67 | 0.729 | | | |
-| 6 | 63.05 | 0.730 | | | |
-| 7 | 70.38 | 0.732 | | | |
-| 8 | 77.72 | 0.732 | 77.98 | 0.730 | -0.33 |
-| 9 | 84.73 | 0.738 | | | |
-| 10 | 91.69 | 0.744 | | | |
-| 11 | 98.58 | 0.749 | | | |
-| 12 | 105.39 | 0.755 | | | |
-| 13 | 112.12 | 0.761 | | | |
-| 14 | 118.81 | 0.766 | | | |
-| 15 | 125.44 | 0.771 | 125.65 | 0.773 | -0.16 |
+| 0 | 17.78 | 0.701 | 17.84 | 0.700 | -0.33 |
+| 1 | 25.75 | 0.708 | | | |
+| 2 | 33.52 | 0.714 | | | |
+| 3 | 41.15 | 0.717 | | | |
+| 4 | 48.71 | 0.720 | | | |
+| 5 | 56.18 | 0.721 | | | |
+| 6 | 63.61 | 0.722 | | | |
+| 7 | 70.98 | 0.724 | | | |
+| 8 | 78.33 | 0.724 | 78.57 | 0.722 | -0.31 |
+| 9 | 85.37 | 0.730 | | | |
+| 10 | 92.35 | 0.736 | | | |
+| 11 | 99.25 | 0.741 | | | |
+| 12 | 106.03 | 0.748 | | | |
+| 13 | 112.73 | 0.754 | | | |
+| 14 | 119.39 | 0.760 | | | |
+| 15 | 125.99 | 0.765 | 126.11 | 0.767 | -0.10 |
 
-The largest f0 error is 0.33 % and the largest Q error 0.31 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 319 uVrms from the model and 313 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.33 % and the largest Q error 0.29 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 316 uVrms from the model and 310 uVrms from the filter's .noise in the same run.
+
+The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
+
+| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 0 | 17.78 | 0.701 | 78.33 | 0.724 | 125.99 | 0.765 |
+| 1 | 17.36 | 0.570 | 75.53 | 0.594 | 121.82 | 0.622 |
+| 2 | 18.15 | 0.911 | 80.09 | 0.946 | 129.79 | 0.998 |
+| 3 | 17.91 | 1.249 | 79.05 | 1.314 | 129.12 | 1.385 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.878 | 1.218 | 1.1804 | 259 | 399 | 586 | 145 |
-| 8 | 4.101 | 5.631 | 1.1211 | 359 | 100 | 2497 | 678 |
-| 15 | 6.753 | 9.225 | 1.1146 | 447 | 57 | 3800 | 1108 |
+| 0 | 0.878 | 1.218 | 1.2002 | 264 | 391 | 586 | 145 |
+| 8 | 4.102 | 5.631 | 1.1260 | 364 | 100 | 2496 | 677 |
+| 15 | 6.755 | 9.226 | 1.1175 | 455 | 57 | 3796 | 1107 |
 
 capbank gives Cf1 = 14.453 pF and Cf2 = 7.227 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -150,31 +186,40 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 14.50 | 0.690 | 14.54 | 0.688 | -0.26 |
-| 1 | 21.01 | 0.695 | | | |
-| 2 | 27.36 | 0.699 | | | |
-| 3 | 33.59 | 0.702 | | | |
-| 4 | 39.76 | 0.704 | | | |
-| 5 | 45.86 | 0.705 | | | |
-| 6 | 51.92 | 0.706 | | | |
-| 7 | 57.95 | 0.707 | | | |
-| 8 | 63.95 | 0.706 | 64.14 | 0.703 | -0.28 |
-| 9 | 69.73 | 0.711 | | | |
-| 10 | 75.45 | 0.716 | | | |
-| 11 | 81.11 | 0.720 | | | |
-| 12 | 86.72 | 0.725 | | | |
-| 13 | 92.27 | 0.730 | | | |
-| 14 | 97.78 | 0.734 | | | |
-| 15 | 103.21 | 0.739 | 103.42 | 0.738 | -0.20 |
+| 0 | 14.65 | 0.682 | 14.69 | 0.680 | -0.29 |
+| 1 | 21.22 | 0.687 | | | |
+| 2 | 27.63 | 0.691 | | | |
+| 3 | 33.92 | 0.694 | | | |
+| 4 | 40.13 | 0.695 | | | |
+| 5 | 46.28 | 0.697 | | | |
+| 6 | 52.38 | 0.698 | | | |
+| 7 | 58.44 | 0.698 | | | |
+| 8 | 64.46 | 0.698 | 64.63 | 0.695 | -0.27 |
+| 9 | 70.26 | 0.703 | | | |
+| 10 | 76.01 | 0.707 | | | |
+| 11 | 81.68 | 0.712 | | | |
+| 12 | 87.27 | 0.717 | | | |
+| 13 | 92.82 | 0.722 | | | |
+| 14 | 98.32 | 0.726 | | | |
+| 15 | 103.72 | 0.731 | 103.89 | 0.730 | -0.16 |
 
-The largest f0 error is 0.28 % and the largest Q error 0.45 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 307 uVrms from the model and 301 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.29 % and the largest Q error 0.45 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 304 uVrms from the model and 298 uVrms from the filter's .noise in the same run.
+
+The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
+
+| Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
+|---|---|---|---|---|---|---|
+| 0 | 14.65 | 0.682 | 64.46 | 0.698 | 103.72 | 0.731 |
+| 1 | 14.33 | 0.556 | 62.40 | 0.573 | 100.77 | 0.596 |
+| 2 | 14.92 | 0.880 | 65.69 | 0.906 | 106.41 | 0.946 |
+| 3 | 14.70 | 1.194 | 64.65 | 1.242 | 105.46 | 1.292 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.878 | 1.217 | 1.1724 | 262 | 394 | 575 | 143 |
-| 8 | 4.095 | 5.621 | 1.1142 | 365 | 95 | 2449 | 669 |
-| 15 | 6.740 | 9.203 | 1.1074 | 457 | 49 | 3720 | 1092 |
+| 0 | 0.879 | 1.217 | 1.1932 | 270 | 387 | 575 | 143 |
+| 8 | 4.096 | 5.621 | 1.1192 | 373 | 94 | 2447 | 668 |
+| 15 | 6.742 | 9.204 | 1.1105 | 468 | 49 | 3717 | 1091 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
