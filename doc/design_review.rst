@@ -222,4 +222,4 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
 
 The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner.
 
-The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work. Four of the offset run's 40 mismatch samples take their operating point from ngspice's transient fallback, whose state is not settled (design failure note "Offset Samples in the Transient Fallback"), and the whole sign-off run took 32.8 minutes on 8 cores, over the 30 minutes that CI is allowed.
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work. Four of the offset run's 40 mismatch samples take their operating point from ngspice's transient fallback, whose state is not settled (design failure note "Offset Samples in the Transient Fallback"), and the whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed.

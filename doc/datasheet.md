@@ -335,6 +335,6 @@ The items below are still open in sign-off. They stand on its pending list, are 
 | Input overload          | A project row holds out within 10 mV of in_lp 1 ms after in_lp is released from a rail. It gives +88.8 mV at tt and up to +118.1 mV (ff_hot) with in_lp at vss, -25.8 mV at tt and down to -35.5 mV (ff_hot) at vdd (overload runs). A fix that meets the row at every corner left the offset row without margin and is not in the product. Four attempts are recorded under "Overload Recovery" (section 11). |
 | THD stretch             | The specification's stretch goal of -50 dB for the filter's THD is missed at four corners, with a worst of -47.4 dB at ss_hot (thd runs); the THD limit of -40 dB is met at every corner. A stretch row is printed and does not fail sign-off. |
 
-Two further limits of this revision were found outside the rows. The operating point search of 4 of the 40 mismatch samples of the offset run (samples 11, 21, 22 and 24) falls back to ngspice's transient, whose end state at 1 ms is not the settled DC point: for one sample the fallback read -1.6 mV where a search that converged, on a netlist with the Q switches of tune_dac replaced by resistors, read -9.0 mV (offset deck of sample 11 at tt, run outside the repository). The offset row's 3 sigma of -24.3 to +23.6 mV therefore carries some samples whose figure is too small, and the design failure note "Offset Samples in the Transient Fallback" records the case. The whole sign-off run also took 32.8 minutes on 8 cores, over the 30 minutes that CI is allowed.
+Two further limits of this revision were found outside the rows. The operating point search of 4 of the 40 mismatch samples of the offset run (samples 11, 21, 22 and 24) falls back to ngspice's transient, whose end state at 1 ms is not the settled DC point: for one sample the fallback read -1.6 mV where a search that converged, on a netlist with the Q switches of tune_dac replaced by resistors, read -9.0 mV (offset deck of sample 11 at tt, run outside the repository). The offset row's 3 sigma of -24.3 to +23.6 mV therefore carries some samples whose figure is too small, and the design failure note "Offset Samples in the Transient Fallback" records the case. The whole CI run on a clean clone also took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed.
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for this revision. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).
