@@ -180,7 +180,7 @@ The transistor figures of the lp_ac runs are listed below (extracted vdiba and c
 
 ## 7 Q Settings
 
-The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product, and with it f0, changes by less than 3 %. The buffer tails do not move, and power changes by less than 1 %.
+The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product changes by less than 3 % (by count of fingers). f0 then stays within 4.2 % of the default setting's at codes 0 and 15 at every corner (qmodes runs of the sign-off). The buffer tails do not move, and power at code 8 changes by less than 1 % (settings table below).
 
 | q1 q0 | Response               | Nominal Q | VDIBA1 tail, half fingers a unit | VDIBA2 tail, half fingers a unit |
 |-------|------------------------|-----------|----------------------------------|----------------------------------|
