@@ -46,8 +46,13 @@ xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 * The operating point search can end in ngspice's transient fallback with the
 * power-up pulse still running. The run then stops with an error, so no
 * figure comes from a state that the filter never holds in use.
+* Newton first at every search (noopiter off, against the configuration):
+* where the buffer jumps between its DC states at code 15, gmin stepping
+* failed at six sweep points, each then took the 1 ms transient fallback, and
+* the run at tt took longer than with Newton first (headroom runs at tt)
 .control
 set num_threads=1
+option noopiter=0
 set wr_singlescale
 set wr_vecnames
 

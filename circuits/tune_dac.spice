@@ -98,15 +98,17 @@ XMt3p    tq3    ntq3   vdd  vdd  sg13_lv_pmos  w=1u   l=0.5u ng=1  as=0.34p ad=0
 * width keeps the Vgs low, and they still set the lowest supply of the DAC.
 *
 * A unit of code is counted in half fingers (1.33 nA). itail1 carries 8, 10,
-* 13 or 17 a unit and itail2 17, 14, 11 or 8 at Q rank 0 to 3, so gm1/gm2
-* moves Q while the product, 136 to 143, holds f0. Each ratio centres 1/Q
-* between its extremes over code and corner, because the lags shift 1/Q. Each leg is a fixed part and
+* 13 or 16 a unit and itail2 17, 14, 11 or 8 at Q rank 0 to 3, so gm1/gm2
+* moves Q while the product, 128 to 143, holds f0 within 5%. Each ratio
+* centres Q between its extremes over codes 0 and 15 and the corners, because
+* the lags shift 1/Q; rank 3 took 17 until the larger output mirror of vdiba
+* lifted Q at code 15, to 14.9% over its nominal at ff_hot. Each leg is a fixed part and
 * three groups, each group behind a Q switch in series with the code switch.
 * The Q switch carries a share of the leg's current at the same gate drive,
 * so it sits in triode with a few mV across it. Whole fingers of one geometry
 * hold the ratios, and a half finger is two of them in series.
 
-* itail1: fixed 8 half fingers a unit, then +2 on tq1, +3 on tq2, +4 on tq3
+* itail1: fixed 8 half fingers a unit, then +2 on tq1, +3 on tq2, +3 on tq3
 XMt1fb   tail1_base  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
 XMt1f1   tail1_leg1  iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMt1f2   tail1_leg2  iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
@@ -127,11 +129,13 @@ XMt1b2   t1b_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p a
 XMt1b4   t1b_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
 XMt1b8   t1b_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
-XMt1cb   t1c_base    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt1c1   t1c_leg1    iref  vss  vss  sg13_hv_nmos  w=2u   l=8u  ng=2   as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=4u   l=8u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=8u   l=8u  ng=8   as=1.7p ad=1.36p ps=12.7u pd=10.4u
-XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=16u  l=8u  ng=16  as=3.34p ad=3.04p ps=24.7u pd=22.1u
+XMt1cb   t1c_base    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt1c1   t1c_leg1    iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c1h  t1c_leg1    iref  t1c_h vss  sg13_hv_nmos w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c1s  t1c_h       iref  vss  vss  sg13_hv_nmos  w=1u   l=8u  ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1c2   t1c_leg2    iref  vss  vss  sg13_hv_nmos  w=3u   l=8u  ng=3   as=0.7p ad=0.6p ps=5.4u pd=4.1u
+XMt1c4   t1c_leg4    iref  vss  vss  sg13_hv_nmos  w=6u   l=8u  ng=6   as=1.3p ad=1.14p ps=9.5u pd=8.3u
+XMt1c8   t1c_leg8    iref  vss  vss  sg13_hv_nmos  w=12u  l=8u  ng=12  as=2.6p ad=2.28p ps=19u  pd=16.6u
 
 * Q switches, a fifth of the code switch's width
 XMt1qab  tail1_base  tq1   t1a_base  vss  sg13_hv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -161,9 +161,12 @@ XJB   gb    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p 
 XCBA  da    ga    cap_cmim w=23u l=23u
 XCBB  db    gb    cap_cmim w=23u l=23u
 
-* Output mirror at W/L of 0.1, turns the vn side around into z
-XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=1u    l=10u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=1u    l=10u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Output mirror at W/L of 0.1, turns the vn side around into z. 19.6 um2
+* each: at 10 um2 its mismatch gave 3.4 mV of the LP offset's 7.3 mV sigma;
+* 4 times the area lifted Q at code 15 by 0.09 and took 6 deg of the loop's
+* phase margin at tt through the pm pole, twice takes 2 deg
+XPM1  pm    pm    vdd   vdd  sg13_lv_pmos w=1.4u  l=14u  ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
+XPM2  z     pm    vdd   vdd  sg13_lv_pmos w=1.4u  l=14u  ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 
 * ----------------------------------------------------------------------------
 * Inverting buffer

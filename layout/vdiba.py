@@ -175,8 +175,8 @@ DEVICES = slice_devices() + [
     pseudo_resistor_source("XPRN", "vdd"),
 ] + pseudo_resistor("XPRN", "gn", mirrored=True) + [
     # Output mirror and level-shift diode current of the vp side
-    ("XPM1",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd_a", "pm pm vdd vdd"),
-    ("XPM2",  "pmos",  1.0, 10.0,  1, "signal_p", "vdd_a", "z pm vdd vdd"),
+    ("XPM1",  "pmos",  1.4, 14.0,  1, "signal_p", "vdd_a", "pm pm vdd vdd"),
+    ("XPM2",  "pmos",  1.4, 14.0,  1, "signal_p", "vdd_a", "z pm vdd vdd"),
     ("XJA",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_a", "ga lsp vdd vdd"),
 
     # Bulk-driven pair as ABBA, each quarter in a well on its own input

@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from measure import MeasureError, print_figure
@@ -47,16 +46,6 @@ def environment():
         "SIGNOFF_PROCESS": os.environ.get("SIGNOFF_PROCESS", ""),
         "SIGNOFF_VDD": os.environ.get("SIGNOFF_VDD", ""),
     }
-
-
-def spice_init(root):
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    osdi = sorted(str(path) for path in kit.glob("*.osdi"))
-    if not osdi:
-        raise BenchError(f"no compiled device models in {kit}")
-    spice = tomllib.loads((root / CONFIGURATION).read_text()).get("spice", {})
-    osdi += [str(root / path) for path in spice.get("osdi", [])]
-    return decks.spiceinit(osdi, spice.get("init", []))
 
 
 def ngspice(folder, name, text):
@@ -195,7 +184,7 @@ def main():
     try:
         env = environment()
         root, folder = Path.cwd(), Path(env["SIGNOFF_DIR"])
-        (folder / ".spiceinit").write_text(spice_init(root))
+        (folder / ".spiceinit").write_text(decks.configured_spiceinit(root, CONFIGURATION))
         params = parameters(env, root, folder)
         summary(params)
         readings, noise_spice = filter_figures(env, root, folder)

@@ -3,7 +3,9 @@
 # ngspice decks of the model's block and filter runs
 # ==============================================================================
 
+import os
 import re
+import tomllib
 from pathlib import Path
 
 # ------------------------------------------------------------------------------
@@ -34,6 +36,17 @@ def spiceinit(osdi_files, init_lines):
     lines += [f"osdi {path}" for path in osdi_files]
     lines += list(init_lines)
     return "\n".join(lines) + "\n"
+
+
+def configured_spiceinit(root, configuration):
+    """The .spiceinit of a run: the kit's compiled models and the configuration's [spice] init."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = sorted(str(path) for path in kit.glob("*.osdi"))
+    if not osdi:
+        raise DeckError(f"no compiled device models in {kit}")
+    spice = tomllib.loads((Path(root) / configuration).read_text()).get("spice", {})
+    osdi += [str(Path(root) / path) for path in spice.get("osdi", [])]
+    return spiceinit(osdi, spice.get("init", []))
 
 
 def wire_loads(biquad_spice):
@@ -69,9 +82,8 @@ def dac_deck(header, netlist, root):
     lines = _head("tune_dac pin currents at every code and Q setting", header, netlist, root)
     lines += [
         "* Newton from scratch fails at every point of tune_dac alone, and gmin",
-        "* stepping then finds it. A first attempt of 100 iterations, not the",
-        "* configuration's 1000, gives the same currents in a quarter of the time.",
-        ".options itl1=100",
+        "* stepping then finds it. The configuration starts with gmin stepping",
+        "* (noopiter), so the run spends no time on the first attempt.",
         ".param code=0",
         "Xdac   iref b0 b1 b2 b3 q0 q1 itail1 itail2 ibuf1 ibuf2 ibias1 ibias2 rst vcm vdd 0 tune_dac",
         "",
@@ -209,8 +221,11 @@ def vdiba_deck(header, netlist, root, code, nodesets):
     analysis finds that point again in a few Newton steps.
     """
     lines = _fixtures(header, netlist, root, f"VDIBA parameters at code {code}", code, nodesets)
-    # No save line, because a save list leaves the noise analysis with no data
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    # No save line, because a save list leaves the noise analysis with no data.
+    # Newton first (noopiter off): from these nodesets it converges at once,
+    # where the configuration's gmin stepping took 3 to 4 times as long
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option noopiter=0", "op"]
     lines += _released("VDIBA parameter")
     for node in ("z1", "w1", "z2", "w2"):
         lines += [f"let level = v({node})", f'echo "op {node} $&level"']
