@@ -46,10 +46,13 @@ xidle   itail1 ibuf1 ibias1 vdd 0 idle_legs
 * The operating point search can end in ngspice's transient fallback with the
 * power-up pulse still running. The run then stops with an error, so no
 * figure comes from a state that the filter never holds in use.
-* Newton first at every search (noopiter off, against the configuration):
-* where the buffer jumps between its DC states at code 15, gmin stepping
-* failed at six sweep points, each then took the 1 ms transient fallback, and
-* the run at tt took longer than with Newton first (headroom runs at tt)
+* Newton first at every search (noopiter off, against the configuration,
+* and set again after each reset, which reads the options again): where the
+* buffer jumps between its DC states at code 15, gmin stepping failed at six
+* sweep points and each then took the 1 ms transient fallback (headroom run
+* at tt). The search after the sweep starts from the state that the sweep
+* left, so a sweep of one point at the quiescent point comes first; from the
+* end of the sweep at z = 1 V the search fell back at code 15
 .control
 set num_threads=1
 option noopiter=0
@@ -59,6 +62,7 @@ set wr_vecnames
 foreach c 0 15
   alterparam code=$c
   reset
+  option noopiter=0
   op
   if v(rst) > 0.3
     echo "headroom: rst is high at the operating point, which is not the released state"
@@ -92,11 +96,14 @@ foreach c 0 15
   let swing_now = swing_code{$c}_mv
   set swing{$c} = $&swing_now
   set zq_now = $&zq
+  set sq_now = $&sq
+  dc Vsweep $sq_now $sq_now 1m
 
   * Supply current, tail level and bandwidth at the quiescent point. Devices
   * are renumbered in the extracted netlist, so the current is read at vdd
   alterparam zbias=$zq_now
   reset
+  option noopiter=0
   op
   let tail_code{$c}_mv = 1000*v(xdut.tail)
   let vds_in_code{$c}_mv = 1000*(v(w) - v(xdut.tail))
@@ -115,6 +122,7 @@ foreach c 0 15
   * post step takes the last four periods of each record
   alterparam zpeak=$peak_now
   reset
+  option noopiter=0
   tran 0.5u 1m 0 0.5u
   wrdata buffer_code{$c}.txt v(w)
   alterparam zpeak=0

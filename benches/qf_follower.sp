@@ -32,6 +32,11 @@ Vrst    rst    0      {rst_level*vdd}
 Iinject 0      xdut.vqb DC 0 AC 1n
 
 * ---- Analysis --------------------------------------------------------------
+* At tt, code 15 every search of the operating point fails and ngspice takes
+* it from its 1 ms transient, whose end leaves the QF gates some 17 mV off
+* their settled level. The follower's margin there read 83.50 deg, and 83.56
+* deg from a search started at that state as nodesets, which converged (this
+* deck at tt, code 15, run twice outside the repository)
 .control
 set num_threads=1
 save v(xdut.vqb) v(xdut.vqf) v(rst_dac)

@@ -210,7 +210,10 @@ def op_deck(header, netlist, root, codes=MEASURED):
 
 
 def _run(settings, analysis=None):
+    # reset reads the configuration's options again, noopiter among them, so
+    # Newton first is set again after it
     lines = [f"alterparam {name}={value}" for name, value in settings.items()] + ["reset"]
+    lines.append("option noopiter=0")
     return lines + ([analysis] if analysis else [])
 
 
@@ -222,8 +225,9 @@ def vdiba_deck(header, netlist, root, code, nodesets):
     """
     lines = _fixtures(header, netlist, root, f"VDIBA parameters at code {code}", code, nodesets)
     # No save line, because a save list leaves the noise analysis with no data.
-    # Newton first (noopiter off): from these nodesets it converges at once,
-    # where the configuration's gmin stepping took 3 to 4 times as long
+    # Newton first (noopiter off) at every analysis: from these nodesets it
+    # converges at once, where the configuration's gmin stepping took 3 to 4
+    # times as long
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option noopiter=0", "op"]
     lines += _released("VDIBA parameter")
