@@ -209,12 +209,12 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
    * - R26
      - The lags of the buffers and mirrors shift 1/Q by a nearly fixed amount, so a setting centred on Q at one point leaves its window at Q = 1.3.
      - high
-     - Each setting's tail ratio was centred on the middle of 1/Q between its extremes over codes 0 and 15 and the corners, in half-unit fingers: VDIBA1 and VDIBA2 at 8 and 17 (01), 10 and 14 (00), 13 and 11 (10), 17 and 8 (11) half fingers a unit. The ratio at 11 was moved from 16 : 9 to 17 : 8 after the qmodes runs at tt (datasheet, Q Settings).
+     - Each setting's tail ratio was centred on the middle of 1/Q between its extremes over codes 0 and 15 and the corners, in half-unit fingers: VDIBA1 and VDIBA2 at 8 and 17 (01), 10 and 14 (00), 13 and 11 (10), 16 and 8 (11) half fingers a unit. The ratio at 11 was moved from 16 : 9 to 17 : 8 after the qmodes runs at tt, and to 16 : 8 when the larger output mirror of vdiba lifted Q at code 15 by some 4 % (design failure note "Offset Row With Settled Samples"; datasheet, Q Settings).
      - q_setting_00 to q_setting_11 and f0_setting_01 to f0_setting_11, from qmodes at codes 0 and 15; loop_stability_q11, from stability
    * - R28
      - A Q setting changes a tail's mirror loop, and mirror_loop probed VDIBA1 alone. Probed on both VDIBAs at ff_hot, code 0, the thickest tail peaked most, not the thinnest: 1.62 dB on VDIBA2 at the default setting, 1.65 dB on VDIBA2 at 01 and 1.67 dB on VDIBA1 at 11, against 1.5 dB. VDIBA2 had missed the row at the default setting since the mirror was built.
      - high
-     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before.
+     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before. With the larger output mirror of the revision that followed, they are 1.26 and 1.29 dB (sign-off run).
      - mirror_peaking and mirror_input_vds at the default setting, mirror_peaking_q and mirror_input_vds_q at 01 and 11, from mirror_loop on both sides of both VDIBAs, codes 0 and 15
 
 5 Open Items
@@ -222,4 +222,4 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
 
 The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner.
 
-The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work. Four of the offset run's 40 mismatch samples take their operating point from ngspice's transient fallback, whose state is not settled (design failure note "Offset Samples in the Transient Fallback"), and the whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed.
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row reads -23.5 mV (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes.

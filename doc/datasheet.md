@@ -90,36 +90,36 @@ The values below come from the runs of bulk, capbank_ratio, code_step, headroom,
 
 | Parameter                                                                                                             | Min      | Typ      | Max      | Unit | Limit        | Worst at                  | Status           | Run            | Netlist                                                       |
 |-----------------------------------------------------------------------------------------------------------------------|----------|----------|----------|------|--------------|---------------------------|------------------|----------------|---------------------------------------------------------------|
-| LP f0 at code 0                                                                                                       | 12.62    | 16.75    | 18.86    | kHz  | at most 30   | ss_cold                   | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
-| LP f0 at code 15                                                                                                      | 96.98    | 126.2    | 146.9    | kHz  | at least 80  | ss_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
-| Q at code 0                                                                                                           | 0.6659   | 0.6784   | 0.6998   |      | 0.6 to 0.85  | ss_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
-| Q at code 15                                                                                                          | 0.7263   | 0.7449   | 0.7669   |      | 0.6 to 0.85  | ff_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
-| BP peak from in_bp at code 0                                                                                          | 14.13    | 19.05    | 21.38    | kHz  | at most 30   | ss_cold                   | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| BP peak from in_bp at code 15                                                                                         | 120.2    | 160.3    | 190.5    | kHz  | at least 80  | ss_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| BP phase at its peak, code 0                                                                                          | -191.6   | -189.2   | -187.9   | deg  | -210 to -150 | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| BP phase at its peak, code 15                                                                                         | -202.2   | -198.9   | -196.5   | deg  | -210 to -150 | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| HP gain from in_hp a decade above the BP peak, code 0                                                                 | -2.832   | -1.756   | -1.392   | dB   | at least -3  | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| HP gain from in_hp a decade above the BP peak, code 15                                                                | -4.958   | -3.689   | -3.288   | dB   | at least -3  | ff_hot                    | missed           | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| HP gain from in_hp a decade below the BP peak, code 0                                                                 | -37.82   | -37.14   | -36.78   | dB   | at most -30  | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| HP gain from in_hp a decade below the BP peak, code 15                                                                | -36.35   | -35.53   | -34.88   | dB   | at most -30  | ss_cold                   | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
-| LP passband gain in transient, 5 kHz, typical                                                                         |          | -0.03537 |          | dB   | -1 to 1      | tt                        | met              | lp_tran        | vdiba and capbank extracted, tune_dac schematic               |
-| LP passband gain in transient, 5 kHz                                                                                  | -0.04990 | -0.03537 | -0.03537 | dB   | -1 to 1      | ff_hot_lowv               | met              | lp_tran        | vdiba and capbank extracted, tune_dac schematic               |
-| THD, 200 mVpp 5 kHz, mid code                                                                                         | -50.82   | -49.96   | -47.43   | dB   | at most -40  | ss_hot                    | met              | thd            | vdiba and capbank extracted, tune_dac schematic               |
-| THD stretch, 200 mVpp 5 kHz, mid code                                                                                 | -50.82   | -49.96   | -47.43   | dB   | at most -50  | ss_hot                    | missed (stretch) | thd            | vdiba and capbank extracted, tune_dac schematic               |
-| LP output noise, 100 Hz to 200 kHz, mid code                                                                          | 247.6    | 281.3    | 310.2    | uV   | at most 400  | ff_hot                    | met              | noise          | vdiba and capbank extracted, tune_dac schematic               |
-| LP output offset, 3 sigma                                                                                             | -24.28   | -24.28   | 23.57    | mV   | -25 to 25    | tt, 3sigma of 40 samples  | met              | offset         | vdiba and capbank extracted, tune_dac schematic               |
+| LP f0 at code 0                                                                                                       | 12.55    | 16.63    | 18.73    | kHz  | at most 30   | ss_cold                   | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
+| LP f0 at code 15                                                                                                      | 95.58    | 124.1    | 144.4    | kHz  | at least 80  | ss_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
+| Q at code 0                                                                                                           | 0.6750   | 0.6896   | 0.7128   |      | 0.6 to 0.85  | ss_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
+| Q at code 15                                                                                                          | 0.7521   | 0.7750   | 0.8006   |      | 0.6 to 0.85  | ff_hot                    | met              | lp_ac          | vdiba and capbank extracted, tune_dac schematic               |
+| BP peak from in_bp at code 0                                                                                          | 14.29    | 19.28    | 21.63    | kHz  | at most 30   | ss_cold                   | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| BP peak from in_bp at code 15                                                                                         | 121.6    | 162.2    | 192.8    | kHz  | at least 80  | ss_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| BP phase at its peak, code 0                                                                                          | -192.8   | -190.3   | -188.9   | deg  | -210 to -150 | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| BP phase at its peak, code 15                                                                                         | -204.6   | -200.9   | -198.2   | deg  | -210 to -150 | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| HP gain from in_hp a decade above the BP peak, code 0                                                                 | -2.969   | -1.857   | -1.478   | dB   | at least -3  | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| HP gain from in_hp a decade above the BP peak, code 15                                                                | -5.135   | -3.861   | -3.438   | dB   | at least -3  | ff_hot                    | missed           | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| HP gain from in_hp a decade below the BP peak, code 0                                                                 | -37.61   | -36.93   | -36.56   | dB   | at most -30  | ff_hot                    | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| HP gain from in_hp a decade below the BP peak, code 15                                                                | -36.14   | -35.32   | -34.67   | dB   | at most -30  | ss_cold                   | met              | modes          | vdiba and capbank extracted, tune_dac schematic               |
+| LP passband gain in transient, 5 kHz, typical                                                                         |          | -0.03363 |          | dB   | -1 to 1      | tt                        | met              | lp_tran        | vdiba and capbank extracted, tune_dac schematic               |
+| LP passband gain in transient, 5 kHz                                                                                  | -0.04769 | -0.03363 | -0.03363 | dB   | -1 to 1      | ff_hot_lowv               | met              | lp_tran        | vdiba and capbank extracted, tune_dac schematic               |
+| THD, 200 mVpp 5 kHz, mid code                                                                                         | -50.81   | -49.96   | -47.46   | dB   | at most -40  | ss_hot                    | met              | thd            | vdiba and capbank extracted, tune_dac schematic               |
+| THD stretch, 200 mVpp 5 kHz, mid code                                                                                 | -50.81   | -49.96   | -47.46   | dB   | at most -50  | ss_hot                    | missed (stretch) | thd            | vdiba and capbank extracted, tune_dac schematic               |
+| LP output noise, 100 Hz to 200 kHz, mid code                                                                          | 254.2    | 288.7    | 319.6    | uV   | at most 400  | ff_hot                    | met              | noise          | vdiba and capbank extracted, tune_dac schematic               |
+| LP output offset, 3 sigma                                                                                             | -23.50   | -23.50   | 21.78    | mV   | -25 to 25    | tt, 3sigma of 40 samples  | met              | offset         | vdiba and capbank extracted, tune_dac schematic               |
 | Supply power, mid code                                                                                                |          | 24.38    |          | uW   | at most 30   | tt                        | met              | power          | vdiba and capbank extracted, tune_dac schematic               |
-| Supply ripple to out minus vcm at 1 kHz, source riding vcm, codes 0 and 15                                            | -54.32   | -47.10   | -42.98   | dB   | at most -40  | ss_hot                    | met              | psrr           | vdiba and capbank extracted, tune_dac schematic               |
-| Filter loop phase margin, codes 0 and 15                                                                              | 49.98    | 52.34    | 53.94    | deg  | at least 45  | ff_hot                    | met              | stability      | vdiba and capbank extracted, tune_dac schematic               |
-| Start-up after the supply ramp to out within 10 mV of in_lp, code 8, 1.08 V, -40 C                                    | 71.24    | 84.08    | 94.01    | us   | at most 500  | ss_hot temp=-40 vdd=1.08  | met              | startup        | vdiba and capbank extracted, tune_dac schematic               |
+| Supply ripple to out minus vcm at 1 kHz, source riding vcm, codes 0 and 15                                            | -54.56   | -47.19   | -43.04   | dB   | at most -40  | ss_hot                    | met              | psrr           | vdiba and capbank extracted, tune_dac schematic               |
+| Filter loop phase margin, codes 0 and 15                                                                              | 47.72    | 50.22    | 52.01    | deg  | at least 45  | ff_hot                    | met              | stability      | vdiba and capbank extracted, tune_dac schematic               |
+| Start-up after the supply ramp to out within 10 mV of in_lp, code 8, 1.08 V, -40 C                                    | 71.29    | 84.31    | 97.38    | us   | at most 500  | ss_hot temp=-40 vdd=1.08  | met              | startup        | vdiba and capbank extracted, tune_dac schematic               |
 | Start-up after a 10 ms supply ramp to out within 10 mV of in_lp, code 0, 1.08 V, -40 C                                | 0        | 0        | 0        | us   | at most 500  | tt temp=-40 vdd=1.08      | met              | startup_slow   | vdiba and capbank extracted, tune_dac schematic               |
-| LP DC error 1.2 to 2 ms after power-up under a 200 mVpp 5 kHz tone, code 0, 1.08 V, -40 C                             | -1.402   | -1.083   | -0.8033  | mV   | -10 to 10    | ss_hot temp=-40 vdd=1.08  | met              | startup_signal | vdiba and capbank extracted, tune_dac schematic               |
-| Settle time after a code step 0 to 15 and 15 to 0 and a Q step 00 to 11 and back at code 0, out within 10 mV of in_lp | 0        | 21.67    | 30.16    | us   | at most 100  | ss_hot step=2             | met              | code_step      | vdiba and capbank extracted, tune_dac schematic               |
-| Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C                                   | 162.1    | 164.1    | 165.4    | mV   | at least 120 | ss_cold temp=-40 vdd=1.08 | met              | headroom       | vdiba extracted, tune_dac schematic                           |
-| QFG low-frequency corner                                                                                              | 10.27    | 23.56    | 82.14    | Hz   | at most 100  | ff_hot                    | met              | qfg            | vdiba and capbank extracted, tune_dac schematic               |
-| Bulk junction current over tail current, 85 C                                                                         | 0.2164   | 0.2164   | 0.3720   | %    | at most 1    | ss_cold temp=85           | met              | bulk           | vdiba extracted, tune_dac schematic                           |
-| Model f0 error, codes 0, 8, 15                                                                                        | 0.2859   | 0.4143   | 0.4143   | %    | at most 5    | tt                        | met              | model          | model against vdiba and capbank extracted, tune_dac schematic |
-| Gm(15)/Gm(0): z current per differential input volt at 1 kHz, z held at its rest level                                | 7.658    | 7.741    | 7.971    |      | at least 7.5 | ff_hot_lowv               | met              | vdiba_gm       | extracted                                                     |
+| LP DC error 1.2 to 2 ms after power-up under a 200 mVpp 5 kHz tone, code 0, 1.08 V, -40 C                             | -1.351   | -0.9676  | -0.6977  | mV   | -10 to 10    | ss_hot temp=-40 vdd=1.08  | met              | startup_signal | vdiba and capbank extracted, tune_dac schematic               |
+| Settle time after a code step 0 to 15 and 15 to 0 and a Q step 00 to 11 and back at code 0, out within 10 mV of in_lp | 0        | 22.52    | 30.69    | us   | at most 100  | ss_hot step=2             | met              | code_step      | vdiba and capbank extracted, tune_dac schematic               |
+| Buffer output swing about vcm before its gain halves, codes 0 and 15, 1.08 V, -40 C                                   | 162.2    | 163.9    | 165.3    | mV   | at least 120 | ss_cold temp=-40 vdd=1.08 | met              | headroom       | vdiba extracted, tune_dac schematic                           |
+| QFG low-frequency corner                                                                                              | 10.27    | 23.58    | 82.12    | Hz   | at most 100  | ff_hot                    | met              | qfg            | vdiba and capbank extracted, tune_dac schematic               |
+| Bulk junction current over tail current, 85 C                                                                         | 0.2165   | 0.2165   | 0.3720   | %    | at most 1    | ss_cold temp=85           | met              | bulk           | vdiba extracted, tune_dac schematic                           |
+| Model f0 error, codes 0, 8, 15                                                                                        | 0.2638   | 0.4098   | 0.4098   | %    | at most 5    | tt                        | met              | model          | model against vdiba and capbank extracted, tune_dac schematic |
+| Gm(15)/Gm(0): z current per differential input volt at 1 kHz, z held at its rest level                                | 7.660    | 7.744    | 7.973    |      | at least 7.5 | ff_hot_lowv               | met              | vdiba_gm       | extracted                                                     |
 | Cf1/Cf2, each measured between its plates from the ports                                                              | 2.000    | 2.000    | 2.000    |      | 1.99 to 2.01 | ss_cold                   | met              | capbank_ratio  | extracted                                                     |
 <!-- generated by scripts/datasheet.py: characteristics end -->
 
@@ -129,25 +129,25 @@ The rows below hold the internal margins of the design. They are not needed to u
 | Parameter                                                                                                                                          | Min    | Typ    | Max    | Unit | Limit        | Worst at          | Status | Run         | Netlist                                                       |
 |----------------------------------------------------------------------------------------------------------------------------------------------------|--------|--------|--------|------|--------------|-------------------|--------|-------------|---------------------------------------------------------------|
 | THD of one buffer alone, 100 mV peak on w at 5 kHz, codes 0 and 15                                                                                 | -35.89 | -35.82 | -31.47 | dB   | at most -45  | ff_hot_lowv       | missed | headroom    | vdiba extracted, tune_dac schematic                           |
-| Least source-drain voltage of the input devices over the thd record in UT, which keeps them saturated at the 100 mV common-mode peak               | 5.486  | 13.23  | 18.98  |      | at least 4   | ss_cold           | met    | thd         | vdiba and capbank extracted, tune_dac schematic               |
-| Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated                                             | 4.618  | 8.875  | 15.14  |      | at least 3   | ff_hot            | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
-| Peaking of the NMOS mirrors' local loop, codes 0 and 15                                                                                            | 0.9823 | 1.138  | 1.267  | dB   | at most 1.5  | ff_hot            | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
-| Least drain-source voltage of the NMOS mirror inputs in UT at q1 q0 = 01 and 11, codes 0 and 15                                                    | 4.185  | 8.447  | 14.66  |      | at least 3   | ff_hot settings=1 | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
-| Peaking of the NMOS mirrors' local loop at q1 q0 = 01 and 11, codes 0 and 15, both VDIBAs                                                          | 0.9801 | 1.122  | 1.296  | dB   | at most 1.5  | ff_hot settings=1 | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
-| LP f0 at code 15 from the model of the blocks' own runs, at the default Q setting                                                                  | 96.84  | 126.0  | 146.6  | kHz  | at least 80  | ss_hot            | met    | model       | model against vdiba and capbank extracted, tune_dac schematic |
+| Least source-drain voltage of the input devices over the thd record in UT, which keeps them saturated at the 100 mV common-mode peak               | 5.486  | 13.24  | 18.99  |      | at least 4   | ss_cold           | met    | thd         | vdiba and capbank extracted, tune_dac schematic               |
+| Least drain-source voltage of the NMOS mirror inputs in UT, codes 0 and 15, which keeps them saturated                                             | 4.620  | 8.876  | 15.14  |      | at least 3   | ff_hot            | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
+| Peaking of the NMOS mirrors' local loop, codes 0 and 15                                                                                            | 0.9798 | 1.135  | 1.264  | dB   | at most 1.5  | ff_hot            | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
+| Least drain-source voltage of the NMOS mirror inputs in UT at q1 q0 = 01 and 11, codes 0 and 15                                                    | 4.187  | 8.448  | 14.66  |      | at least 3   | ff_hot settings=1 | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
+| Peaking of the NMOS mirrors' local loop at q1 q0 = 01 and 11, codes 0 and 15, both VDIBAs                                                          | 0.9780 | 1.119  | 1.293  | dB   | at most 1.5  | ff_hot settings=1 | met    | mirror_loop | vdiba and capbank extracted, tune_dac schematic               |
+| LP f0 at code 15 from the model of the blocks' own runs, at the default Q setting                                                                  | 95.41  | 123.8  | 144.1  | kHz  | at least 80  | ss_hot            | met    | model       | model against vdiba and capbank extracted, tune_dac schematic |
 | Pseudo-resistor current at +100 mV over -100 mV, larger over smaller                                                                               | 1.012  | 1.028  | 1.146  |      | at most 1.25 | ss_cold           | met    | qfg         | vdiba and capbank extracted, tune_dac schematic               |
-| QF gate DC offset from vqf, codes 0 and 15                                                                                                         | 1.863  | 2.156  | 2.178  | mV   | at most 20   | ff_hot_lowv       | met    | qfg         | vdiba and capbank extracted, tune_dac schematic               |
-| Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | 20.65  |        | 56.32  |      | at least 10  | ff_hot            | met    | qfg         | vdiba and capbank extracted, tune_dac schematic               |
-| QF-level follower loop phase margin at codes 0 and 15 and in reset                                                                                 | 82.66  | 83.53  | 84.68  | deg  | at least 60  | ff_hot            | met    | qf_follower | vdiba extracted, tune_dac schematic                           |
-| Filter loop phase margin at q1 q0 = 11, codes 0 and 15                                                                                             | 33.76  | 35.73  | 37.66  | deg  | at least 25  | ff_hot            | met    | stability   | vdiba and capbank extracted, tune_dac schematic               |
-| Q at q1 q0 = 00 (Butterworth, 0.707) off its nominal, codes 0 and 15                                                                               | -5.821 | 5.352  | 8.460  | %    | -15 to 15    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| Q at q1 q0 = 01 (Bessel, 0.577) off its nominal, codes 0 and 15                                                                                    | -5.959 | 4.901  | 7.900  | %    | -15 to 15    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| Q at q1 q0 = 10 (Chebyshev 1 dB, 0.956) off its nominal, codes 0 and 15                                                                            | -9.874 | -7.992 | 4.782  | %    | -15 to 15    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| Q at q1 q0 = 11 (Chebyshev 3 dB, 1.305) off its nominal, codes 0 and 15                                                                            | -9.573 | -7.393 | 6.903  | %    | -15 to 15    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| f0 at q1 q0 = 01 off the default setting's f0 at the same code, codes 0 and 15                                                                     | -4.187 | -3.127 | -2.397 | %    | -10 to 10    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| f0 at q1 q0 = 10 off the default setting's f0 at the same code, codes 0 and 15                                                                     | 1.863  | 2.691  | 2.921  | %    | -10 to 10    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| f0 at q1 q0 = 11 off the default setting's f0 at the same code, codes 0 and 15                                                                     | -1.527 | 1.633  | 2.070  | %    | -10 to 10    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
-| LP error out - in_lp 1 ms after in_lp is released from 0.5 ms at vss (rail 0) or at vdd (rail 1) through 10 kOhm, code 8                           | -35.51 | 88.82  | 118.1  | mV   | -10 to 10    | ff_hot rail=0     | missed | overload    | vdiba and capbank extracted, tune_dac schematic               |
+| QF gate DC offset from vqf, codes 0 and 15                                                                                                         | 1.863  | 2.136  | 2.179  | mV   | at most 20   | ff_hot_lowv       | met    | qfg         | vdiba and capbank extracted, tune_dac schematic               |
+| Pseudo-resistor current at 100 mV over the QF node's leakage, codes 0 and 15, tenfold so that leakage sets less than 2 UT atanh(0.1) of gate error | 20.65  |        | 56.37  |      | at least 10  | ff_hot            | met    | qfg         | vdiba and capbank extracted, tune_dac schematic               |
+| QF-level follower loop phase margin at codes 0 and 15 and in reset                                                                                 | 82.70  | 83.50  | 84.72  | deg  | at least 60  | ff_hot            | met    | qf_follower | vdiba extracted, tune_dac schematic                           |
+| Filter loop phase margin at q1 q0 = 11, codes 0 and 15                                                                                             | 32.51  | 34.66  | 37.03  | deg  | at least 25  | ff_hot            | met    | stability   | vdiba and capbank extracted, tune_dac schematic               |
+| Q at q1 q0 = 00 (Butterworth, 0.707) off its nominal, codes 0 and 15                                                                               | -4.544 | 9.603  | 13.22  | %    | -15 to 15    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| Q at q1 q0 = 01 (Bessel, 0.577) off its nominal, codes 0 and 15                                                                                    | -4.675 | 8.896  | 12.32  | %    | -15 to 15    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| Q at q1 q0 = 10 (Chebyshev 1 dB, 0.956) off its nominal, codes 0 and 15                                                                            | -8.526 | -6.276 | 10.37  | %    | -15 to 15    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| Q at q1 q0 = 11 (Chebyshev 3 dB, 1.305) off its nominal, codes 0 and 15                                                                            | -11.33 | -8.852 | 9.136  | %    | -15 to 15    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| f0 at q1 q0 = 01 off the default setting's f0 at the same code, codes 0 and 15                                                                     | -4.885 | -3.648 | -2.582 | %    | -10 to 10    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| f0 at q1 q0 = 10 off the default setting's f0 at the same code, codes 0 and 15                                                                     | 2.051  | 3.222  | 3.502  | %    | -10 to 10    | ff_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| f0 at q1 q0 = 11 off the default setting's f0 at the same code, codes 0 and 15                                                                     | -2.787 | -2.338 | 0.1485 | %    | -10 to 10    | ss_hot            | met    | qmodes      | vdiba and capbank extracted, tune_dac schematic               |
+| LP error out - in_lp 1 ms after in_lp is released from 0.5 ms at vss (rail 0) or at vdd (rail 1) through 10 kOhm, code 8                           | -35.11 | 89.04  | 118.6  | mV   | -10 to 10    | ff_hot rail=0     | missed | overload    | vdiba and capbank extracted, tune_dac schematic               |
 <!-- generated by scripts/datasheet.py: margins end -->
 
 ## 5 LP, BP and HP Responses
@@ -171,23 +171,23 @@ The transistor figures of the lp_ac runs are listed below (extracted vdiba and c
 <!-- generated by scripts/datasheet.py: f0 begin -->
 | Corner      | f0, code 0 (kHz) | f0, code 8 (kHz) | f0, code 15 (kHz) | Q, code 0 | Q, code 8 | Q, code 15 | Model f0 error (%) |
 |-------------|------------------|------------------|-------------------|-----------|-----------|------------|--------------------|
-| tt          | 16.75            | 78.02            | 126.2             | 0.6784    | 0.7021    | 0.7449     | 0.4143             |
-| ss_cold     | 18.86            | 89.98            | 146.9             | 0.6748    | 0.6998    | 0.7481     | 0.3854             |
-| ss_hot      | 12.62            | 59.73            | 96.98             | 0.6659    | 0.6838    | 0.7263     | 0.3738             |
-| ff_hot      | 17.84            | 78.57            | 126.1             | 0.6998    | 0.7217    | 0.7669     | 0.3306             |
-| ff_hot_lowv | 14.69            | 64.63            | 103.9             | 0.6799    | 0.6947    | 0.7304     | 0.2859             |
+| tt          | 16.63            | 76.91            | 124.1             | 0.6896    | 0.7256    | 0.7750     | 0.4098             |
+| ss_cold     | 18.73            | 88.67            | 144.4             | 0.6862    | 0.7238    | 0.7791     | 0.3815             |
+| ss_hot      | 12.55            | 59.02            | 95.58             | 0.6750    | 0.7031    | 0.7521     | 0.3786             |
+| ff_hot      | 17.70            | 77.35            | 123.9             | 0.7128    | 0.7480    | 0.8006     | 0.3054             |
+| ff_hot_lowv | 14.59            | 63.77            | 102.3             | 0.6904    | 0.7162    | 0.7578     | 0.2638             |
 <!-- generated by scripts/datasheet.py: f0 end -->
 
 ## 7 Q Settings
 
-The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product changes by less than 3 % (by count of fingers). f0 then stays within 4.2 % of the default setting's at codes 0 and 15 at every corner (qmodes runs of the sign-off). The buffer tails do not move, and power at code 8 changes by less than 1 % (settings table below).
+The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product stays within 3 % of the default's at 01 and 10 and 9 % below it at 11 (by count of fingers). f0 then stays within 4.9 % of the default setting's at codes 0 and 15 at every corner (qmodes runs of the sign-off). The buffer tails do not move, and power at code 8 changes by less than 1 % (settings table below).
 
 | q1 q0 | Response               | Nominal Q | VDIBA1 tail, half fingers a unit | VDIBA2 tail, half fingers a unit |
 |-------|------------------------|-----------|----------------------------------|----------------------------------|
 | 0 1   | Bessel                 | 0.577     | 8                                | 17                               |
 | 0 0   | Butterworth, default   | 0.707     | 10                               | 14                               |
 | 1 0   | Chebyshev, 1 dB ripple | 0.956     | 13                               | 11                               |
-| 1 1   | Chebyshev, 3 dB ripple | 1.305     | 17                               | 8                                |
+| 1 1   | Chebyshev, 3 dB ripple | 1.305     | 16                               | 8                                |
 
 The phase lag of the buffers and mirrors lowers 1/Q by a nearly fixed amount at every setting rather than scaling Q, so the spread of Q over codes and corners grows with Q. Each ratio is centred on the middle of 1/Q between its extremes over codes 0 and 15 at the five corners, and the rows q_setting_00 to q_setting_11 of section 4 hold Q within 15 % of its nominal at codes 0 and 15 and every corner (qmodes runs). The rows f0_setting_01 to f0_setting_11 hold f0 within 10 % of the default setting's f0 at the same code, and loop_stability_q11 holds the loop's phase margin at 1 1, the setting of least margin, at 25 degrees or more (stability runs).
 
@@ -196,10 +196,10 @@ The figures of each setting at tt and code 8 are listed below. They come from `s
 <!-- generated by scripts/datasheet.py: settings begin -->
 | q1 q0 | Response               | Nominal Q | f0 (kHz) | Q     | Noise (uVrms) | THD (dB) | Power (uW) |
 |-------|------------------------|-----------|----------|-------|---------------|----------|------------|
-| 0 1   | Bessel                 | 0.577     | 75.99    | 0.571 | 271.1         | -48.35   | 24.54      |
-| 0 0   | Butterworth (default)  | 0.707     | 78.02    | 0.702 | 281.3         | -49.96   | 24.38      |
-| 1 0   | Chebyshev, 1 dB ripple | 0.956     | 79.68    | 0.911 | 297.2         | -51.92   | 24.38      |
-| 1 1   | Chebyshev, 3 dB ripple | 1.305     | 78.42    | 1.246 | 320.8         | -53.91   | 24.54      |
+| 0 1   | Bessel                 | 0.577     | 74.55    | 0.589 | 277.2         | -48.34   | 24.54      |
+| 0 0   | Butterworth (default)  | 0.707     | 76.91    | 0.726 | 288.7         | -49.96   | 24.38      |
+| 1 0   | Chebyshev, 1 dB ripple | 0.956     | 78.90    | 0.946 | 306.5         | -51.92   | 24.38      |
+| 1 1   | Chebyshev, 3 dB ripple | 1.305     | 75.64    | 1.254 | 328.2         | -53.40   | 24.38      |
 <!-- generated by scripts/datasheet.py: settings end -->
 
 The LP response of the model at each setting and code 8 is plotted below, with the f0 and Q of the same lp_ac runs as circles at f0 and 20 log Q. The model takes each setting's tails from the DAC currents of that setting in its DAC run (model bench, tt).
@@ -211,10 +211,10 @@ The model's f0 and Q at codes 0 and 15 are listed below beside the qmodes run at
 <!-- generated by scripts/datasheet.py: q_model begin -->
 | q1 q0 | f0, code 0, model (kHz) | f0, code 0, qmodes (kHz) | Q, code 0, model | Q, code 0, qmodes | f0, code 15, model (kHz) | f0, code 15, qmodes (kHz) | Q, code 15, model | Q, code 15, qmodes |
 |-------|-------------------------|--------------------------|------------------|-------------------|--------------------------|---------------------------|-------------------|--------------------|
-| 0 1   | 16.35                   | 16.34                    | 0.553            | 0.5523            | 122.0                    | 122.2                     | 0.605             | 0.6057             |
-| 0 0   | 16.72                   | 16.75                    | 0.682            | 0.6784            | 126.0                    | 126.2                     | 0.743             | 0.7449             |
-| 1 0   | 17.03                   | 17.08                    | 0.885            | 0.8801            | 129.5                    | 129.6                     | 0.967             | 0.9698             |
-| 1 1   | 16.76                   | 16.79                    | 1.210            | 1.208             | 128.5                    | 128.2                     | 1.333             | 1.339              |
+| 0 1   | 16.20                   | 16.18                    | 0.562            | 0.5614            | 119.3                    | 119.6                     | 0.628             | 0.6288             |
+| 0 0   | 16.60                   | 16.63                    | 0.693            | 0.6896            | 123.8                    | 124.1                     | 0.774             | 0.7750             |
+| 1 0   | 16.94                   | 16.99                    | 0.902            | 0.8965            | 128.1                    | 128.1                     | 1.014             | 1.016              |
+| 1 1   | 16.21                   | 16.24                    | 1.190            | 1.189             | 123.9                    | 123.7                     | 1.355             | 1.360              |
 <!-- generated by scripts/datasheet.py: q_model end -->
 
 ## 8 Power Against Code
@@ -224,7 +224,7 @@ Supply power rises with the code, because the transconductor and buffer tails ar
 <!-- generated by scripts/datasheet.py: power begin -->
 | Code       | 0     | 1     | 2     | 3     | 4     | 5     | 6     | 7     | 8     | 9     | 10    | 11    | 12    | 13    | 14    | 15    |
 |------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
-| Power (uW) | 6.840 | 9.063 | 11.27 | 13.47 | 15.66 | 17.85 | 20.03 | 22.22 | 24.38 | 26.55 | 28.72 | 30.87 | 33.02 | 35.16 | 37.30 | 39.43 |
+| Power (uW) | 6.840 | 9.063 | 11.27 | 13.47 | 15.66 | 17.85 | 20.03 | 22.22 | 24.38 | 26.55 | 28.71 | 30.87 | 33.02 | 35.16 | 37.30 | 39.43 |
 <!-- generated by scripts/datasheet.py: power end -->
 
 ![Supply power against code at tt](plots/power_code.png)
@@ -233,7 +233,7 @@ Supply power rises with the code, because the transconductor and buffer tails ar
 
 A ripple on vdd reaches out in two ways that a system sees differently, so the psrr run gives two readings, each in dB of the ripple, at codes 0 and 15 at every corner. It puts 1 V of AC on vdd alone (iref is an ideal current, so its supply carries no ripple into the filter), in LP use with in_lp driven through 10 kOhm and out loaded by 2 pF:
 
-- out against vcm, with the source riding vcm: in_lp is driven from vcm through the system's reference buffer, as section 2 asks, so a ripple on vcm reaches the source as it does in use, and the reading is v(out) - v(vcm). This is what an ADC sees that samples out against vcm, and it is the figure to use. The project row psrr_vcm_1k holds it at -40 dB or less at 1 kHz at every corner (worst -42.98 dB at ss_hot, code 0; -47.10 dB at tt, code 0).
+- out against vcm, with the source riding vcm: in_lp is driven from vcm through the system's reference buffer, as section 2 asks, so a ripple on vcm reaches the source as it does in use, and the reading is v(out) - v(vcm). This is what an ADC sees that samples out against vcm, and it is the figure to use. The project row psrr_vcm_1k holds it at -40 dB or less at 1 kHz at every corner (worst -43.04 dB at ss_hot, code 0; -47.19 dB at tt, code 0).
 - out alone, with the source fixed: in_lp's source holds the operating point's level with no ripple, and the reading is v(out). This is what an ADC sees that samples out against vss or a reference of its own.
 
 Sample out against vcm: take the ADC's reference input, or the negative input of a differential ADC, from the same buffered vcm that biases the source. Against vss or a fixed reference, out carries -20.0 dB of the ripple at 1 kHz and about 0 dB from 10 to 100 kHz at code 0 (tt).
@@ -243,31 +243,31 @@ The table below gives both readings at 1 kHz, 10 kHz, 100 kHz and 1 MHz (psrr ru
 <!-- generated by scripts/datasheet.py: psrr begin -->
 | Corner      | Code | Reading                      | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) |
 |-------------|------|------------------------------|------------|-------------|--------------|------------|
-| tt          | 0    | out - vcm, source riding vcm | -47.10     | -26.02      | -7.437       | -2.456     |
-| tt          | 0    | out, source fixed            | -19.99     | -0.6376     | 0.7794       | -11.87     |
-| tt          | 15   | out - vcm, source riding vcm | -53.35     | -42.97      | -14.84       | -6.047     |
-| tt          | 15   | out, source fixed            | -37.63     | -17.63      | 1.771        | 0.5082     |
-| ss_cold     | 0    | out - vcm, source riding vcm | -45.68     | -26.34      | -8.147       | -2.399     |
-| ss_cold     | 0    | out, source fixed            | -20.95     | -1.451      | 1.207        | -10.98     |
-| ss_cold     | 15   | out - vcm, source riding vcm | -50.16     | -42.65      | -15.74       | -5.918     |
-| ss_cold     | 15   | out, source fixed            | -38.86     | -18.86      | 0.8294       | 1.111      |
-| ss_hot      | 0    | out - vcm, source riding vcm | -42.98     | -21.99      | -6.722       | -2.524     |
-| ss_hot      | 0    | out, source fixed            | -17.40     | 1.225       | 0.2122       | -12.73     |
-| ss_hot      | 15   | out - vcm, source riding vcm | -50.60     | -38.98      | -12.67       | -6.375     |
-| ss_hot      | 15   | out, source fixed            | -35.19     | -15.19      | 3.183        | -0.3162    |
-| ff_hot      | 0    | out - vcm, source riding vcm | -49.32     | -28.04      | -6.848       | -2.517     |
-| ff_hot      | 0    | out, source fixed            | -20.70     | -1.205      | 0.6317       | -12.21     |
-| ff_hot      | 15   | out - vcm, source riding vcm | -54.32     | -44.04      | -15.06       | -5.915     |
-| ff_hot      | 15   | out, source fixed            | -37.71     | -17.76      | 1.751        | -0.09670   |
-| ff_hot_lowv | 0    | out - vcm, source riding vcm | -45.89     | -24.44      | -7.108       | -2.593     |
-| ff_hot_lowv | 0    | out, source fixed            | -18.85     | 0.2543      | 0.3761       | -12.30     |
-| ff_hot_lowv | 15   | out - vcm, source riding vcm | -53.11     | -41.22      | -13.75       | -6.359     |
-| ff_hot_lowv | 15   | out, source fixed            | -35.89     | -15.92      | 2.775        | -0.2276    |
+| tt          | 0    | out - vcm, source riding vcm | -47.19     | -25.97      | -7.370       | -2.457     |
+| tt          | 0    | out, source fixed            | -19.99     | -0.6000     | 0.7375       | -11.88     |
+| tt          | 15   | out - vcm, source riding vcm | -53.65     | -43.01      | -14.58       | -6.195     |
+| tt          | 15   | out, source fixed            | -37.63     | -17.63      | 1.929        | 0.3978     |
+| ss_cold     | 0    | out - vcm, source riding vcm | -45.84     | -26.30      | -8.073       | -2.400     |
+| ss_cold     | 0    | out, source fixed            | -20.95     | -1.421      | 1.183        | -10.97     |
+| ss_cold     | 15   | out - vcm, source riding vcm | -50.49     | -42.72      | -15.53       | -6.075     |
+| ss_cold     | 15   | out, source fixed            | -38.86     | -18.86      | 0.9568       | 0.9807     |
+| ss_hot      | 0    | out - vcm, source riding vcm | -43.04     | -21.93      | -6.701       | -2.526     |
+| ss_hot      | 0    | out, source fixed            | -17.39     | 1.270       | 0.1729       | -12.74     |
+| ss_hot      | 15   | out - vcm, source riding vcm | -50.90     | -39.07      | -12.42       | -6.502     |
+| ss_hot      | 15   | out, source fixed            | -35.19     | -15.19      | 3.364        | -0.3632    |
+| ff_hot      | 0    | out - vcm, source riding vcm | -49.43     | -27.97      | -6.773       | -2.518     |
+| ff_hot      | 0    | out, source fixed            | -20.69     | -1.165      | 0.5684       | -12.23     |
+| ff_hot      | 15   | out - vcm, source riding vcm | -54.56     | -44.06      | -14.76       | -6.072     |
+| ff_hot      | 15   | out, source fixed            | -37.70     | -17.75      | 1.932        | -0.2014    |
+| ff_hot_lowv | 0    | out - vcm, source riding vcm | -45.96     | -24.37      | -7.056       | -2.595     |
+| ff_hot_lowv | 0    | out, source fixed            | -18.85     | 0.2978      | 0.3252       | -12.32     |
+| ff_hot_lowv | 15   | out - vcm, source riding vcm | -53.44     | -41.25      | -13.45       | -6.485     |
+| ff_hot_lowv | 15   | out, source fixed            | -35.89     | -15.92      | 2.961        | -0.3070    |
 <!-- generated by scripts/datasheet.py: psrr end -->
 
 ![Supply ripple to out - vcm, to out and to vcm against frequency at tt, codes 0 and 15](plots/psrr_supply.png)
 
-What limits the rejection above 10 kHz is the buffers' reference. Both buffers, w1 and out, are PMOS followers whose levels sit one Vsg below vdd, so vdd is the AC reference of the loop's states: with the source fixed, out takes the ripple as about 1 - H, the complement of the LP response H, small below f0 and near 1 above it (at code 0 and tt, where f0 is 16.75 kHz and Q 0.678, 1 - H is -21.1 dB at 1 kHz and -1.2 dB at 10 kHz by calculation, against -20.0 and -0.6 dB read). vcm is a replica of that branch and follows vdd within 0.6 dB up to 1 MHz at every corner (-0.01 to -0.02 dB at 1 kHz), so read against vcm with the source riding vcm the common ripple cancels, to -43.0 to -54.3 dB at 1 kHz over the corners and codes. The cancellation needs out to follow vdd as vcm does, in amplitude and phase. Above f0 it does not: out is set by the out buffer driving 2 pF from a tail that follows the code (out alone -11.9 dB at 1 MHz at code 0, +0.5 dB at code 15, at tt), while vcm's replica drives only its wire and the reference buffer's input, so the reading against vcm rises to -22.0 to -44.0 dB at 10 kHz and -2.4 to -6.4 dB at 1 MHz. Closing that gap needs a change in the circuit, such as a vcm replica whose response to vdd follows out's at each code (a load and tail scaled with the code) or buffers referred to vss, each a change to vdiba's buffer or tune_dac's replica that is not cheap and was not made: no circuit was changed for this section. A system that needs rejection above 10 kHz should supply the filter from a quiet or low-pass filtered rail.
+What limits the rejection above 10 kHz is the buffers' reference. Both buffers, w1 and out, are PMOS followers whose levels sit one Vsg below vdd, so vdd is the AC reference of the loop's states: with the source fixed, out takes the ripple as about 1 - H, the complement of the LP response H, small below f0 and near 1 above it (at code 0 and tt, where f0 is 16.63 kHz and Q 0.690, 1 - H is -21.2 dB at 1 kHz and -1.2 dB at 10 kHz by calculation, against -20.0 and -0.6 dB read). vcm is a replica of that branch and follows vdd within 0.6 dB up to 1 MHz at every corner (-0.01 to -0.02 dB at 1 kHz), so read against vcm with the source riding vcm the common ripple cancels, to -43.0 to -54.6 dB at 1 kHz over the corners and codes. The cancellation needs out to follow vdd as vcm does, in amplitude and phase. Above f0 it does not: out is set by the out buffer driving 2 pF from a tail that follows the code (out alone -11.9 dB at 1 MHz at code 0, +0.4 dB at code 15, at tt), while vcm's replica drives only its wire and the reference buffer's input, so the reading against vcm rises to -21.9 to -44.1 dB at 10 kHz and -2.4 to -6.5 dB at 1 MHz. Closing that gap needs a change in the circuit, such as a vcm replica whose response to vdd follows out's at each code (a load and tail scaled with the code) or buffers referred to vss, each a change to vdiba's buffer or tune_dac's replica that is not cheap and was not made: no circuit was changed for this section. A system that needs rejection above 10 kHz should supply the filter from a quiet or low-pass filtered rail.
 
 ## 10 Start-up and Code Changes
 
@@ -282,13 +282,13 @@ A change of code or Q setting during use moves f0 or Q at once. The code_step ru
 <!-- generated by scripts/datasheet.py: code_step begin -->
 | Step                     | Glitch at tt (mV) | Settle at tt (us) | Largest glitch (mV) | at     | Longest settle (us) | at              | Corners run |
 |--------------------------|-------------------|-------------------|---------------------|--------|---------------------|-----------------|-------------|
-| code 0 to 15, q1 q0 = 00 | 24.07             | 2.650             | 24.64               | ff_hot | 8.788               | ff_hot          | 5 of 5      |
-| code 15 to 0, q1 q0 = 00 | -49.22            | 21.67             | -53.70              | ff_hot | 30.16               | ss_hot          | 5 of 5      |
-| q1 q0 00 to 11, code 0   | -4.536            | 0                 | -7.077              | ff_hot | 0                   | each corner run | 5 of 5      |
-| q1 q0 11 to 00, code 0   | -3.932            | 0                 | -6.198              | ff_hot | 0                   | each corner run | 5 of 5      |
+| code 0 to 15, q1 q0 = 00 | 24.56             | 2.878             | 25.31               | ff_hot | 8.324               | ff_hot          | 5 of 5      |
+| code 15 to 0, q1 q0 = 00 | -48.80            | 22.52             | -53.06              | ff_hot | 30.69               | ss_hot          | 5 of 5      |
+| q1 q0 00 to 11, code 0   | -4.383            | 0                 | -6.672              | ff_hot | 0                   | each corner run | 5 of 5      |
+| q1 q0 11 to 00, code 0   | -3.692            | 0                 | -5.721              | ff_hot | 0                   | each corner run | 5 of 5      |
 <!-- generated by scripts/datasheet.py: code_step end -->
 
-The code steps settle in 2.7 us (0 to 15) and 21.7 us (15 to 0) at tt, and in at most 30.2 us (15 to 0 at ss_hot) over the corners, within the row's 100 us. The step down is the slower one, because the loop then recovers at code 0's f0, about an eighth of code 15's. Its glitch is -49.2 mV at tt and -53.7 mV at ff_hot. The Q steps at code 0 never take out 10 mV from in_lp, so their settle time is 0. Their glitch is at most -7.1 mV (ff_hot), which includes the filter's own offset at code 0, because the glitch is read from in_lp and not from out's level before the step. In every step rst stays under 8 mV and each QF gate ends within 1.7 mV of its level before the step, so a step neither restarts the filter nor disturbs the gates' stored charge (code_step runs of the sign-off, extracted vdiba and capbank, schematic tune_dac).
+The code steps settle in 2.9 us (0 to 15) and 22.5 us (15 to 0) at tt, and in at most 30.7 us (15 to 0 at ss_hot) over the corners, within the row's 100 us. The step down is the slower one, because the loop then recovers at code 0's f0, about an eighth of code 15's. Its glitch is -48.8 mV at tt and -53.1 mV at ff_hot. The Q steps at code 0 never take out 10 mV from in_lp, so their settle time is 0. Their glitch is at most -6.7 mV (ff_hot), which includes the filter's own offset at code 0, because the glitch is read from in_lp and not from out's level before the step. In every step rst stays under 8 mV and each QF gate ends within 1.7 mV of its level before the step, so a step neither restarts the filter nor disturbs the gates' stored charge (code_step runs of the sign-off, extracted vdiba and capbank, schematic tune_dac).
 
 ## 11 Input Overload
 
@@ -300,8 +300,8 @@ A 10 ms record of both rails at ss_cold is kept in doc/records/overload10.md (`m
 
 | Rail | Error before the step | 1 ms | 5 ms | 10 ms | gn shift at 1 ms |
 |------|-----------------------|------|------|-------|------------------|
-| 0 (vss) | +0.38 mV | +54.4 mV | +53.7 mV | +52.6 mV | +63.3 mV |
-| 1 (vdd) | +0.38 mV | -29.2 mV | -28.4 mV | -27.3 mV | -34.8 mV |
+| 0 (vss) | +0.45 mV | +54.4 mV | +53.8 mV | +52.7 mV | +63.3 mV |
+| 1 (vdd) | +0.45 mV | -30.9 mV | -30.1 mV | -28.9 mV | -36.7 mV |
 
 The error falls by about 2 mV in 10 ms, so at ss_cold the charge would take some hundreds of milliseconds to leave (by extrapolation, not from a run). A system that lets an input reach a rail must expect an offset of this order until the filter is powered up again, which resets the QF gates.
 
@@ -312,7 +312,7 @@ vdiba and capbank are drawn by klayout.db scripts (layout/vdiba.py and layout/ca
 <!-- generated by scripts/datasheet.py: layout begin -->
 | Block   | Width (um) | Height (um) | Area (um2) |
 |---------|------------|-------------|------------|
-| vdiba   | 566.61     | 230.19      | 130,428    |
+| vdiba   | 574.61     | 230.19      | 132,269    |
 | capbank | 260.97     | 260.97      | 68,105     |
 <!-- generated by scripts/datasheet.py: layout end -->
 
@@ -331,10 +331,12 @@ The items below are still open in sign-off. They stand on its pending list, are 
 | Item                    | State |
 |-------------------------|-------|
 | Buffer THD, one buffer  | A project row holds each buffer alone under -45 dB at 100 mV peak, the budget of the architecture. It gives -31.5 dB (ff_hot_lowv) to -35.9 dB (ss_hot), -35.8 dB at tt, the worse of codes 0 and 15 (headroom runs). At code 0 the 7 nA that the out load draws at 5 kHz passes through a load device whose conductance changes over the swing. The filter's own THD row is met at every corner, because the loop suppresses the buffers' distortion. Three attempts are recorded under "Buffer THD Against the -45 dB Budget". |
-| HP pass gain at code 15 | A project row holds the HP gain a decade above the BP peak at -3 dB or more. The mirrors' lag moves the BP peak to about 1.3 times f0 at code 15, and a decade above it the out buffer's pole takes the gain to -3.29 dB (ss_hot) to -4.96 dB (ff_hot), -3.69 dB at tt (modes runs). The BP phase at code 15 is met at every corner. Three attempts are recorded under "HP Pass Gain and BP Phase at Code 15". |
-| Input overload          | A project row holds out within 10 mV of in_lp 1 ms after in_lp is released from a rail. It gives +88.8 mV at tt and up to +118.1 mV (ff_hot) with in_lp at vss, -25.8 mV at tt and down to -35.5 mV (ff_hot) at vdd (overload runs). A fix that meets the row at every corner left the offset row without margin and is not in the product. Four attempts are recorded under "Overload Recovery" (section 11). |
+| HP pass gain at code 15 | A project row holds the HP gain a decade above the BP peak at -3 dB or more. The mirrors' lag moves the BP peak to about 1.3 times f0 at code 15, and a decade above it the out buffer's pole takes the gain to -3.44 dB (ss_hot) to -5.14 dB (ff_hot), -3.86 dB at tt (modes runs). The BP phase at code 15 is met at every corner. Three attempts are recorded under "HP Pass Gain and BP Phase at Code 15". |
+| Input overload          | A project row holds out within 10 mV of in_lp 1 ms after in_lp is released from a rail. It gives +89.0 mV at tt and up to +118.6 mV (ff_hot) with in_lp at vss, -25.6 mV at tt and down to -35.1 mV (ff_hot_lowv) at vdd (overload runs). A fix that meets the row at every corner left the offset row without margin and is not in the product. Four attempts are recorded under "Overload Recovery" (section 11). |
 | THD stretch             | The specification's stretch goal of -50 dB for the filter's THD is missed at four corners, with a worst of -47.4 dB at ss_hot (thd runs); the THD limit of -40 dB is met at every corner. A stretch row is printed and does not fail sign-off. |
 
-Two further limits of this revision were found outside the rows. The operating point search of 4 of the 40 mismatch samples of the offset run (samples 11, 21, 22 and 24) falls back to ngspice's transient, whose end state at 1 ms is not the settled DC point: for one sample the fallback read -1.6 mV where a search that converged, on a netlist with the Q switches of tune_dac replaced by resistors, read -9.0 mV (offset deck of sample 11 at tt, run outside the repository). The offset row's 3 sigma of -24.3 to +23.6 mV therefore carries some samples whose figure is too small, and the design failure note "Offset Samples in the Transient Fallback" records the case. The whole CI run on a clean clone also took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed.
+Two limits found outside the rows in the previous revision are closed. Every offset sample now takes its operating point from a settled search: the searches start with gmin stepping, and where a sample's search still ends in ngspice's transient fallback (5 of the 40), the offset bench reruns it from the fallback's state as nodesets and checks that each QF gate sits within 8 mV of vqf (1.6 to 2.4 mV in the sign-off run; design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV, so the output mirror of vdiba is now 1.4u/14u, and the row reads -23.5 mV at 3 sigma, 1.5 mV inside its limit (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 21.5 minutes on 8 cores, against 33.8 minutes before.
+
+Two rows are met with little room: the offset row as above, and the HP gain at code 0 at -2.97 dB against -3 dB at ff_hot (modes run), which the larger output mirror took from -2.83 dB. Some operating points outside the figures still come from the transient fallback: in the QF-level follower's run at tt, code 15, the margin read 83.50 deg there and 83.56 deg from a search started at that state, which converged (qf_follower deck at tt, run twice outside the repository); in the headroom run at tt, 1.08 V and -40 C, the search before code 15's sweep and the one-point sweep at its quiescent point fell back, while the sweep, the quiescent point and the transient that give the figures converged.
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for this revision. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).

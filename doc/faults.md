@@ -30,21 +30,21 @@ Each fault is caught by the item given below. The clean figure is the worst of t
 | Fault | Caught by | Limit | Corner | Clean | Planted | Run | Netlist |
 |---|---|---|---|---|---|---|---|
 | merged_input_wells | lvs of vdiba | layout matches schematic | none | matched | the ports vp and vn are shorted | lvs | extracted vdiba |
-| short_msb_legs | f0_code15 | at least 80 kHz | ss_hot | 96.98 kHz | 75.99 kHz | lp_ac | extracted vdiba and capbank, schematic tune_dac |
-| short_msb_legs_model | f0_model_code15 | at least 80 kHz | ss_hot | 96.84 kHz | 75.76 kHz | model | the model, from block runs on extracted vdiba and capbank and the schematic tune_dac |
-| bypass_on_vn | mirror_peaking | at most 1.5 dB | every corner, worst at tt | 1.14 dB | 8.04 dB | mirror_loop | extracted vdiba and capbank, schematic tune_dac |
+| short_msb_legs | f0_code15 | at least 80 kHz | ss_hot | 95.58 kHz | 74.98 kHz | lp_ac | extracted vdiba and capbank, schematic tune_dac |
+| short_msb_legs_model | f0_model_code15 | at least 80 kHz | ss_hot | 95.41 kHz | 74.74 kHz | model | the model, from block runs on extracted vdiba and capbank and the schematic tune_dac |
+| bypass_on_vn | mirror_peaking | at most 1.5 dB | every corner, worst at tt | 1.14 dB | 8.06 dB | mirror_loop | extracted vdiba and capbank, schematic tune_dac |
 
 The circuit faults give the figures below at every corner (lp_ac, model and mirror_loop runs of the same CI run). The model's f0 at code 15 is the model bench's own figure, from the DAC currents that the planted tune_dac gives.
 
 | Corner | f0 at code 15, clean | f0 at code 15, short_msb_legs | Model f0 at code 15, clean | Model f0 at code 15, short_msb_legs | Mirror peaking, clean | Mirror peaking, bypass_on_vn |
 |---|---|---|---|---|---|---|
-| tt          | 126.18 kHz |  98.99 kHz | 125.95 kHz |  98.65 kHz | 1.14 dB | 8.04 dB |
-| ss_cold     | 146.88 kHz | 114.66 kHz | 146.56 kHz | 114.28 kHz | 1.12 dB | 7.81 dB |
-| ss_hot      |  96.98 kHz |  75.99 kHz |  96.84 kHz |  75.76 kHz | 0.98 dB | 7.45 dB |
-| ff_hot      | 126.11 kHz |  99.04 kHz | 125.99 kHz |  98.80 kHz | 1.27 dB | 8.03 dB |
-| ff_hot_lowv | 103.89 kHz |  81.56 kHz | 103.72 kHz |  81.36 kHz | 1.03 dB | 7.20 dB |
+| tt          | 124.12 kHz |  97.44 kHz | 123.84 kHz |  97.10 kHz | 1.14 dB | 8.06 dB |
+| ss_cold     | 144.44 kHz | 112.82 kHz | 144.07 kHz | 112.42 kHz | 1.12 dB | 7.83 dB |
+| ss_hot      |  95.58 kHz |  74.98 kHz |  95.41 kHz |  74.74 kHz | 0.98 dB | 7.46 dB |
+| ff_hot      | 123.87 kHz |  97.34 kHz | 123.69 kHz |  97.09 kHz | 1.26 dB | 8.05 dB |
+| ff_hot_lowv | 102.28 kHz |  80.35 kHz | 102.11 kHz |  80.17 kHz | 1.03 dB | 7.22 dB |
 
-short_msb_legs is caught at ss_hot alone, by the filter and by the model alike. f0 at code 15 falls to 0.78 of its clean value at every corner, close to the 13/17 of the tail current, and only ss_hot starts near enough to the limit. At ff_hot_lowv it stays 1.4 kHz above it. bypass_on_vn fails at every corner. The mirror_loop row that catches it runs the default Q setting, and the settings 01 and 11 stand under their own rows, which the fault does not rerun.
+short_msb_legs is caught at ss_hot alone, by the filter and by the model alike. f0 at code 15 falls to 0.78 of its clean value at every corner, close to the 13/17 of the tail current, and only ss_hot starts near enough to the limit. At ff_hot_lowv it stays 0.35 kHz above it. bypass_on_vn fails at every corner. The mirror_loop row that catches it runs the default Q setting, and the settings 01 and 11 stand under their own rows, which the fault does not rerun.
 
 ## 3 Runs
 
@@ -53,8 +53,8 @@ The faults of signoff/vdiba.toml and signoff/biquad.toml were run in the whole `
 | Configuration | Fault | Status | Text |
 |---|---|---|---|
 | signoff/vdiba.toml | merged_input_wells | pass | caught by lvs:vdiba: the ports vp and vn are shorted |
-| signoff/biquad.toml | short_msb_legs | pass | caught by spec:f0_code15: 75.99002 kHz (at least 80) at ss_hot; 5 values from 75.99 to 114.66, 1 outside |
-| signoff/biquad.toml | short_msb_legs_model | pass | caught by spec:f0_model_code15: 75.7637 kHz (at least 80) at ss_hot; 5 values from 75.764 to 114.28, 1 outside |
-| signoff/biquad.toml | bypass_on_vn | pass | caught by spec:mirror_peaking: 8.03579 dB (at most 1.5) at tt; 5 values from 7.1991 to 8.0358, 5 outside |
+| signoff/biquad.toml | short_msb_legs | pass | caught by spec:f0_code15: 74.97877 kHz (at least 80) at ss_hot; 5 values from 74.979 to 112.82, 1 outside |
+| signoff/biquad.toml | short_msb_legs_model | pass | caught by spec:f0_model_code15: 74.7423 kHz (at least 80) at ss_hot; 5 values from 74.742 to 112.42, 1 outside |
+| signoff/biquad.toml | bypass_on_vn | pass | caught by spec:mirror_peaking: 8.05711 dB (at most 1.5) at tt; 5 values from 7.2152 to 8.0571, 5 outside |
 
-The patches of short_msb_legs and bypass_on_vn were regenerated for the present tune_dac and vdiba (the Q groups of every tail leg and the 23 um bypass), and each was applied to a copy with `git apply`. The patched layout of bypass_on_vn was drawn by layout/vdiba.py, and in the CI run above the fault's build redrew it and its mirror_loop rows ran on the netlist extracted from it. The match of the patched layout with the patched schematic by `signoff extract` was made when the fault was first built and was not repeated on the present revision.
+The patches of short_msb_legs and bypass_on_vn were regenerated for the present tune_dac and vdiba (the third Q group of itail1 at 3 half fingers a unit and the output mirror at 1.4u/14u), each was checked to apply to a copy with `patch --dry-run`, and the CI run above applied each to its own copy. The patched layout of bypass_on_vn was drawn by layout/vdiba.py, and in the CI run above the fault's build redrew it and its mirror_loop rows ran on the netlist extracted from it. The match of the patched layout with the patched schematic by `signoff extract` was made when the fault was first built and was not repeated on the present revision.

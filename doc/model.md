@@ -45,7 +45,7 @@ Each VDIBA is simulated with its own DAC legs from one tune_dac, in a fixture th
 | Wire loads | C | the top level's cparasitic loads at the corner | 10 kHz |
 | DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code at each Q setting |
 
-The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's mirror loop lifts gm by 3.2 to 3.6 % and lags it by 1.2 to 1.6 degrees at f0, and the buffer gain lags by 1.3 degrees there (tt parameter file). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the block tables of the vdiba before its cascode source capacitors, a trial outside the repository).
+The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's mirror loop lifts gm by 3.0 to 3.3 % and lags it by 2.1 to 2.7 degrees at f0, and the buffer gain lags by 1.3 degrees there (tt parameter file). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the block tables of the vdiba before its cascode source capacitors, a trial outside the repository).
 
 Codes 0, 8 and 15 are measured at the default Q setting. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes of all four settings. The codes in between are not compared with the filter.
 
@@ -63,7 +63,7 @@ Some settings put a tail outside the currents of codes 0 to 15 at the default se
 |---|---|---|---|
 | 1 (0 1, Bessel) | 0.800 | 1.214 | VDIBA1 at code 0, VDIBA2 at code 15 |
 | 2 (1 0, 1 dB Chebyshev) | 1.300 | 0.786 | VDIBA1 at code 15, VDIBA2 at code 0 |
-| 3 (1 1, 3 dB Chebyshev) | 1.700 | 0.571 | VDIBA1 at code 15, VDIBA2 at code 0 |
+| 3 (1 1, 3 dB Chebyshev) | 1.600 | 0.571 | VDIBA1 at code 15, VDIBA2 at code 0 |
 
 The blocks could instead be measured at those currents, by four more fixture runs (settings 1 and 3 at codes 0 and 15). That would add about 80 s a corner, some 40 % of a model bench, to every corner of CI and to every corner of the fault that reruns the model row. The extrapolation was kept, and it was checked against the whole filter at tt instead (below). The DAC run itself takes 45 s at tt for its 64 operating points.
 
@@ -71,20 +71,20 @@ The model's f0 and Q at each setting are listed below (model bench of the sign-o
 
 | Setting (q1 q0) | Response | Nominal Q | f0, code 0 | Q, code 0 | f0, code 15 | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | Bessel | 0.577 | 16.35 kHz | 0.553 | 122.03 kHz | 0.605 |
-| 0 (0 0) | Butterworth, default | 0.707 | 16.72 kHz | 0.682 | 125.95 kHz | 0.743 |
-| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 17.03 kHz | 0.885 | 129.47 kHz | 0.967 |
-| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 16.76 kHz | 1.210 | 128.52 kHz | 1.333 |
+| 1 (0 1) | Bessel | 0.577 | 16.20 kHz | 0.562 | 119.29 kHz | 0.628 |
+| 0 (0 0) | Butterworth, default | 0.707 | 16.60 kHz | 0.693 | 123.84 kHz | 0.774 |
+| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 16.94 kHz | 0.902 | 128.06 kHz | 1.014 |
+| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 16.21 kHz | 1.190 | 123.93 kHz | 1.355 |
 
 The model was compared with the whole filter at the other settings by the sweep that `make datasheet` runs, `signoff sim signoff/biquad.toml lp_ac noise thd power --corner tt --at qset=0,1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the tt parameter file of the model records. The errors of the model are listed below.
 
 | Setting (q1 q0) | f0 error, code 0 | f0 error, code 8 | f0 error, code 15 | Q error, code 0 | Q error, code 8 | Q error, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | +0.06 % | -1.04 % | -0.16 % | +0.19 % | +1.27 % | -0.20 % |
-| 2 (1 0) | -0.26 % | -0.49 % | -0.08 % | +0.57 % | +0.90 % | -0.30 % |
-| 3 (1 1) | -0.18 % | -0.41 % | +0.22 % | +0.10 % | +1.74 % | -0.42 % |
+| 1 (0 1) | +0.10 % | -1.12 % | -0.25 % | +0.19 % | +1.42 % | -0.07 % |
+| 2 (1 0) | -0.27 % | -0.49 % | -0.04 % | +0.60 % | +1.09 % | -0.27 % |
+| 3 (1 1) | -0.18 % | -0.41 % | +0.20 % | +0.03 % | +2.06 % | -0.34 % |
 
-The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 0.4 to 1.7 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.552 to 0.606 at the Bessel setting, 0.880 to 0.970 at the 1 dB Chebyshev setting and 1.208 to 1.339 at the 3 dB Chebyshev setting over the three codes (same sweep).
+The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 0.4 to 2.1 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.561 to 0.629 at the Bessel setting, 0.896 to 1.016 at the 1 dB Chebyshev setting and 1.189 to 1.360 at the 3 dB Chebyshev setting over the three codes (same sweep).
 
 ## 4 Agreement
 
@@ -92,23 +92,23 @@ Every figure below comes from the model bench of the sign-off run at each corner
 
 | Corner | f0 error, worst code | Q error, worst code | Noise at code 8, model | Noise at code 8, filter | Row model_f0 |
 |---|---|---|---|---|---|
-| tt | 0.41 % | 0.51 % | 286 uVrms | 281 uVrms | met |
-| ss_cold | 0.39 % | 0.67 % | 253 uVrms | 248 uVrms | met |
-| ss_hot | 0.37 % | 0.62 % | 316 uVrms | 310 uVrms | met |
-| ff_hot | 0.33 % | 0.29 % | 316 uVrms | 310 uVrms | met |
-| ff_hot_lowv | 0.29 % | 0.45 % | 304 uVrms | 298 uVrms | met |
+| tt | 0.41 % | 0.59 % | 294 uVrms | 289 uVrms | met |
+| ss_cold | 0.38 % | 0.72 % | 259 uVrms | 254 uVrms | met |
+| ss_hot | 0.38 % | 0.67 % | 322 uVrms | 317 uVrms | met |
+| ff_hot | 0.31 % | 0.39 % | 326 uVrms | 320 uVrms | met |
+| ff_hot_lowv | 0.26 % | 0.49 % | 311 uVrms | 305 uVrms | met |
 
-The model reads f0 at most 0.41 % low at every corner and code, Q within -0.3 and +0.7 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it.
+The model reads f0 at most 0.41 % low at every corner and code, Q within -0.2 and +0.8 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it.
 
-At code 8, tt, the model splits the 286 uVrms of LP output noise as below (tt parameter file of the model records). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
+At code 8, tt, the model splits the 294 uVrms of LP output noise as below (tt parameter file of the model records). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
 
 | Source | Noise, 100 Hz to 200 kHz |
 |---|---|
-| VDIBA1 buffer | 208 uVrms |
-| VDIBA2 buffer | 173 uVrms |
-| VDIBA2 transconductor | 58 uVrms |
-| VDIBA1 transconductor | 55 uVrms |
-| vcm pin | 49 uVrms |
+| VDIBA1 buffer | 214 uVrms |
+| VDIBA2 buffer | 179 uVrms |
+| VDIBA2 transconductor | 59 uVrms |
+| VDIBA1 transconductor | 54 uVrms |
+| vcm pin | 50 uVrms |
 | 10 kOhm source | 4 uVrms |
 
 The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted), on the revision before the Q setting and the larger mirror capacitors. That comparison was not repeated for this revision. The model's figures come from the tt parameter file, read on the modes bench's sweep in the same way, and are listed below.

@@ -10,41 +10,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 16.72 | 0.682 | 16.75 | 0.678 | -0.19 |
-| 1 | 24.58 | 0.688 | | | |
-| 2 | 32.32 | 0.693 | | | |
-| 3 | 39.99 | 0.696 | | | |
-| 4 | 47.60 | 0.699 | | | |
-| 5 | 55.18 | 0.701 | | | |
-| 6 | 62.73 | 0.703 | | | |
-| 7 | 70.24 | 0.705 | | | |
-| 8 | 77.70 | 0.706 | 78.02 | 0.702 | -0.41 |
-| 9 | 84.81 | 0.712 | | | |
-| 10 | 91.85 | 0.717 | | | |
-| 11 | 98.84 | 0.722 | | | |
-| 12 | 105.69 | 0.728 | | | |
-| 13 | 112.49 | 0.734 | | | |
-| 14 | 119.24 | 0.739 | | | |
-| 15 | 125.95 | 0.743 | 126.18 | 0.745 | -0.18 |
+| 0 | 16.60 | 0.693 | 16.63 | 0.690 | -0.18 |
+| 1 | 24.36 | 0.703 | | | |
+| 2 | 31.98 | 0.709 | | | |
+| 3 | 39.53 | 0.715 | | | |
+| 4 | 47.01 | 0.719 | | | |
+| 5 | 54.46 | 0.723 | | | |
+| 6 | 61.87 | 0.726 | | | |
+| 7 | 69.26 | 0.728 | | | |
+| 8 | 76.59 | 0.730 | 76.91 | 0.726 | -0.41 |
+| 9 | 83.56 | 0.737 | | | |
+| 10 | 90.45 | 0.744 | | | |
+| 11 | 97.29 | 0.749 | | | |
+| 12 | 104.01 | 0.756 | | | |
+| 13 | 110.66 | 0.763 | | | |
+| 14 | 117.26 | 0.769 | | | |
+| 15 | 123.84 | 0.774 | 124.12 | 0.775 | -0.22 |
 
-The largest f0 error is 0.41 % and the largest Q error 0.51 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 286 uVrms from the model and 281 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.41 % and the largest Q error 0.59 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 294 uVrms from the model and 289 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 16.72 | 0.682 | 77.70 | 0.706 | 125.95 | 0.743 |
-| 1 | 16.35 | 0.553 | 75.20 | 0.578 | 122.03 | 0.605 |
-| 2 | 17.03 | 0.885 | 79.29 | 0.919 | 129.47 | 0.967 |
-| 3 | 16.76 | 1.210 | 78.10 | 1.268 | 128.52 | 1.333 |
+| 0 | 16.60 | 0.693 | 76.59 | 0.730 | 123.84 | 0.774 |
+| 1 | 16.20 | 0.562 | 73.72 | 0.597 | 119.29 | 0.628 |
+| 2 | 16.94 | 0.902 | 78.51 | 0.956 | 128.06 | 1.014 |
+| 3 | 16.21 | 1.190 | 75.33 | 1.280 | 123.93 | 1.355 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.913 | 1.264 | 1.1938 | 265 | 405 | 643 | 158 |
-| 8 | 4.298 | 5.912 | 1.1712 | 362 | 100 | 2789 | 747 |
-| 15 | 7.100 | 9.711 | 1.1684 | 445 | 62 | 4230 | 1218 |
+| 0 | 0.912 | 1.263 | 1.1939 | 267 | 430 | 641 | 157 |
+| 8 | 4.297 | 5.911 | 1.1714 | 365 | 106 | 2782 | 744 |
+| 15 | 7.099 | 9.710 | 1.1684 | 448 | 66 | 4226 | 1216 |
 
 capbank gives Cf1 = 16.044 pF and Cf2 = 8.022 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -54,41 +54,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 18.82 | 0.679 | 18.86 | 0.675 | -0.21 |
-| 1 | 27.82 | 0.686 | | | |
-| 2 | 36.72 | 0.691 | | | |
-| 3 | 45.58 | 0.695 | | | |
-| 4 | 54.40 | 0.697 | | | |
-| 5 | 63.23 | 0.699 | | | |
-| 6 | 72.05 | 0.702 | | | |
-| 7 | 80.87 | 0.703 | | | |
-| 8 | 89.63 | 0.704 | 89.98 | 0.700 | -0.39 |
-| 9 | 98.02 | 0.710 | | | |
-| 10 | 106.31 | 0.717 | | | |
-| 11 | 114.53 | 0.723 | | | |
-| 12 | 122.67 | 0.729 | | | |
-| 13 | 130.72 | 0.736 | | | |
-| 14 | 138.66 | 0.743 | | | |
-| 15 | 146.56 | 0.749 | 146.88 | 0.748 | -0.22 |
+| 0 | 18.69 | 0.690 | 18.73 | 0.686 | -0.21 |
+| 1 | 27.57 | 0.701 | | | |
+| 2 | 36.34 | 0.708 | | | |
+| 3 | 45.06 | 0.714 | | | |
+| 4 | 53.72 | 0.718 | | | |
+| 5 | 62.40 | 0.721 | | | |
+| 6 | 71.05 | 0.725 | | | |
+| 7 | 79.73 | 0.726 | | | |
+| 8 | 88.33 | 0.729 | 88.67 | 0.724 | -0.38 |
+| 9 | 96.55 | 0.736 | | | |
+| 10 | 104.66 | 0.743 | | | |
+| 11 | 112.70 | 0.751 | | | |
+| 12 | 120.67 | 0.758 | | | |
+| 13 | 128.57 | 0.765 | | | |
+| 14 | 136.34 | 0.773 | | | |
+| 15 | 144.07 | 0.781 | 144.44 | 0.779 | -0.26 |
 
-The largest f0 error is 0.39 % and the largest Q error 0.67 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 253 uVrms from the model and 248 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.38 % and the largest Q error 0.72 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 259 uVrms from the model and 254 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 18.82 | 0.679 | 89.63 | 0.704 | 146.56 | 0.749 |
-| 1 | 18.40 | 0.549 | 86.65 | 0.575 | 141.89 | 0.606 |
-| 2 | 19.18 | 0.884 | 91.49 | 0.923 | 150.85 | 0.981 |
-| 3 | 18.87 | 1.214 | 90.07 | 1.281 | 149.76 | 1.365 |
+| 0 | 18.69 | 0.690 | 88.33 | 0.729 | 144.07 | 0.781 |
+| 1 | 18.23 | 0.558 | 84.90 | 0.595 | 138.64 | 0.630 |
+| 2 | 19.09 | 0.901 | 90.57 | 0.961 | 149.20 | 1.030 |
+| 3 | 18.25 | 1.194 | 86.82 | 1.293 | 144.32 | 1.389 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.897 | 1.247 | 1.2332 | 259 | 287 | 769 | 183 |
-| 8 | 4.314 | 5.964 | 1.2127 | 358 | 74 | 3279 | 856 |
-| 15 | 7.185 | 9.877 | 1.2111 | 446 | 47 | 4900 | 1390 |
+| 0 | 0.897 | 1.246 | 1.2332 | 261 | 307 | 768 | 182 |
+| 8 | 4.314 | 5.964 | 1.2127 | 360 | 79 | 3276 | 855 |
+| 15 | 7.185 | 9.878 | 1.2110 | 448 | 50 | 4899 | 1388 |
 
 capbank gives Cf1 = 14.446 pF and Cf2 = 7.224 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -98,41 +98,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 12.60 | 0.669 | 12.62 | 0.666 | -0.21 |
-| 1 | 18.59 | 0.674 | | | |
-| 2 | 24.51 | 0.678 | | | |
-| 3 | 30.40 | 0.681 | | | |
-| 4 | 36.25 | 0.683 | | | |
-| 5 | 42.10 | 0.685 | | | |
-| 6 | 47.92 | 0.686 | | | |
-| 7 | 53.74 | 0.687 | | | |
-| 8 | 59.51 | 0.688 | 59.73 | 0.684 | -0.37 |
-| 9 | 65.01 | 0.693 | | | |
-| 10 | 70.44 | 0.699 | | | |
-| 11 | 75.83 | 0.704 | | | |
-| 12 | 81.16 | 0.710 | | | |
-| 13 | 86.42 | 0.716 | | | |
-| 14 | 91.64 | 0.721 | | | |
-| 15 | 96.84 | 0.726 | 96.98 | 0.726 | -0.15 |
+| 0 | 12.52 | 0.679 | 12.55 | 0.675 | -0.20 |
+| 1 | 18.45 | 0.686 | | | |
+| 2 | 24.30 | 0.692 | | | |
+| 3 | 30.11 | 0.696 | | | |
+| 4 | 35.88 | 0.700 | | | |
+| 5 | 41.64 | 0.702 | | | |
+| 6 | 47.37 | 0.705 | | | |
+| 7 | 53.10 | 0.706 | | | |
+| 8 | 58.79 | 0.708 | 59.02 | 0.703 | -0.38 |
+| 9 | 64.20 | 0.714 | | | |
+| 10 | 69.52 | 0.721 | | | |
+| 11 | 74.81 | 0.727 | | | |
+| 12 | 80.05 | 0.733 | | | |
+| 13 | 85.20 | 0.741 | | | |
+| 14 | 90.31 | 0.747 | | | |
+| 15 | 95.41 | 0.753 | 95.58 | 0.752 | -0.18 |
 
-The largest f0 error is 0.37 % and the largest Q error 0.62 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 316 uVrms from the model and 310 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.38 % and the largest Q error 0.67 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 322 uVrms from the model and 317 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 12.60 | 0.669 | 59.51 | 0.688 | 96.84 | 0.726 |
-| 1 | 12.33 | 0.544 | 57.63 | 0.564 | 93.96 | 0.591 |
-| 2 | 12.82 | 0.867 | 60.62 | 0.895 | 99.45 | 0.940 |
-| 3 | 12.60 | 1.181 | 59.58 | 1.229 | 98.58 | 1.283 |
+| 0 | 12.52 | 0.679 | 58.79 | 0.708 | 95.41 | 0.753 |
+| 1 | 12.23 | 0.552 | 56.66 | 0.580 | 92.11 | 0.612 |
+| 2 | 12.77 | 0.880 | 60.11 | 0.924 | 98.49 | 0.979 |
+| 3 | 12.20 | 1.158 | 57.51 | 1.231 | 95.12 | 1.294 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.794 | 1.103 | 1.1279 | 268 | 372 | 555 | 137 |
-| 8 | 3.800 | 5.245 | 1.1051 | 363 | 90 | 2441 | 648 |
-| 15 | 6.310 | 8.610 | 1.1019 | 445 | 51 | 3741 | 1058 |
+| 0 | 0.794 | 1.103 | 1.1279 | 270 | 396 | 554 | 137 |
+| 8 | 3.800 | 5.246 | 1.1050 | 366 | 97 | 2439 | 648 |
+| 15 | 6.310 | 8.598 | 1.1019 | 447 | 54 | 3737 | 1057 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -142,41 +142,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 17.78 | 0.701 | 17.84 | 0.700 | -0.33 |
-| 1 | 25.75 | 0.708 | | | |
-| 2 | 33.52 | 0.714 | | | |
-| 3 | 41.15 | 0.717 | | | |
-| 4 | 48.71 | 0.720 | | | |
-| 5 | 56.18 | 0.721 | | | |
-| 6 | 63.61 | 0.722 | | | |
-| 7 | 70.98 | 0.724 | | | |
-| 8 | 78.33 | 0.724 | 78.57 | 0.722 | -0.31 |
-| 9 | 85.37 | 0.730 | | | |
-| 10 | 92.35 | 0.736 | | | |
-| 11 | 99.25 | 0.741 | | | |
-| 12 | 106.03 | 0.748 | | | |
-| 13 | 112.73 | 0.754 | | | |
-| 14 | 119.39 | 0.760 | | | |
-| 15 | 125.99 | 0.765 | 126.11 | 0.767 | -0.10 |
+| 0 | 17.64 | 0.715 | 17.70 | 0.713 | -0.31 |
+| 1 | 25.50 | 0.725 | | | |
+| 2 | 33.15 | 0.733 | | | |
+| 3 | 40.65 | 0.738 | | | |
+| 4 | 48.06 | 0.743 | | | |
+| 5 | 55.38 | 0.746 | | | |
+| 6 | 62.67 | 0.748 | | | |
+| 7 | 69.90 | 0.750 | | | |
+| 8 | 77.12 | 0.751 | 77.35 | 0.748 | -0.30 |
+| 9 | 84.00 | 0.758 | | | |
+| 10 | 90.81 | 0.766 | | | |
+| 11 | 97.56 | 0.772 | | | |
+| 12 | 104.19 | 0.780 | | | |
+| 13 | 110.74 | 0.787 | | | |
+| 14 | 117.24 | 0.794 | | | |
+| 15 | 123.70 | 0.799 | 123.87 | 0.801 | -0.14 |
 
-The largest f0 error is 0.33 % and the largest Q error 0.29 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 316 uVrms from the model and 310 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.31 % and the largest Q error 0.39 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 326 uVrms from the model and 320 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 17.78 | 0.701 | 78.33 | 0.724 | 125.99 | 0.765 |
-| 1 | 17.36 | 0.570 | 75.53 | 0.594 | 121.82 | 0.622 |
-| 2 | 18.15 | 0.911 | 80.09 | 0.946 | 129.79 | 0.998 |
-| 3 | 17.91 | 1.249 | 79.05 | 1.314 | 129.12 | 1.385 |
+| 0 | 17.64 | 0.715 | 77.12 | 0.751 | 123.70 | 0.799 |
+| 1 | 17.18 | 0.580 | 73.92 | 0.615 | 118.86 | 0.648 |
+| 2 | 18.05 | 0.931 | 79.24 | 0.988 | 128.25 | 1.052 |
+| 3 | 17.32 | 1.231 | 76.20 | 1.333 | 124.41 | 1.416 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.878 | 1.218 | 1.2002 | 264 | 391 | 586 | 145 |
-| 8 | 4.102 | 5.631 | 1.1260 | 364 | 100 | 2496 | 677 |
-| 15 | 6.755 | 9.226 | 1.1175 | 455 | 57 | 3796 | 1107 |
+| 0 | 0.877 | 1.217 | 1.2008 | 266 | 408 | 583 | 144 |
+| 8 | 4.100 | 5.629 | 1.1262 | 367 | 105 | 2486 | 675 |
+| 15 | 6.752 | 9.223 | 1.1177 | 457 | 59 | 3785 | 1103 |
 
 capbank gives Cf1 = 14.453 pF and Cf2 = 7.227 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -186,40 +186,40 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 14.65 | 0.682 | 14.69 | 0.680 | -0.29 |
-| 1 | 21.22 | 0.687 | | | |
-| 2 | 27.63 | 0.691 | | | |
-| 3 | 33.92 | 0.694 | | | |
-| 4 | 40.13 | 0.695 | | | |
-| 5 | 46.28 | 0.697 | | | |
-| 6 | 52.38 | 0.698 | | | |
-| 7 | 58.44 | 0.698 | | | |
-| 8 | 64.46 | 0.698 | 64.63 | 0.695 | -0.27 |
-| 9 | 70.26 | 0.703 | | | |
-| 10 | 76.01 | 0.707 | | | |
-| 11 | 81.68 | 0.712 | | | |
-| 12 | 87.27 | 0.717 | | | |
-| 13 | 92.82 | 0.722 | | | |
-| 14 | 98.32 | 0.726 | | | |
-| 15 | 103.72 | 0.731 | 103.89 | 0.730 | -0.16 |
+| 0 | 14.55 | 0.693 | 14.59 | 0.690 | -0.26 |
+| 1 | 21.05 | 0.701 | | | |
+| 2 | 27.36 | 0.707 | | | |
+| 3 | 33.56 | 0.711 | | | |
+| 4 | 39.67 | 0.714 | | | |
+| 5 | 45.72 | 0.717 | | | |
+| 6 | 51.72 | 0.718 | | | |
+| 7 | 57.68 | 0.720 | | | |
+| 8 | 63.61 | 0.720 | 63.77 | 0.716 | -0.26 |
+| 9 | 69.29 | 0.726 | | | |
+| 10 | 74.92 | 0.732 | | | |
+| 11 | 80.49 | 0.737 | | | |
+| 12 | 85.97 | 0.743 | | | |
+| 13 | 91.40 | 0.749 | | | |
+| 14 | 96.80 | 0.754 | | | |
+| 15 | 102.11 | 0.759 | 102.28 | 0.758 | -0.16 |
 
-The largest f0 error is 0.29 % and the largest Q error 0.45 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 304 uVrms from the model and 298 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.26 % and the largest Q error 0.49 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 311 uVrms from the model and 305 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 14.65 | 0.682 | 64.46 | 0.698 | 103.72 | 0.731 |
-| 1 | 14.33 | 0.556 | 62.40 | 0.573 | 100.77 | 0.596 |
-| 2 | 14.92 | 0.880 | 65.69 | 0.906 | 106.41 | 0.946 |
-| 3 | 14.70 | 1.194 | 64.65 | 1.242 | 105.46 | 1.292 |
+| 0 | 14.55 | 0.693 | 63.61 | 0.720 | 102.11 | 0.759 |
+| 1 | 14.21 | 0.565 | 61.27 | 0.591 | 98.68 | 0.617 |
+| 2 | 14.85 | 0.896 | 65.08 | 0.939 | 105.30 | 0.988 |
+| 3 | 14.22 | 1.174 | 62.39 | 1.248 | 101.74 | 1.308 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.879 | 1.217 | 1.1932 | 270 | 387 | 575 | 143 |
-| 8 | 4.096 | 5.621 | 1.1192 | 373 | 94 | 2447 | 668 |
-| 15 | 6.742 | 9.204 | 1.1105 | 468 | 49 | 3717 | 1091 |
+| 0 | 0.878 | 1.216 | 1.1937 | 272 | 409 | 573 | 142 |
+| 8 | 4.094 | 5.620 | 1.1194 | 375 | 100 | 2441 | 666 |
+| 15 | 6.741 | 9.201 | 1.1106 | 471 | 51 | 3709 | 1088 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.

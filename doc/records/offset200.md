@@ -6,12 +6,12 @@ The offset bench at tt with 200 fixed-seed mismatch samples, five times the 40 t
 
 ## offset at tt
 
-The table below is what `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --schematic` left.
+The table below is what `signoff sim signoff/biquad.toml offset --corner tt --out build/records/offset_tt --samples 200 --schematic` left.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LP output offset, 3 sigma | at least -25, at most 25 | -22.98 | mV | tt, 3sigma of 200 samples | -22.98 | 19.181 | met on the schematic |
+| LP output offset, 3 sigma | at least -25, at most 25 | -22.707 | mV | tt, 3sigma of 200 samples | -22.707 | 20.294 | met on the schematic |
 
 The figures that the run printed are listed below.
 
-    offset tt mismatch: offset_mv=-19.771..14.566(sigma 7.03)
+    offset tt mismatch: qf_gate_mv=2.1196..4.4307(sigma 0.328), offset_mv=-23.133..18.194(sigma 7.17)

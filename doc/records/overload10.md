@@ -10,11 +10,11 @@ The table below is what `signoff sim signoff/records.toml overload_long --corner
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LP error 1 ms after in_lp is released from 0.5 ms at vss (rail 0) or vdd (rail 1) through 10 kOhm, code 8, 10 ms record | at least -10, at most 10 | 54.362 | mV | ss_cold rail=0 record=0.01 | -29.159 | 54.362 | missed on the schematic |
-| The same error 5 ms after the release | at least -10, at most 10 | 53.739 | mV | ss_cold rail=0 record=0.01 | -28.375 | 53.739 | missed on the schematic |
-| The same error 10 ms after the release | at least -10, at most 10 | 52.593 | mV | ss_cold rail=0 record=0.01 | -27.25 | 52.593 | missed on the schematic |
+| LP error 1 ms after in_lp is released from 0.5 ms at vss (rail 0) or vdd (rail 1) through 10 kOhm, code 8, 10 ms record | at least -10, at most 10 | 54.42 | mV | ss_cold rail=0 record=0.01 | -30.88 | 54.42 | missed on the schematic |
+| The same error 5 ms after the release | at least -10, at most 10 | 53.798 | mV | ss_cold rail=0 record=0.01 | -30.086 | 53.798 | missed on the schematic |
+| The same error 10 ms after the release | at least -10, at most 10 | 52.653 | mV | ss_cold rail=0 record=0.01 | -28.927 | 52.653 | missed on the schematic |
 
 The figures that the run printed are listed below.
 
-    overload_long ss_cold rail=0 record=0.01: error_start=0.00037722, error_1ms=0.054362, gate_start=0.24784, gate_1ms=0.31116, gp_start=0.24783, gp_1ms=0.30087, start_error_mv=0.37722, recovery_error_mv=54.362, gate_shift_mv=63.32, gp_shift_mv=53.031, error_5ms=0.053739, gate_5ms=0.30133, error_5ms_mv=53.739, gate_shift_5ms_mv=53.493, error_10ms=0.052594, gate_10ms=0.29007, error_10ms_mv=52.593, gate_shift_10ms_mv=42.227
-    overload_long ss_cold rail=1 record=0.01: error_start=0.00037722, error_1ms=-0.029159, gate_start=0.24784, gate_1ms=0.21307, gp_start=0.24783, gp_1ms=0.21857, start_error_mv=0.37722, recovery_error_mv=-29.159, gate_shift_mv=-34.768, gp_shift_mv=-29.262, error_5ms=-0.028375, gate_5ms=0.21987, error_5ms_mv=-28.375, gate_shift_5ms_mv=-27.969, error_10ms=-0.02725, gate_10ms=0.22689, error_10ms_mv=-27.25, gate_shift_10ms_mv=-20.951
+    overload_long ss_cold rail=0 record=0.01: error_start=0.00044813, error_1ms=0.05442, gate_start=0.24784, gate_1ms=0.31114, gp_start=0.24783, gp_1ms=0.30085, start_error_mv=0.44813, recovery_error_mv=54.42, gate_shift_mv=63.298, gp_shift_mv=53.02, error_5ms=0.053798, gate_5ms=0.30132, error_5ms_mv=53.798, gate_shift_5ms_mv=53.472, error_10ms=0.052653, gate_10ms=0.29005, error_10ms_mv=52.653, gate_shift_10ms_mv=42.208
+    overload_long ss_cold rail=1 record=0.01: error_start=0.00044813, error_1ms=-0.03088, gate_start=0.24784, gate_1ms=0.21116, gp_start=0.24783, gp_1ms=0.21699, start_error_mv=0.44813, recovery_error_mv=-30.88, gate_shift_mv=-36.678, gp_shift_mv=-30.845, error_5ms=-0.030086, gate_5ms=0.21823, error_5ms_mv=-30.086, gate_shift_5ms_mv=-29.613, error_10ms=-0.028927, gate_10ms=0.22558, error_10ms_mv=-28.927, gate_shift_10ms_mv=-22.261
