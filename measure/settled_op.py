@@ -23,15 +23,16 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
+from model.decks import DeckError, configured_spiceinit
 
 CONFIGURATION = "signoff/biquad.toml"
 STATE_FILE = "state.ns"
 FALLBACK = "Transient op started"
 CELLS = ("vdiba", "capbank", "tune_dac")
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-STATE_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER.pattern})\s*$", re.M)
+STATE_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.I | re.M)
 
 
@@ -123,15 +124,6 @@ def run(deck_path, env, root):
     return found
 
 
-def spice_init(root):
-    # The configuration's device models and ngspice settings, as signoff writes them
-    from model.decks import DeckError, configured_spiceinit
-    try:
-        return configured_spiceinit(root, CONFIGURATION)
-    except DeckError as error:
-        raise MeasureError(str(error)) from None
-
-
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m measure.settled_op DECK")
@@ -141,9 +133,9 @@ def main(argv):
         sys.exit(f"settled_op: {', '.join(missing)} not set; the bench runs under signoff")
     root = Path.cwd()
     try:
-        (Path(os.environ["SIGNOFF_DIR"]) / ".spiceinit").write_text(spice_init(root))
+        (Path(os.environ["SIGNOFF_DIR"]) / ".spiceinit").write_text(configured_spiceinit(root, CONFIGURATION))
         found = run(argv[1], os.environ, root)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, DeckError, OSError) as error:
         sys.exit(f"settled_op: {error}")
     for name, value in found:
         print(f"{name} = {value}")

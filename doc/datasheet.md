@@ -180,7 +180,7 @@ The transistor figures of the lp_ac runs are listed below (extracted vdiba and c
 
 ## 7 Q Settings
 
-The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product stays within 3 % of the default's at 01 and 10 and 9 % below it at 11 (by count of fingers). f0 then stays within 4.9 % of the default setting's at codes 0 and 15 at every corner (qmodes runs of the sign-off). The buffer tails do not move, and power at code 8 changes by less than 1 % (settings table below).
+The pins q1 and q0 select the response below. The default, with both pins at vss, is the Butterworth response on which every row of section 4 is held. Each transconductor tail leg of tune_dac is a fixed part and three groups of half-unit fingers, each group behind a thick-oxide switch in series with the leg's code switch, so a setting scales each leg of every code alike. A setting thickens one transconductor tail and thins the other, which moves Q with the square root of their ratio while their product stays within 3 % of the default's at 01 and 10 and 9 % below it at 11 (by count of fingers). f0 then stays within 4.9 % of the default setting's at codes 0 and 15 at every corner (qmodes runs of the sign-off, extracted vdiba and capbank, schematic tune_dac). The buffer tails do not move, and power at code 8 changes by less than 1 % (settings table below).
 
 | q1 q0 | Response               | Nominal Q | VDIBA1 tail, half fingers a unit | VDIBA2 tail, half fingers a unit |
 |-------|------------------------|-----------|----------------------------------|----------------------------------|
@@ -233,7 +233,7 @@ Supply power rises with the code, because the transconductor and buffer tails ar
 
 A ripple on vdd reaches out in two ways that a system sees differently, so the psrr run gives two readings, each in dB of the ripple, at codes 0 and 15 at every corner. It puts 1 V of AC on vdd alone (iref is an ideal current, so its supply carries no ripple into the filter), in LP use with in_lp driven through 10 kOhm and out loaded by 2 pF:
 
-- out against vcm, with the source riding vcm: in_lp is driven from vcm through the system's reference buffer, as section 2 asks, so a ripple on vcm reaches the source as it does in use, and the reading is v(out) - v(vcm). This is what an ADC sees that samples out against vcm, and it is the figure to use. The project row psrr_vcm_1k holds it at -40 dB or less at 1 kHz at every corner (worst -43.04 dB at ss_hot, code 0; -47.19 dB at tt, code 0).
+- out against vcm, with the source riding vcm: in_lp is driven from vcm through the system's reference buffer, as section 2 asks, so a ripple on vcm reaches the source as it does in use, and the reading is v(out) - v(vcm). This is what an ADC sees that samples out against vcm, and it is the figure to use. The project row psrr_vcm_1k holds it at -40 dB or less at 1 kHz at every corner (worst -43.04 dB at ss_hot, code 0; -47.19 dB at tt, code 0; psrr runs of the sign-off, extracted vdiba and capbank, schematic tune_dac).
 - out alone, with the source fixed: in_lp's source holds the operating point's level with no ripple, and the reading is v(out). This is what an ADC sees that samples out against vss or a reference of its own.
 
 Sample out against vcm: take the ADC's reference input, or the negative input of a differential ADC, from the same buffered vcm that biases the source. Against vss or a fixed reference, out carries -20.0 dB of the ripple at 1 kHz and about 0 dB from 10 to 100 kHz at code 0 (tt).
@@ -267,7 +267,7 @@ The table below gives both readings at 1 kHz, 10 kHz, 100 kHz and 1 MHz (psrr ru
 
 ![Supply ripple to out - vcm, to out and to vcm against frequency at tt, codes 0 and 15](plots/psrr_supply.png)
 
-What limits the rejection above 10 kHz is the buffers' reference. Both buffers, w1 and out, are PMOS followers whose levels sit one Vsg below vdd, so vdd is the AC reference of the loop's states: with the source fixed, out takes the ripple as about 1 - H, the complement of the LP response H, small below f0 and near 1 above it (at code 0 and tt, where f0 is 16.63 kHz and Q 0.690, 1 - H is -21.2 dB at 1 kHz and -1.2 dB at 10 kHz by calculation, against -20.0 and -0.6 dB read). vcm is a replica of that branch and follows vdd within 0.6 dB up to 1 MHz at every corner (-0.01 to -0.02 dB at 1 kHz), so read against vcm with the source riding vcm the common ripple cancels, to -43.0 to -54.6 dB at 1 kHz over the corners and codes. The cancellation needs out to follow vdd as vcm does, in amplitude and phase. Above f0 it does not: out is set by the out buffer driving 2 pF from a tail that follows the code (out alone -11.9 dB at 1 MHz at code 0, +0.4 dB at code 15, at tt), while vcm's replica drives only its wire and the reference buffer's input, so the reading against vcm rises to -21.9 to -44.1 dB at 10 kHz and -2.4 to -6.5 dB at 1 MHz. Closing that gap needs a change in the circuit, such as a vcm replica whose response to vdd follows out's at each code (a load and tail scaled with the code) or buffers referred to vss, each a change to vdiba's buffer or tune_dac's replica that is not cheap and was not made: no circuit was changed for this section. A system that needs rejection above 10 kHz should supply the filter from a quiet or low-pass filtered rail.
+What limits the rejection above 10 kHz is the buffers' reference. The figures read below are from the same psrr runs (extracted vdiba and capbank, schematic tune_dac), and those by calculation say so. Both buffers, w1 and out, are PMOS followers whose levels sit one Vsg below vdd, so vdd is the AC reference of the loop's states: with the source fixed, out takes the ripple as about 1 - H, the complement of the LP response H, small below f0 and near 1 above it (at code 0 and tt, where f0 is 16.63 kHz and Q 0.690, 1 - H is -21.2 dB at 1 kHz and -1.2 dB at 10 kHz by calculation, against -20.0 and -0.6 dB read). vcm is a replica of that branch and follows vdd within 0.6 dB up to 1 MHz at every corner (-0.01 to -0.02 dB at 1 kHz), so read against vcm with the source riding vcm the common ripple cancels, to -43.0 to -54.6 dB at 1 kHz over the corners and codes. The cancellation needs out to follow vdd as vcm does, in amplitude and phase. Above f0 it does not: out is set by the out buffer driving 2 pF from a tail that follows the code (out alone -11.9 dB at 1 MHz at code 0, +0.4 dB at code 15, at tt), while vcm's replica drives only its wire and the reference buffer's input, so the reading against vcm rises to -21.9 to -44.1 dB at 10 kHz and -2.4 to -6.5 dB at 1 MHz. Closing that gap needs a change in the circuit, such as a vcm replica whose response to vdd follows out's at each code (a load and tail scaled with the code) or buffers referred to vss, each a change to vdiba's buffer or tune_dac's replica that is not cheap and was not made: no circuit was changed for this section. A system that needs rejection above 10 kHz should supply the filter from a quiet or low-pass filtered rail.
 
 ## 10 Start-up and Code Changes
 
@@ -335,8 +335,8 @@ The items below are still open in sign-off. They stand on its pending list, are 
 | Input overload          | A project row holds out within 10 mV of in_lp 1 ms after in_lp is released from a rail. It gives +89.0 mV at tt and up to +118.6 mV (ff_hot) with in_lp at vss, -25.6 mV at tt and down to -35.1 mV (ff_hot_lowv) at vdd (overload runs). A fix that meets the row at every corner left the offset row without margin and is not in the product. Four attempts are recorded under "Overload Recovery" (section 11). |
 | THD stretch             | The specification's stretch goal of -50 dB for the filter's THD is missed at four corners, with a worst of -47.4 dB at ss_hot (thd runs); the THD limit of -40 dB is met at every corner. A stretch row is printed and does not fail sign-off. |
 
-Two limits found outside the rows in the previous revision are closed. Every offset sample now takes its operating point from a settled search: the searches start with gmin stepping, and where a sample's search still ends in ngspice's transient fallback (5 of the 40), the offset bench reruns it from the fallback's state as nodesets and checks that each QF gate sits within 8 mV of vqf (1.6 to 2.4 mV in the sign-off run; design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV, so the output mirror of vdiba is now 1.4u/14u, and the row reads -23.5 mV at 3 sigma, 1.5 mV inside its limit (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 21.5 minutes on 8 cores, against 33.8 minutes before.
+Two limits found outside the rows in the previous revision are closed. Every offset sample now takes its operating point from a settled search: the searches start with gmin stepping, and where a sample's search still ends in ngspice's transient fallback (5 of the 40), the offset bench reruns it from the fallback's state as nodesets and checks that each QF gate sits within 8 mV of vqf (1.6 to 2.4 mV in the offset run of the sign-off, extracted vdiba and capbank, schematic tune_dac; design failure note "Offset Samples in the Transient Fallback"). With every sample settled the previous revision missed the offset row at -25.8 mV (its 40 samples run again, same netlists), so the output mirror of vdiba is now 1.4u/14u, and the row reads -23.5 mV at 3 sigma, 1.5 mV inside its limit (offset run of the sign-off, same netlists; design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 21.5 minutes on 8 cores, against 33.8 minutes before.
 
-Two rows are met with little room: the offset row as above, and the HP gain at code 0 at -2.97 dB against -3 dB at ff_hot (modes run), which the larger output mirror took from -2.83 dB. Some operating points outside the figures still come from the transient fallback: in the QF-level follower's run at tt, code 15, the margin read 83.50 deg there and 83.56 deg from a search started at that state, which converged (qf_follower deck at tt, run twice outside the repository); in the headroom run at tt, 1.08 V and -40 C, the search before code 15's sweep and the one-point sweep at its quiescent point fell back, while the sweep, the quiescent point and the transient that give the figures converged.
+Two rows are met with little room: the offset row as above, and the HP gain at code 0 at -2.97 dB against -3 dB at ff_hot (modes run of the sign-off, extracted vdiba and capbank, schematic tune_dac), which the larger output mirror took from -2.83 dB (modes run of the previous sign-off, same netlists). Some operating points outside the figures still come from the transient fallback: in the QF-level follower's run at tt, code 15, the margin read 83.50 deg there and 83.56 deg from a search started at that state, which converged (qf_follower deck at tt, run twice outside the repository, extracted vdiba, schematic tune_dac); in the headroom run of the sign-off at tt, 1.08 V and -40 C (extracted vdiba, schematic tune_dac), the search before code 15's sweep and the one-point sweep at its quiescent point fell back, while the sweep, the quiescent point and the transient that give the figures converged.
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for this revision. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).
