@@ -175,7 +175,7 @@ The first cut was read as a design review: its netlists, the operating point of 
 4 Review of the Drawn Filter and of the Q Setting
 =================================================
 
-The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26 and R28), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
+The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26, R28 and R31), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,11 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
      - high
      - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before. With the larger output mirror of the revision that followed, they are 1.26 and 1.29 dB (sign-off run).
      - mirror_peaking and mirror_input_vds at the default setting, mirror_peaking_q and mirror_input_vds_q at 01 and 11, from mirror_loop on both sides of both VDIBAs, codes 0 and 15
+   * - R31
+     - out's 2 pF sampling load named no kind of sampler. A sampling capacitor reset between acquisitions fails the rows.
+     - low
+     - The datasheet and README state the loads that the rows hold with, and that one.
+     - documents only
 
 5 Open Items
 ============

@@ -35,7 +35,7 @@ The blocks are SPICE subcircuits, one a file. vdiba and capbank are drawn by kla
 | q0, q1 | input | Q setting, static CMOS levels: 00 Butterworth (default), 01 Bessel, 10 Chebyshev 1 dB, 11 Chebyshev 3 dB |
 | in_lp | input | LP input, DC at vcm |
 | in_bp, in_hp | input | BP and HP inputs on the capacitor bottom plates, tied to vss when unused |
-| out | output | filter output, DC at vcm, 2 pF load |
+| out | output | filter output, DC at vcm; the rows hold with 2 pF that stays connected or a sampling capacitor that keeps its last sample between acquisitions, and fail with one reset between acquisitions (datasheet, Operating Conditions) |
 | vcm | output | common mode for the source that drives the inputs |
 
 ## 3 Results

@@ -51,7 +51,7 @@ The pins of the top level, biquad, are listed below.
 | in_lp        | input     | LP input, DC at vcm                                                                    |
 | in_bp        | input     | BP input on the bottom plate of Cf1, tied to vss when unused                           |
 | in_hp        | input     | HP input on the bottom plate of Cf2, tied to vss when unused                           |
-| out          | output    | filter output, DC at vcm, drives the 2 pF sampling load                                |
+| out          | output    | filter output, DC at vcm, drives 2 pF that stays connected or a sampling capacitor that keeps its last sample between acquisitions, not one reset between acquisitions (section 3) |
 | vcm          | output    | signal common mode for the source that drives the inputs, high impedance               |
 
 vcm is a replica of the buffers' output branch and must be buffered before it biases a source. The unused capacitor input must be tied to vss with a low impedance, because any source impedance in series with Cf1 or Cf2 adds a zero and pulls Q down (10 kOhm with the 16 pF of Cf1 puts it at 1.0 MHz, by calculation, not from a run). In BP and HP use in_lp is held at vcm.
@@ -65,7 +65,7 @@ The filter is specified under the conditions below.
 | Supply, vdd                     | 1.08  | 1.2   | 1.32  | V    |
 | Temperature                     | -40   | 27    | 85    | C    |
 | Reference current into iref     |       | 200   |       | nA   |
-| Load on out                     |       | 2     |       | pF   |
+| Load on out, connected or holding its last sample |  | 2 |   | pF   |
 | Source impedance, driven input  |       | 10    |       | kOhm |
 | LP input of the THD row         |       | 200   |       | mVpp |
 
@@ -80,6 +80,8 @@ The rows of section 4 are held at the five corners below, unless a row names few
 | ff_hot_lowv | fast    | 1.08       | 85              | high            |
 
 Rows that name a supply or a temperature run at each corner's process with that supply or temperature (for example the start-up rows at 1.08 V and -40 C).
+
+Every row is measured with 2 pF fixed on out. The rows hold with that load or with an ADC's sampling capacitor of 2 pF that tracks out during each acquisition and keeps its last sample in between. A sampling capacitor that is reset (to vcm, say) between acquisitions fails them: each acquisition then has to charge it from its reset level, and with 1 us acquisitions at 500 kS/s the samples are far off the filtered signal at code 0 and the THD row is missed at code 8. Such an ADC needs a buffer between out and its input.
 
 ## 4 Electrical Characteristics
 
