@@ -1,4 +1,4 @@
-Biquad LP output offset, code 8
+Biquad LP output offset
 * ============================================================================
 * offset.sp  LP output offset at the operating point
 * ============================================================================
@@ -6,6 +6,7 @@ Biquad LP output offset, code 8
 .include circuits/biquad.spice
 .include benches/common.spice
 
+* Code 8 unless a row gives its own (measure/settled_op.py states it again)
 .param code=8
 
 * ---- Device under test -----------------------------------------------------

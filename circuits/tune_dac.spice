@@ -237,9 +237,9 @@ XMb1s2   buf1_leg2  on1  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad
 XMb1s4   buf1_leg4  on2  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1s8   buf1_leg8  on3  ibuf1  vss  sg13_lv_nmos  w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ibuf2, the out buffer. Its base is 12 fingers, not 10, which lifts the out
+* ibuf2, the out buffer. Its base is 14 fingers, not 10, which lifts the out
 * pole at code 0, where it sets the HP gain a decade above the BP peak
-XMb2b    buf2_base   pbias  vdd  vdd  sg13_lv_pmos  w=12u  l=8u  ng=12  as=2.6p  ad=2.28p ps=19u   pd=16.6u
+XMb2b    buf2_base   pbias  vdd  vdd  sg13_lv_pmos  w=14u  l=8u  ng=14  as=2.98p ad=2.66p ps=21.6u pd=19.0u
 XMb2l1   buf2_leg1   pbias  vdd  vdd  sg13_lv_pmos  w=5u   l=8u  ng=5   as=1.1p  ad=1.1p  ps=8.2u  pd=8.2u
 XMb2l2   buf2_leg2   pbias  vdd  vdd  sg13_lv_pmos  w=10u  l=8u  ng=10  as=2.2p  ad=1.9p  ps=16.4u pd=13.8u
 XMb2l4   buf2_leg4   pbias  vdd  vdd  sg13_lv_pmos  w=20u  l=8u  ng=20  as=4.1p  ad=3.8p  ps=30.2u pd=27.6u

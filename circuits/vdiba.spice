@@ -48,8 +48,8 @@ XPRB  vprp  vprp  vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p 
 * reset level. Its offset moves both gates alike, so it sets no input
 * offset. One itail unit keeps it live; rst adds eight more so that it
 * slews the gates by 0.7 V within some 20 us of the reset
-XQT   qs    itail vdd   vdd  sg13_lv_pmos w=2u    l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQTB  qsb   itail vdd   vdd  sg13_lv_pmos w=16u   l=8u   ng=8 as=3.06p ad=2.72p ps=23.3u pd=20.6u
+XQT   qs    itail vdd   vdd  sg13_lv_pmos w=3.2u  l=8u   ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
+XQTB  qsb   itail vdd   vdd  sg13_lv_pmos w=25.6u l=8u   ng=8 as=5.82p ad=4.86p ps=35.6u pd=28.6u
 XQTS  qs    rstb  qsb   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Pair in its own well on qs, 8u/1u keeps its offset near 5 mV
 XQ1   qd    vqb   qs    qs   sg13_lv_pmos w=8u    l=1u   ng=2 as=1.7p  ad=1.36p ps=12.7u pd=10.4u
@@ -101,8 +101,10 @@ XRSN  gn    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p 
 * ----------------------------------------------------------------------------
 * Transconductor
 * ----------------------------------------------------------------------------
-* Tail: itail into a diode, x2 into each half
-XTD   itail itail vdd   vdd  sg13_lv_pmos w=2u    l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Tail: itail into a diode, x1.25 into each half. With the light degeneration
+* below it gives about the f0 that twice itail gave with a factor of 2.1, so
+* the mirrors carry 0.6 times the current for the same transconductance
+XTD   itail itail vdd   vdd  sg13_lv_pmos w=3.2u  l=8u   ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 XTA   sa    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 
@@ -113,40 +115,49 @@ XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p 
 XPA   da    gp    sa    vp   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  ps=47u   pd=31.4u
 XPB   db    gn    sb    vn   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  ps=47u   pd=31.4u
 
-* Source degeneration on the QF gates. About 1.6 times the pair's W/L gives a
-* factor near 2 at every code, which keeps f0 at code 0 below 30 kHz at ss_cold
-XDA   sa    gp    mid   vp   sg13_lv_pmos w=16u   l=0.3u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
-XDB   mid   gn    sb    vn   sg13_lv_pmos w=16u   l=0.3u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+* Source degeneration on the QF gates, five times the pair's W/L, a factor
+* near 1.4 at every code. A factor of 2.1 referred the mirrors' mismatch to
+* the input through too small a transconductance at code 0
+XDA   sa    gp    mid   vp   sg13_lv_pmos w=48u   l=0.3u ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
+XDB   mid   gn    sb    vn   sg13_lv_pmos w=48u   l=0.3u ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
 
-* NMOS mirrors at W/L of 0.1, where the overdrive rather than the area cuts
-* their share of the offset
-XMA   da    ga    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA2  za    ga    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB   db    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB2  zb    gb    vss   vss  sg13_lv_nmos w=2u    l=20u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS mirrors at W/L of 0.1 and 68 um2. At code 0 each carries some 33 nA,
+* near weak inversion, and their mismatch sets most of the LP offset there.
+* The area is as large as the cascode source capacitors can take back the
+* lag of the gates at every corner
+XMA   da    ga    vss   vss  sg13_lv_nmos w=2.6u  l=26u  ng=1 as=0.88p ad=0.88p ps=5.88u pd=5.88u
+XMA2  za    ga    vss   vss  sg13_lv_nmos w=2.6u  l=26u  ng=1 as=0.88p ad=0.88p ps=5.88u pd=5.88u
+XMB   db    gb    vss   vss  sg13_lv_nmos w=2.6u  l=26u  ng=1 as=0.88p ad=0.88p ps=5.88u pd=5.88u
+XMB2  zb    gb    vss   vss  sg13_lv_nmos w=2.6u  l=26u  ng=1 as=0.88p ad=0.88p ps=5.88u pd=5.88u
 
-* Output copies cascoded from the mirror inputs. z and pm sit up to 0.15 V
+* Output copies cascoded from the mirror inputs. z and pm sit up to 0.35 V
 * apart, and without the cascodes the copies' output conductance turned that
-* into the code-0 offset
-XCA   z     da    za    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XCB   pm    db    zb    vss  sg13_lv_nmos w=8u    l=1u   ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* into the code-0 offset. Wide, so that the copies' drains sit some 20 mV
+* higher, where the cascodes' drain-induced shift between z and pm moves the
+* copies' ratio less
+XCA   z     da    za    vss  sg13_lv_nmos w=16u   l=1u   ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XCB   pm    db    zb    vss  sg13_lv_nmos w=16u   l=1u   ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
 
 * Cascode source capacitors. Each cascode source follows its mirror input,
 * so the capacitor's current s C v(da) adds to the copy and puts a zero near
 * the mirror input pole. Both are set by the mirror's gm and track over code
 * and corner. Without them that pole took some 10 deg of the filter loop's
-* phase margin at code 15. 0.49 pF also takes back the lag of the larger
-* bypass below
-XCZA  za    vss   cap_cmim w=18u l=18u
-XCZB  zb    vss   cap_cmim w=18u l=18u
+* phase margin at code 15. 1.27 pF takes back the lag of the gates, the
+* bypass below and the mirror input's wiring, and 1.45 pF on the vn side also
+* that of the output mirror. The MIM corners move them against the gates, so
+* larger mirrors, with more capacitance here, spread Q over the corners by
+* more than they gain
+XCZA  za    vss   cap_cmim w=29u l=29u
+XCZB  zb    vss   cap_cmim w=31u l=31u
 
 * Level shift: each input drain sits the difference of two Vgs above its
-* mirror gate, a follower at 75 nA against a diode at 25 nA and 1.5 times its
-* width. Both share one source node, so the thresholds cancel
+* mirror gate, a follower at 75 nA against a diode at 25 nA and 2.25 times its
+* width. Both share one source node, so the thresholds cancel. The wider
+* diode keeps the mirror inputs above 3 UT at ff_hot with the lighter tail
 XLA   vdd   da    xa    vss  sg13_lv_nmos w=4u    l=2u   ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XKA   ga    ga    xa    vss  sg13_lv_nmos w=6u    l=2u   ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+XKA   ga    ga    xa    vss  sg13_lv_nmos w=9u    l=2u   ng=2 as=3.06p ad=1.53p ps=19.4u pd=9.68u
 XLB   vdd   db    xb    vss  sg13_lv_nmos w=4u    l=2u   ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XKB   gb    gb    xb    vss  sg13_lv_nmos w=6u    l=2u   ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+XKB   gb    gb    xb    vss  sg13_lv_nmos w=9u    l=2u   ng=2 as=3.06p ad=1.53p ps=19.4u pd=9.68u
 
 * Diode currents, 25 nA
 XJS   lsp   ibias vss   vss  sg13_lv_nmos w=1u    l=16u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -154,12 +165,12 @@ XJD   lsp   lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p 
 XJA   ga    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XJB   gb    lsp   vdd   vdd  sg13_lv_pmos w=1u    l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Bypass from each mirror input to its gates, 0.8 pF against some 0.55 pF on
+* Bypass from each mirror input to its gates, 1.35 pF against some 0.9 pF on
 * the gates, so that the follower loop acts as a diode near its 2 MHz peak.
 * The thickest tail of a Q setting at code 0, ff_hot, peaks most. A larger
 * bypass loads the mirror input with the gates and lifts Q at code 15
-XCBA  da    ga    cap_cmim w=23u l=23u
-XCBB  db    gb    cap_cmim w=23u l=23u
+XCBA  da    ga    cap_cmim w=30u l=30u
+XCBB  db    gb    cap_cmim w=30u l=30u
 
 * Output mirror at W/L of 0.1, turns the vn side around into z. 19.6 um2
 * each: at 10 um2 its mismatch gave 3.4 mV of the LP offset's 7.3 mV sigma;

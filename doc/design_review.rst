@@ -144,8 +144,8 @@ The first cut was read as a design review: its netlists, the operating point of 
    * - R16, R20, R21, case 5
      - Pair and mirror devices of 32 um2 gave -40.4 mV at 3 sigma. A wider pair leaks more gate current, and a large PMOS output mirror at the same W/L pulls its pole toward f0.
      - blocking
-     - The mirrors run at W/L of 0.1 (NMOS 2u/20u, PMOS 1u/10u), the output copies are cascoded and the pseudo-resistors are larger. The pair stays at 30u/1u, because a longer pair's gate tunneling set the QF gates at -40 C (design failure note "Transconductor offset"). The offset run gives -22.5 mV at 3 sigma of 40 samples (sigma 7.2 mV, tt).
-     - offset, 40 samples in CI; 200 samples by make offset200
+     - The mirrors run at W/L of 0.1 (NMOS 2.6u/26u, PMOS 1.4u/14u), the output copies are cascoded, the degeneration factor is 1.4 on a tail of 1.25 itail, and the pseudo-resistors are larger. The pair stays at 30u/1u, because a longer pair's gate tunneling set the QF gates at -40 C (design failure notes "Transconductor offset" and "Offset at Code 0"). The sign-off run gives -18.7 mV at code 8 and -21.6 mV at code 0, each at 3 sigma of 40 samples (tt, vdiba and capbank extracted).
+     - offset and offset_code0, 40 samples each in CI; 200 samples by make offset200
    * - R17, case 6
      - A one-sided pseudo-resistor let the pair's gate leakage set the QF gate (75 mV off at ff_hot, code 0) and would rectify the tone.
      - high
@@ -175,7 +175,7 @@ The first cut was read as a design review: its netlists, the operating point of 
 4 Review of the Drawn Filter and of the Q Setting
 =================================================
 
-The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26, R28 and R31), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
+The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26, R28, R31 and R32), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -214,17 +214,22 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
    * - R28
      - A Q setting changes a tail's mirror loop, and mirror_loop probed VDIBA1 alone. Probed on both VDIBAs at ff_hot, code 0, the thickest tail peaked most, not the thinnest: 1.62 dB on VDIBA2 at the default setting, 1.65 dB on VDIBA2 at 01 and 1.67 dB on VDIBA1 at 11, against 1.5 dB. VDIBA2 had missed the row at the default setting since the mirror was built.
      - high
-     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before. With the larger output mirror of the revision that followed, they are 1.26 and 1.29 dB (sign-off run).
+     - The mirror bypass capacitors grew from 0.6 to 0.8 pF, and the cascode source capacitors from 0.34 to 0.49 pF to take back the lag that the bypass adds at code 15 (design failure note "Mirror Loop Peaking at the Thickest Tail"). In the sign-off run the worst peaking is then 1.27 dB at the default setting and 1.30 dB at 01 and 11, both at ff_hot, and Q at code 15, the loop margin and the BP and HP figures are no worse than before. With the larger mirrors and lighter tail of the present revision, they are 1.19 dB (tt) and 1.31 dB (ff_hot) (sign-off run).
      - mirror_peaking and mirror_input_vds at the default setting, mirror_peaking_q and mirror_input_vds_q at 01 and 11, from mirror_loop on both sides of both VDIBAs, codes 0 and 15
    * - R31
      - out's 2 pF sampling load named no kind of sampler. A sampling capacitor reset between acquisitions fails the rows.
      - low
      - The datasheet and README state the loads that the rows hold with, and that one.
      - documents only
+   * - R32
+     - At code 0 the offset row, run at code 8 alone, read -32.8 mV at 3 sigma.
+     - high
+     - Degeneration factor 1.4 on a lighter tail, and larger mirrors (failure note "Offset at Code 0").
+     - offset_code0
 
 5 Open Items
 ============
 
-The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner.
+The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner. The tune_dac fault short_msb_legs, caught at ss_hot alone before, is no longer caught once the lighter degeneration of R32 raised f0 at code 15, and it stands on the pending list as a miss (document "Planted Faults").
 
-The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row reads -23.5 mV (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes.
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row read -23.5 mV (design failure note "Offset Row With Settled Samples"). The same bench at code 0 then missed the limit (R32). With the transconductor of the present revision the sign-off run gives -18.7 mV at code 8 and -21.6 mV at code 0. The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes, before the offset run at code 0 was added.

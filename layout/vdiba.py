@@ -124,24 +124,24 @@ DEVICES = slice_devices() + [
 
     # NMOS mirrors, each interdigitated between dummies on its own side of
     # the pair, with the cascodes and level shifts between them
-    ("dummy_mirror_a_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
-    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
-    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
-    ("XMA",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "da ga vss vss"),
-    ("XMA2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "za ga vss vss"),
-    ("dummy_mirror_a_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
-    ("XKA",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "ga ga xa vss"),
+    ("dummy_mirror_a_left",  "nmos", 1.3, 26.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XMA2",  "nmos",  1.3, 26.0,  1, "mirror_n", "", "za ga vss vss"),
+    ("XMA",   "nmos",  1.3, 26.0,  1, "mirror_n", "", "da ga vss vss"),
+    ("XMA",   "nmos",  1.3, 26.0,  1, "mirror_n", "", "da ga vss vss"),
+    ("XMA2",  "nmos",  1.3, 26.0,  1, "mirror_n", "", "za ga vss vss"),
+    ("dummy_mirror_a_right", "nmos", 1.3, 26.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XKA",   "nmos",  9.0,  2.0,  2, "mirror_n", "", "ga ga xa vss"),
     ("XLA",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd da xa vss"),
-    ("XCA",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "z da za vss"),
-    ("XCB",   "nmos",  8.0,  1.0,  1, "mirror_n", "", "pm db zb vss"),
+    ("XCA",   "nmos", 16.0,  1.0,  2, "mirror_n", "", "z da za vss"),
+    ("XCB",   "nmos", 16.0,  1.0,  2, "mirror_n", "", "pm db zb vss"),
     ("XLB",   "nmos",  4.0,  2.0,  2, "mirror_n", "", "vdd db xb vss"),
-    ("XKB",   "nmos",  6.0,  2.0,  2, "mirror_n", "", "gb gb xb vss"),
-    ("dummy_mirror_b_left",  "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
-    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
-    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
-    ("XMB",   "nmos",  1.0, 20.0,  1, "mirror_n", "", "db gb vss vss"),
-    ("XMB2",  "nmos",  1.0, 20.0,  1, "mirror_n", "", "zb gb vss vss"),
-    ("dummy_mirror_b_right", "nmos", 1.0, 20.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XKB",   "nmos",  9.0,  2.0,  2, "mirror_n", "", "gb gb xb vss"),
+    ("dummy_mirror_b_left",  "nmos", 1.3, 26.0, 1, "mirror_n", "", "vss vss vss vss"),
+    ("XMB2",  "nmos",  1.3, 26.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("XMB",   "nmos",  1.3, 26.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMB",   "nmos",  1.3, 26.0,  1, "mirror_n", "", "db gb vss vss"),
+    ("XMB2",  "nmos",  1.3, 26.0,  1, "mirror_n", "", "zb gb vss vss"),
+    ("dummy_mirror_b_right", "nmos", 1.3, 26.0, 1, "mirror_n", "", "vss vss vss vss"),
 ] + enable_nmos(0) + enable_nmos(1) + enable_nmos(2) + enable_nmos(3) + [
     # Buffer tail
     ("XBFT",  "nmos", 24.0,  4.0, 12, "signal_n", "", "tail ibuf vss vss"),
@@ -169,7 +169,7 @@ DEVICES = slice_devices() + [
     ("XRB",   "pmos",  0.4,  8.0,  1, "signal_p", "vdd", "bref vcml vdd vdd"),
     ("XJD",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd", "lsp lsp vdd vdd"),
     ("XTA",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sa itail vdd vdd"),
-    ("XTD",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd", "itail itail vdd vdd"),
+    ("XTD",   "pmos",  3.2,  8.0,  1, "signal_p", "vdd", "itail itail vdd vdd"),
     ("XTB",   "pmos",  4.0,  8.0,  2, "signal_p", "vdd", "sb itail vdd vdd"),
     ("XSP2",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd", "vp rst cip vdd"),
     pseudo_resistor_source("XPRN", "vdd"),
@@ -181,14 +181,14 @@ DEVICES = slice_devices() + [
 
     # Bulk-driven pair as ABBA, each quarter in a well on its own input
     ("dummy_vp_left",  "pmos", 8.0, 1.0, 1, "signal_p", "vp_left", "vp vp vp vp"),
-    ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_left",  "sa gp mid vp"),
+    ("XDA",   "pmos", 24.0,  0.3,  3, "signal_p", "vp_left",  "sa gp mid vp"),
     ("XPA",   "pmos", 15.0,  1.0,  2, "signal_p", "vp_left",  "da gp sa vp"),
     ("XPB",   "pmos", 15.0,  1.0,  2, "signal_p", "vn_left",  "db gn sb vn"),
-    ("XDB",   "pmos",  8.0,  0.3,  1, "signal_p", "vn_left",  "mid gn sb vn"),
-    ("XDB",   "pmos",  8.0,  0.3,  1, "signal_p", "vn_right", "mid gn sb vn"),
+    ("XDB",   "pmos", 24.0,  0.3,  3, "signal_p", "vn_left",  "mid gn sb vn"),
+    ("XDB",   "pmos", 24.0,  0.3,  3, "signal_p", "vn_right", "mid gn sb vn"),
     ("XPB",   "pmos", 15.0,  1.0,  2, "signal_p", "vn_right", "db gn sb vn"),
     ("XPA",   "pmos", 15.0,  1.0,  2, "signal_p", "vp_right", "da gp sa vp"),
-    ("XDA",   "pmos",  8.0,  0.3,  1, "signal_p", "vp_right", "sa gp mid vp"),
+    ("XDA",   "pmos", 24.0,  0.3,  3, "signal_p", "vp_right", "sa gp mid vp"),
     ("dummy_vp_right", "pmos", 8.0, 1.0, 1, "signal_p", "vp_right", "vp vp vp vp"),
 
     # Level-shift diode current of the vn side
@@ -200,9 +200,9 @@ DEVICES = slice_devices() + [
     ("XPRB",  "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qf", "vprp vprp vdd vdd"),
     ("XQ1",   "pmos",  8.0,  1.0,  2, "signal_p", "qs",     "qd vqb qs qs"),
     ("XQ2",   "pmos",  8.0,  1.0,  2, "signal_p", "qs",     "vqf vqf qs qs"),
-    ("XQT",   "pmos",  2.0,  8.0,  1, "signal_p", "vdd_qt", "qs itail vdd vdd"),
+    ("XQT",   "pmos",  3.2,  8.0,  1, "signal_p", "vdd_qt", "qs itail vdd vdd"),
     ("XQTS",  "pmos",  4.0, 0.13,  1, "signal_p", "vdd_qt", "qs rstb qsb vdd"),
-    ("XQTB",  "pmos", 16.0,  8.0,  8, "signal_p", "vdd_qt", "qsb itail vdd vdd"),
+    ("XQTB",  "pmos", 25.6,  8.0,  8, "signal_p", "vdd_qt", "qsb itail vdd vdd"),
     ("XRI1",  "pmos",  0.3, 0.13,  1, "signal_p", "vdd_qt", "rstb rst vdd vdd"),
     ("XRL",   "pmos",  1.0,  8.0,  1, "signal_p", "vdd_qt", "vcml vcml vdd vdd"),
     ("XQR",   "pmos", 16.0,  1.0,  2, "signal_p", "vcml",   "vqb vqb vcml vcml"),
@@ -211,10 +211,10 @@ DEVICES = slice_devices() + [
     ("XCN3",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN2",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
     ("XCN1",  "cmim", 57.7, 57.7,  1, "caps", "", "gn cin"),
-    ("XCZA",  "cmim", 18.0, 18.0,  1, "caps", "", "za vss"),
-    ("XCBA",  "cmim", 23.0, 23.0,  1, "caps", "", "da ga"),
-    ("XCBB",  "cmim", 23.0, 23.0,  1, "caps", "", "db gb"),
-    ("XCZB",  "cmim", 18.0, 18.0,  1, "caps", "", "zb vss"),
+    ("XCZA",  "cmim", 29.0, 29.0,  1, "caps", "", "za vss"),
+    ("XCBA",  "cmim", 30.0, 30.0,  1, "caps", "", "da ga"),
+    ("XCBB",  "cmim", 30.0, 30.0,  1, "caps", "", "db gb"),
+    ("XCZB",  "cmim", 31.0, 31.0,  1, "caps", "", "zb vss"),
     ("XCP1",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP2",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
     ("XCP3",  "cmim", 57.7, 57.7,  1, "caps", "", "gp cip"),
@@ -563,6 +563,15 @@ def cap_pins(cap, trunk_x):
         fixed, other = pins[snapped[0]], pins[1 - snapped[0]]
         free = max((cap.x + share * side for share in (0.25, 0.75)), key=lambda x: abs(x - fixed[1]))
         pins[1 - snapped[0]] = (other[0], on_grid(free), other[2])
+    # A quarter tap that falls on another net's trunk steps towards the
+    # MIM's centre until the two Metal4 lines clear each other
+    centre = cap.x + side / 2
+    for index, (net, x, y) in enumerate(pins):
+        if index in snapped:
+            continue
+        while any(abs(x - other) < TRUNK_PITCH for other_net, other in trunk_x.items() if other_net != net):
+            x = on_grid(x + TRUNK_PITCH if x < centre else x - TRUNK_PITCH)
+        pins[index] = (net, x, y)
     if abs(pins[0][1] - pins[1][1]) < TAP_CLEAR:
         sys.exit(f"vdiba.py: the plate taps of {cap.name} lie closer than {TAP_CLEAR} um")
     return pins

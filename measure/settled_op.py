@@ -15,6 +15,9 @@
 # It runs under signoff as a command bench: $SIGNOFF_HEADER (models, corner,
 # seed) and $SIGNOFF_NETLIST (the cells) replace the deck's own includes of
 # the cells, as signoff does for a deck. The deck's figures are passed on.
+# The header's parameters (vdd and a row's at, such as code) are stated again
+# just before .control: the deck sets its own code after the header, and the
+# last definition of a parameter wins in ngspice.
 
 import os
 import re
@@ -33,11 +36,25 @@ CELLS = ("vdiba", "capbank", "tune_dac")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER.pattern})\s*$", re.M)
 STATE_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 ERROR_LINE = re.compile(r"^\s*error\b.*$", re.I | re.M)
 
 
-def compose(deck, header, netlist, root, nodesets=()):
-    """The run deck: the bench deck with signoff's header and cells, paths made absolute."""
+def parameters(header):
+    """The header's .param lines, each checked to be one name and one value."""
+    lines = []
+    for line in header.splitlines():
+        if re.match(r"^\.param\b", line, re.I):
+            match = PARAM_LINE.match(line)
+            if not match:
+                raise MeasureError(f"header parameter not read: '{line}'")
+            lines.append(f".param {match.group(1)}={match.group(2)}")
+    return lines
+
+
+def compose(deck, header, netlist, root, nodesets=(), overrides=()):
+    """The run deck: the bench deck with signoff's header and cells, paths made absolute.
+    overrides are .param lines put before .control, after the deck's own."""
     lines = deck.splitlines()
     if not lines or not lines[0].strip():
         raise MeasureError("the deck has no title line")
@@ -50,11 +67,11 @@ def compose(deck, header, netlist, root, nodesets=()):
                 continue
             if not Path(path).is_absolute():
                 line = f".include {Path(root) / path}"
-        if re.match(r"^\.control\b", line, re.I) and nodesets:
-            body += list(nodesets)
+        if re.match(r"^\.control\b", line, re.I):
+            body += list(overrides) + list(nodesets)
         body.append(line)
-    if nodesets and not any(re.match(r"^\.control\b", line, re.I) for line in body):
-        raise MeasureError("the deck has no .control section to put the nodesets before")
+    if (nodesets or overrides) and not any(re.match(r"^\.control\b", line, re.I) for line in body):
+        raise MeasureError("the deck has no .control section to put the parameters and nodesets before")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -102,7 +119,8 @@ def failure(returncode, log):
 def run(deck_path, env, root):
     folder = Path(env["SIGNOFF_DIR"])
     deck = Path(deck_path).read_text()
-    text = compose(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root)
+    overrides = parameters(Path(env["SIGNOFF_HEADER"]).read_text())
+    text = compose(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, overrides=overrides)
     (folder / STATE_FILE).unlink(missing_ok=True)
     returncode, log = ngspice(folder, "run", text)
     if fell_back(log):
@@ -111,7 +129,7 @@ def run(deck_path, env, root):
             raise MeasureError(f"the search fell back to the transient and the deck wrote no {STATE_FILE}")
         print("settled_op: the search fell back to the transient; rerun from its state as nodesets")
         text = compose(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root,
-                       nodesets(state.read_text()))
+                       nodesets(state.read_text()), overrides)
         returncode, log = ngspice(folder, "rerun", text)
         if fell_back(log):
             raise MeasureError("the rerun from the fallback's state fell back to the transient again")

@@ -28,9 +28,9 @@ CHARACTERISTICS = [
     "f0_code0", "f0_code15", "q_code0", "q_code15",
     "bp_peak_code0", "bp_peak_code15", "bp_phase_code0", "bp_phase_code15",
     "hp_pass_code0", "hp_pass_code15", "hp_stop_code0", "hp_stop_code15",
-    "function_tt", "function", "thd", "thd_stretch", "noise", "offset", "power", "psrr_vcm_1k",
-    "loop_stability", "buffer_startup", "settle_slow", "start_offset", "code_step_settle",
-    "buffer_headroom", "qfg_corner", "bulk_leakage", "model_f0",
+    "function_tt", "function", "thd", "thd_stretch", "noise", "offset", "offset_code0", "power",
+    "psrr_vcm_1k", "loop_stability", "buffer_startup", "settle_slow", "start_offset",
+    "code_step_settle", "buffer_headroom", "qfg_corner", "bulk_leakage", "model_f0",
     "gm_span", "cf_ratio",
 ]
 

@@ -12,8 +12,9 @@ RECORDS = {
     "offset200": {
         "title": "LP Output Offset, 200 Mismatch Samples",
         "about": "The offset bench at tt with 200 fixed-seed mismatch samples, five times the "
-                 "40 that CI runs, on the schematic as the specification's row asks. The 3 sigma "
-                 "figure is held to the specification's 25 mV.",
+                 "40 that CI runs, on the schematic as the specification's row asks, at code 8 "
+                 "(the offset row) and at code 0 (the offset_code0 row). Each 3 sigma figure is "
+                 "held to the specification's 25 mV.",
         "runs": [("signoff/biquad.toml", "offset", "tt", ["--samples", "200", "--schematic"])],
     },
     "thd20": {

@@ -53,6 +53,27 @@ def test_two_pole_loop():
     assert ugf == pytest.approx(ugf_expected, rel=0.01)
 
 
+def test_low_frequency_lead_leaves_the_margin():
+    # Two zeros at the origin with a 20 Hz corner, like the QF gates' high
+    # pass, start the phase at +127 deg and add 0.2 deg at the crossover
+    s = 2j * np.pi * FREQUENCY
+    high_pass = (s / (s + 2 * np.pi * 20)) ** 2
+    expected, _ = two_pole_margin(100, 1e3, 100e3)
+    margin, _ = phase_margin(FREQUENCY, two_pole(100, 1e3, 100e3) * high_pass)
+    assert margin == pytest.approx(expected - 0.23, abs=0.5)
+
+
+def test_phase_a_turn_off_reads_the_same_margin():
+    # A phase step of more than 180 deg between two points below the
+    # crossover leaves np.unwrap a turn off
+    loop = two_pole(100, 1e3, 100e3)
+    expected, _ = two_pole_margin(100, 1e3, 100e3)
+    for turn in (1, -1):
+        shifted = loop * np.where(FREQUENCY < 100, np.exp(1j * np.radians(turn * 200)), 1)
+        margin, _ = phase_margin(FREQUENCY, shifted)
+        assert margin == pytest.approx(expected, abs=0.5)
+
+
 def test_inverted_loop_reads_negative():
     expected, _ = two_pole_margin(100, 1e3, 100e3)
     margin, _ = phase_margin(FREQUENCY, -two_pole(100, 1e3, 100e3))

@@ -7,7 +7,7 @@ import pytest
 
 from measure import MeasureError
 from measure import settled_op
-from measure.settled_op import compose, fell_back, figures, nodesets
+from measure.settled_op import compose, fell_back, figures, nodesets, parameters
 
 DECK = """Offset bench
 .include circuits/biquad.spice
@@ -49,11 +49,32 @@ def test_compose_puts_nodesets_before_control():
     assert lines.index(".nodeset v(a)=0.5") == lines.index(".control") - 1
 
 
+def test_header_parameters_come_last_before_control():
+    header = "* tt code=0.0 sample 2\n.option seed=2\n.param vdd=1.2\n.param code=0.0\n"
+    overrides = parameters(header)
+    assert overrides == [".param vdd=1.2", ".param code=0.0"]
+    text = compose(DECK.replace(".control", ".param code=8\n.control"), "h", "n", "/p",
+                   [".nodeset v(a)=0.5"], overrides)
+    lines = text.splitlines()
+    control = lines.index(".control")
+    assert lines[control - 3:control] == [".param vdd=1.2", ".param code=0.0", ".nodeset v(a)=0.5"]
+    assert lines.index(".param code=8") < lines.index(".param code=0.0")
+
+
+def test_garbled_header_parameter_fails():
+    with pytest.raises(MeasureError):
+        parameters(".param code\n")
+    with pytest.raises(MeasureError):
+        parameters(".param code=0 vdd=1.2\n")
+
+
 def test_compose_without_title_or_control_fails():
     with pytest.raises(MeasureError):
         compose("\n.control\n.endc\n", "h", "n", "/p")
     with pytest.raises(MeasureError):
         compose("Title\nR1 a 0 1k\n.end\n", "h", "n", "/p", [".nodeset v(a)=1"])
+    with pytest.raises(MeasureError):
+        compose("Title\nR1 a 0 1k\n.end\n", "h", "n", "/p", overrides=[".param code=0"])
 
 
 # state
@@ -100,7 +121,9 @@ def fake_ngspice(outcomes, calls):
 def bench(tmp_path):
     deck = tmp_path / "offset.sp"
     deck.write_text(DECK)
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    header = tmp_path / "header.spice"
+    header.write_text("* tt code=0.0 sample 1\n.param vdd=1.2\n.param code=0.0\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "n"}
     return deck, env
 
 
@@ -119,6 +142,7 @@ def test_fallback_reruns_from_its_state(bench, monkeypatch):
     assert ("offset_mv", "-9.0e+00") in settled_op.run(deck, env, "/p")
     assert [name for name, _ in calls] == ["run", "rerun"]
     assert ".nodeset v(xdut.xloop.xv1.gp)=0.5418" in calls[1][1]
+    assert all(".param code=0.0" in text.splitlines() for _, text in calls)
 
 
 def test_second_fallback_fails(bench, monkeypatch):
