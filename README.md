@@ -111,7 +111,7 @@ The project needs `signoff`, the sign-off command installed on the machine, ngsp
 | `make layout` | writes build/gds/vdiba.gds and build/gds/capbank.gds and measures the kit rules LU.b and the wide-metal spacing on each (layout/kit_rules.py) |
 | `make test` | runs the pytest tests, the layouts, `signoff run` on signoff/biquad.toml, signoff/capbank.toml and signoff/vdiba.toml, and prints the pending list |
 | `make crossings` | runs each block's shortest bench at the skewed and crossed corners into doc/crossings.md |
-| `make offset200` | runs the offset bench with 200 mismatch samples into doc/records/offset200.md |
+| `make offset200` | runs the offset bench with 200 mismatch samples at codes 8 and 0 into doc/records/offset200.md |
 | `make thd20` | runs THD with a 20 ms record at ss_cold and ff_hot_lowv into doc/records/thd20.md |
 | `make overload10` | runs the overload bench with a 10 ms record after the release at ss_cold, both rails, into doc/records/overload10.md |
 | `make model_records` | runs the model bench at the five corners and writes the model's parameter files into doc/records/model/ and its f0 against code into doc/records/model_codes.md |

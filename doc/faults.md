@@ -25,7 +25,7 @@ A plate tap can only land on a trunk that runs under its capacitor, so the bypas
 
 ## 2 Detection
 
-Each fault is aimed at the item given below, and the first two entries of short_msb_legs are not caught in this revision. The clean figure is the worst of the clean project at the same corner. The figures of the circuit faults are from the whole `signoff run signoff/biquad.toml` of this revision (`make signoff` in the working tree), where the faults check follows the spec check and takes the rows' netlists: vdiba and capbank extracted, tune_dac as a schematic.
+Each fault is aimed at the item given below, and the two entries of short_msb_legs are not caught in this revision. The clean figure is the worst of the clean project at the same corner. The figures of the circuit faults are from the whole `signoff run signoff/biquad.toml` of this revision (`make signoff` in the working tree), where the faults check follows the spec check and takes the rows' netlists: vdiba and capbank extracted, tune_dac as a schematic.
 
 | Fault | Caught by | Limit | Corner | Clean | Planted | Run | Netlist |
 |---|---|---|---|---|---|---|---|
