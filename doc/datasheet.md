@@ -341,6 +341,6 @@ The items below are still open in sign-off. They stand on its pending list, are 
 
 The offset row was held at code 8 alone, and at code 0 the previous revision read -32.8 mV at 3 sigma of 40 samples (offset run at code 0, tt, extracted vdiba and capbank, schematic tune_dac). The project row offset_code0 now holds the same figure at code 0. In this revision the transconductor's degeneration factor is 1.4 rather than 2.1, on a tail of 1.25 rather than 2 times itail, the NMOS mirrors are 2.6u/26u rather than 2u/20u and their cascodes 16u/1u rather than 8u/1u, the cascode source capacitors and mirror bypass capacitors are larger, and the out buffer's base is 14 fingers rather than 12 (design failure note "Offset at Code 0"). The offset reads -18.7 mV at code 8 and -21.6 mV at code 0 at 3 sigma (offset runs of the sign-off). The stability bench's margin was read a whole turn off, 405.3 deg, at ss_cold in a run of this revision's first layout; the margin is now taken in [-180, 180) deg (design failure note "Phase Margin a Turn Off").
 
-Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). The lighter tail lowers the mirrors' current, so their lag at code 15 grew, and the HP gain at code 15 fell from -5.14 to -6.06 dB at ff_hot; it stands on the pending list. In the previous revision some operating points outside the figures came from the transient fallback (the QF-level follower's run at tt, code 15, and the headroom run at tt, 1.08 V and -40 C). In this revision's sign-off the QF-level follower's run again has an operating point that converged only by the transient fallback; its margin, 82.7 deg at worst, was not read again from a settled search.
+Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). The lighter tail lowers the mirrors' current, so their lag at code 15 grew, and the HP gain at code 15 fell from -5.14 to -6.06 dB at ff_hot; it stands on the pending list. In the previous revision some operating points outside the figures came from the transient fallback (the QF-level follower's run at tt, code 15, and the headroom run at tt, 1.08 V and -40 C). In this revision's sign-off the QF-level follower's run and the headroom run again each have an operating point that converged only by the transient fallback. Their figures (82.7 deg and 165.7 mV at worst) were not read again from a settled search.
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for that revision or this one. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).

@@ -28,7 +28,7 @@ The figures below are from the schematic at tt and code 0. Sigma and mean come f
 
 The mean grew with the mirror area because the copies' drains (za, zb) then sat lower, where the copies' ratio follows their drain voltage more. Wider cascodes lift the copies' drains by some 20 mV. An ideal PMOS cascode on the output mirror took a further 1.3 mV off the mean, and none was built, because its bias window between pm and z closes at ss_cold, code 15.
 
-Attempt 4 trades the degeneration for current. With the degeneration at a factor of 1.36 (against 2.07) and the tail at 1.25 rather than twice itail, f0 at code 0 moved from 17.2 to 17.7 kHz at tt, and each mirror carries 0.63 times its current for the same transconductance. The mirrors' share falls as the root of their current when their pole is held, and the mirrors are 1.7 times larger, which the cascode source capacitors take back. The NMOS mirrors' share at code 0 fell from 8.75 to 4.84 mV, the output mirror's to 2.60 mV and the tails' to 0.78 mV, while the pair's stayed at 2.78 mV. The diode of each level shift went from 6u/2u to 9u/2u, which keeps the mirror inputs above 4 UT at ff_hot with the lighter tail (3.7 UT without it).
+Attempt 4 trades the degeneration for current. With the degeneration at a factor of 1.36 (against 2.07) and the tail at 1.25 rather than twice itail, f0 at code 0 moved from 17.2 to 17.7 kHz at tt, and each mirror carries 0.63 times its current for the same transconductance. The mirrors' share falls as the root of their current when their pole is held, and the mirrors are 1.7 times larger, which the cascode source capacitors take back. The NMOS mirrors' share at code 0 fell from 8.75 to 4.84 mV, the output mirror's to 2.60 mV and the tails' to 0.78 mV, while the pair's stayed at 2.78 mV. The diode of each level shift went from 6u/2u to 9u/2u, which keeps the mirror inputs at 4.1 UT at ff_hot with the lighter tail (3.7 UT without it, schematic). The sign-off run gives 4.2 UT, and 3.8 UT at q1 q0 = 01 and 11.
 
 ## Extracted
 
