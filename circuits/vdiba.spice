@@ -102,8 +102,8 @@ XRSN  gn    rst   vqf   vss  sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.05p ad=0.05p 
 * Transconductor
 * ----------------------------------------------------------------------------
 * Tail: itail into a diode, x1.25 into each half. With the light degeneration
-* below it gives about the f0 that twice itail gave with a factor of 2.1, so
-* the mirrors carry 0.6 times the current for the same transconductance
+* below this sets the f0 range, and the mirrors carry little current for the
+* transconductance, which keeps their share of the offset small at code 0
 XTD   itail itail vdd   vdd  sg13_lv_pmos w=3.2u  l=8u   ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 XTA   sa    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
 XTB   sb    itail vdd   vdd  sg13_lv_pmos w=4u    l=8u   ng=2 as=0.85p ad=0.68p ps=6.7u  pd=5.36u
@@ -116,8 +116,9 @@ XPA   da    gp    sa    vp   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  
 XPB   db    gn    sb    vn   sg13_lv_pmos w=30u   l=1u   ng=4 as=7.65p ad=5.1p  ps=47u   pd=31.4u
 
 * Source degeneration on the QF gates, five times the pair's W/L, a factor
-* near 1.4 at every code. A factor of 2.1 referred the mirrors' mismatch to
-* the input through too small a transconductance at code 0
+* near 1.4 at every code. A factor near 2 refers the mirrors' mismatch to
+* the input through too small a transconductance and misses the offset row
+* at code 0
 XDA   sa    gp    mid   vp   sg13_lv_pmos w=48u   l=0.3u ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
 XDB   mid   gn    sb    vn   sg13_lv_pmos w=48u   l=0.3u ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
 

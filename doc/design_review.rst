@@ -230,6 +230,6 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
 5 Open Items
 ============
 
-The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner. The tune_dac fault short_msb_legs, caught at ss_hot alone before, is no longer caught once the lighter degeneration of R32 raised f0 at code 15, and it stands on the pending list as a miss (document "Planted Faults").
+The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner. The tune_dac fault short_msb_legs is not caught, because f0 at code 15 stays above its row with the fault planted, and it stands on the pending list as a miss (document "Planted Faults").
 
-The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row read -23.5 mV (design failure note "Offset Row With Settled Samples"). The same bench at code 0 then missed the limit (R32). With the transconductor of the present revision the sign-off run gives -18.7 mV at code 8 and -21.6 mV at code 0. The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes, before the offset run at code 0 was added.
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row read -23.5 mV (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes, before the offset run at code 0 was added.

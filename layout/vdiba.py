@@ -569,8 +569,11 @@ def cap_pins(cap, trunk_x):
     for index, (net, x, y) in enumerate(pins):
         if index in snapped:
             continue
+        start = x
         while any(abs(x - other) < TRUNK_PITCH for other_net, other in trunk_x.items() if other_net != net):
-            x = on_grid(x + TRUNK_PITCH if x < centre else x - TRUNK_PITCH)
+            x = on_grid(x + TRUNK_PITCH if start < centre else x - TRUNK_PITCH)
+            if (x - centre) * (start - centre) <= 0:
+                sys.exit(f"vdiba.py: the {net} tap of {cap.name} finds no clear line before the MIM's centre")
         pins[index] = (net, x, y)
     if abs(pins[0][1] - pins[1][1]) < TAP_CLEAR:
         sys.exit(f"vdiba.py: the plate taps of {cap.name} lie closer than {TAP_CLEAR} um")

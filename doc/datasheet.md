@@ -336,11 +336,11 @@ The items below are still open in sign-off. They stand on its pending list, are 
 | Buffer THD, one buffer  | A project row holds each buffer alone under -45 dB at 100 mV peak, the budget of the architecture. It gives -32.2 dB (ff_hot_lowv) to -36.0 dB (ss_hot), -35.9 dB at tt, the worse of codes 0 and 15 (headroom runs). At code 0 the 7 nA that the out load draws at 5 kHz passes through a load device whose conductance changes over the swing. The filter's own THD row is met at every corner, because the loop suppresses the buffers' distortion. Three attempts are recorded under "Buffer THD Against the -45 dB Budget". |
 | HP pass gain at code 15 | A project row holds the HP gain a decade above the BP peak at -3 dB or more. The mirrors' lag moves the BP peak to about 1.3 times f0 at code 15, and a decade above it the out buffer's pole takes the gain to -3.57 dB (ss_hot) to -6.06 dB (ff_hot), -4.70 dB at tt (modes runs). The BP phase at code 15 is met at every corner. Three attempts are recorded under "HP Pass Gain and BP Phase at Code 15". |
 | Input overload          | A project row holds out within 10 mV of in_lp 1 ms after in_lp is released from a rail. It gives +87.7 mV at tt and up to +118.5 mV (ff_hot) with in_lp at vss, -25.8 mV at tt and down to -34.7 mV (ff_hot_lowv) at vdd (overload runs). A fix that meets the row at every corner left the offset row without margin and is not in the product. Four attempts are recorded under "Overload Recovery" (section 11). |
-| Planted fault short_msb_legs | The planted tune_dac slip of doc/faults.md, whose MSB legs carry the 4-unit leg's fingers, leaves f0 at code 15 at 80.13 kHz at ss_hot, above the f0_code15 limit of 80 kHz, and the model's f0 likewise above its own row (faults check of the sign-off). In the previous revision it was caught there at 74.98 kHz. The lighter degeneration of this revision raised f0 at code 15, so the fault is a listed miss. |
+| Planted fault short_msb_legs | The planted tune_dac slip of doc/faults.md, whose MSB legs carry the 4-unit leg's fingers, leaves f0 at code 15 at 80.13 kHz at ss_hot, above the f0_code15 limit of 80 kHz, while the model bench of the patched copy stopped at ss_cold and ss_hot and stayed above its own row elsewhere (faults check of the sign-off, extracted vdiba and capbank, schematic tune_dac). It stands on the pending list as a miss. |
 | THD stretch             | The specification's stretch goal of -50 dB for the filter's THD is missed at three corners, with a worst of -47.4 dB at ss_hot (thd runs); the THD limit of -40 dB is met at every corner. A stretch row is printed and does not fail sign-off. |
 
-The offset row was held at code 8 alone, and at code 0 the previous revision read -32.8 mV at 3 sigma of 40 samples (offset run at code 0, tt, extracted vdiba and capbank, schematic tune_dac). The project row offset_code0 now holds the same figure at code 0. In this revision the transconductor's degeneration factor is 1.4 rather than 2.1, on a tail of 1.25 rather than 2 times itail, the NMOS mirrors are 2.6u/26u rather than 2u/20u and their cascodes 16u/1u rather than 8u/1u, the cascode source capacitors and mirror bypass capacitors are larger, and the out buffer's base is 14 fingers rather than 12 (design failure note "Offset at Code 0"). The offset reads -18.7 mV at code 8 and -21.6 mV at code 0 at 3 sigma (offset runs of the sign-off). The stability bench's margin was read a whole turn off, 405.3 deg, at ss_cold in a run of this revision's first layout; the margin is now taken in [-180, 180) deg (design failure note "Phase Margin a Turn Off").
+The offset row is held at code 8, and the project row offset_code0 holds the same figure at code 0, where the transconductor's mirrors carry their least current. They read -18.7 mV and -21.6 mV at 3 sigma of 40 samples (offset runs of the sign-off at tt, extracted vdiba and capbank, schematic tune_dac; design failure note "Offset at Code 0").
 
-Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). The lighter tail lowers the mirrors' current, so their lag at code 15 grew, and the HP gain at code 15 fell from -5.14 to -6.06 dB at ff_hot; it stands on the pending list. In the previous revision some operating points outside the figures came from the transient fallback (the QF-level follower's run at tt, code 15, and the headroom run at tt, 1.08 V and -40 C). In this revision's sign-off the QF-level follower's run and the headroom run again each have an operating point that converged only by the transient fallback. Their figures (82.7 deg and 165.7 mV at worst) were not read again from a settled search.
+Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). In the sign-off the QF-level follower's run and the headroom run each have an operating point that converged only by ngspice's transient fallback. Their figures (82.7 deg and 165.7 mV at worst, same runs) were not read again from a settled search.
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for that revision or this one. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).

@@ -25,7 +25,7 @@ A plate tap can only land on a trunk that runs under its capacitor, so the bypas
 
 ## 2 Detection
 
-Each fault is aimed at the item given below, and the two entries of short_msb_legs are not caught in this revision. The clean figure is the worst of the clean project at the same corner. The figures of the circuit faults are from the whole `signoff run signoff/biquad.toml` of this revision (`make signoff` in the working tree), where the faults check follows the spec check and takes the rows' netlists: vdiba and capbank extracted, tune_dac as a schematic.
+Each fault is aimed at the item given below, and the two entries of short_msb_legs are not caught. The clean figure is the worst of the clean project at the same corner. The figures of the circuit faults are from the whole `signoff run signoff/biquad.toml` of this revision (`make signoff` in the working tree), where the faults check follows the spec check and takes the rows' netlists: vdiba and capbank extracted, tune_dac as a schematic.
 
 | Fault | Caught by | Limit | Corner | Clean | Planted | Run | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The circuit faults give the figures below at every corner (lp_ac, model and mirr
 | ff_hot      | 132.51 kHz | 103.28 kHz | 132.41 kHz | 103.07 kHz | 1.18 dB | 6.68 dB |
 | ff_hot_lowv | 109.84 kHz |  85.48 kHz | 109.67 kHz |  85.29 kHz | 0.90 dB | 5.73 dB |
 
-short_msb_legs is no longer caught, by the filter or by the model. f0 at code 15 falls to 0.78 of its clean value at every corner, close to the 13/17 of the tail current, and in the previous revision only ss_hot started near enough to the limit (95.58 to 74.98 kHz). The lighter degeneration of this revision raised f0 at code 15 at ss_hot to 103.19 kHz, and the planted tune_dac leaves it at 80.13 kHz, 0.13 kHz above the limit. With the same patch the model bench stopped at ss_cold and ss_hot, because z1 left its operating point in its parameter run at code 0, and elsewhere the model's f0 stays above its row. Both entries fail the faults check and stand on the pending list as misses; the design is not changed to catch them. bypass_on_vn fails at every corner. The mirror_loop row that catches it runs the default Q setting, and the settings 01 and 11 stand under their own rows, which the fault does not rerun.
+short_msb_legs is not caught, by the filter or by the model. f0 at code 15 falls to 0.78 of its clean value at every corner, close to the 13/17 of the tail current, and at ss_hot, the corner nearest the limit, it falls from 103.19 to 80.13 kHz, 0.13 kHz above it. With the same patch the model bench stopped at ss_cold and ss_hot, because z1 left its operating point in its parameter run at code 0, and elsewhere the model's f0 stays above its row. Both entries fail the faults check and stand on the pending list as misses; the design is not changed to catch them. bypass_on_vn fails at every corner. The mirror_loop row that catches it runs the default Q setting, and the settings 01 and 11 stand under their own rows, which the fault does not rerun.
 
 ## 3 Runs
 
@@ -57,4 +57,4 @@ The faults of signoff/vdiba.toml and signoff/biquad.toml were run in the whole `
 | signoff/biquad.toml | short_msb_legs_model | fail (pending) | no item of spec:f0_model_code15 went from pass to fail; 2 of 5 runs gave no value, at ss_cold and ss_hot, where the model bench stopped because z1 left its operating point in the parameter run |
 | signoff/biquad.toml | bypass_on_vn | pass | caught by spec:mirror_peaking: 7.6942 dB (at most 1.5) at ss_cold; 5 values from 5.7313 to 7.6942, 5 outside |
 
-The patch of bypass_on_vn was regenerated for the present vdiba (the bypass capacitors of 30 um), and that of short_msb_legs for the tune_dac of the previous revision (the third Q group of itail1 at 3 half fingers a unit), each was checked to apply with `git apply --check`, and the sign-off run above applied each to its own copy. The patched layout of bypass_on_vn was drawn by layout/vdiba.py, and in the sign-off run above the fault's build redrew it and its mirror_loop rows ran on the netlist extracted from it. The match of the patched layout with the patched schematic by `signoff extract` was made when the fault was first built and was not repeated on the present revision.
+The patch of bypass_on_vn was regenerated for the present vdiba (the bypass capacitors of 30 um), and that of short_msb_legs, made for the third Q group of itail1 at 3 half fingers a unit, applies to the present tune_dac unchanged. Each was checked to apply with `git apply --check`, and the sign-off run above applied each to its own copy. The patched layout of bypass_on_vn was drawn by layout/vdiba.py, and in the sign-off run above the fault's build redrew it and its mirror_loop rows ran on the netlist extracted from it. The match of the patched layout with the patched schematic by `signoff extract` was made when the fault was first built and was not repeated on the present revision.
