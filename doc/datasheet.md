@@ -81,7 +81,7 @@ The rows of section 4 are held at the five corners below, unless a row names few
 
 Rows that name a supply or a temperature run at each corner's process with that supply or temperature (for example the start-up rows at 1.08 V and -40 C).
 
-Every row is measured with 2 pF fixed on out. The rows hold with that load or with an ADC's sampling capacitor of 2 pF that tracks out during each acquisition and keeps its last sample in between. A sampling capacitor that is reset (to vcm, say) between acquisitions fails them: each acquisition then has to charge it from its reset level, and with 1 us acquisitions at 500 kS/s the samples are far off the filtered signal at code 0 and the THD row is missed at code 8. Such an ADC needs a buffer between out and its input.
+Every row is measured with 2 pF fixed on out. The rows hold with that load or with an ADC's sampling capacitor of 2 pF that tracks out during each acquisition and keeps its last sample in between. A sampling capacitor that is reset (to vcm, say) between acquisitions fails them: each acquisition then has to charge it from its reset level, and with 1 us acquisitions at 500 kS/s the samples are far off the filtered signal at code 0 and the THD row is missed at code 8 (transient runs at tt with extracted vdiba and capbank, made outside the project's benches; no bench of the project loads out with such a sampler). Such an ADC needs a buffer between out and its input.
 
 ## 4 Electrical Characteristics
 
@@ -239,7 +239,7 @@ A ripple on vdd reaches out in two ways that a system sees differently, so the p
 - out against vcm, with the source riding vcm: in_lp is driven from vcm through the system's reference buffer, as section 2 asks, so a ripple on vcm reaches the source as it does in use, and the reading is v(out) - v(vcm). This is what an ADC sees that samples out against vcm, and it is the figure to use. The project row psrr_vcm_1k holds it at -40 dB or less at 1 kHz at every corner (worst -43.77 dB at ss_hot, code 0; -48.47 dB at tt, code 0; psrr runs of the sign-off, extracted vdiba and capbank, schematic tune_dac).
 - out alone, with the source fixed: in_lp's source holds the operating point's level with no ripple, and the reading is v(out). This is what an ADC sees that samples out against vss or a reference of its own.
 
-Sample out against vcm: take the ADC's reference input, or the negative input of a differential ADC, from the same buffered vcm that biases the source. Against vss or a fixed reference, out carries -20.2 dB of the ripple at 1 kHz and about 0 dB from 10 to 100 kHz at code 0 (tt).
+Sample out against vcm: take the ADC's reference input, or the negative input of a differential ADC, from the same buffered vcm that biases the source. Against vss or a fixed reference, out carries -20.2 dB of the ripple at 1 kHz and about 0 dB from 10 to 100 kHz at code 0 (tt, psrr run of the sign-off, extracted vdiba and capbank, schematic tune_dac).
 
 The table below gives both readings at 1 kHz, 10 kHz, 100 kHz and 1 MHz (psrr runs, extracted vdiba and capbank, schematic tune_dac). The plot gives both at tt over frequency, with the ripple on vcm alone, v(vcm)/v(vdd), which explains them.
 
