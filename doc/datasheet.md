@@ -81,7 +81,7 @@ The rows of section 4 are held at the five corners below, unless a row names few
 
 Rows that name a supply or a temperature run at each corner's process with that supply or temperature (for example the start-up rows at 1.08 V and -40 C).
 
-Every row is measured with 2 pF fixed on out. The rows hold with that load or with an ADC's sampling capacitor of 2 pF that tracks out during each acquisition and keeps its last sample in between. A sampling capacitor that is reset (to vcm, say) between acquisitions fails them: each acquisition then has to charge it from its reset level, and with 1 us acquisitions at 500 kS/s the samples are far off the filtered signal at code 0 and the THD row is missed at code 8 (transient runs at tt with extracted vdiba and capbank, made outside the project's benches; no bench of the project loads out with such a sampler). Such an ADC needs a buffer between out and its input.
+Every row is measured with 2 pF fixed on out. The rows hold with that load or with an ADC's sampling capacitor of 2 pF that tracks out during each acquisition and keeps its last sample in between. A sampling capacitor that is reset (to vcm, say) between acquisitions fails them: each acquisition then has to charge it from its reset level, and with 1 us acquisitions at 500 kS/s the samples are far off the filtered signal at code 0 and the THD row is missed at code 8 (transient runs at tt on the previous revision, made outside the project's benches; no bench of the project loads out with such a sampler). Such an ADC needs a buffer between out and its input.
 
 ## 4 Electrical Characteristics
 
