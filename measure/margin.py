@@ -43,9 +43,9 @@ def phase_margin(frequency, loop):
     log_f = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
     crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
 
-    # The margin is taken in [-180, 180) deg. A start near -270 deg, or a
-    # step of over 180 deg between two points, puts the unwrapped phase a
-    # turn off, which read 405 deg for a loop of 45 deg at ss_cold
+    # The margin is taken in [-180, 180) deg, because a start near -270 deg
+    # or a step of over 180 deg between two points puts the unwrapped phase
+    # a whole turn off
     margin = (180 + crossing_phase + 180) % 360 - 180
     return margin, 10 ** log_f
 
