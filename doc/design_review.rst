@@ -175,7 +175,7 @@ The first cut was read as a design review: its netlists, the operating point of 
 4 Review of the Drawn Filter and of the Q Setting
 =================================================
 
-The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26, R28, R31 and R32), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
+The filter with vdiba and capbank extracted was run outside its benches, at five more corners, under a supply ripple, through code steps and through input overloads, and the plan for the Q setting and power-down was worked through by hand. The cases that belong to the Q setting and to the filter as built are listed below (R22 to R26, R28 and R31 to R33), with the fix taken and the run or row that covers each. Every figure is from ``signoff sim signoff/biquad.toml`` with vdiba and capbank extracted and tune_dac as a schematic, unless a case says otherwise. R27, R29 and R30 belong to power-down and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +226,15 @@ The filter with vdiba and capbank extracted was run outside its benches, at five
      - high
      - Degeneration factor 1.4 on a lighter tail, and larger mirrors (failure note "Offset at Code 0").
      - offset_code0
+   * - R33
+     - Datasheet sections 5 to 7 drew the model from parameter files of the previous revision, with f0 at code 15 about a tenth low.
+     - medium
+     - Model records rebuilt on this revision and the datasheet regenerated from them.
+     - ``make model_records``
 
 5 Open Items
 ============
 
 The items below are open and stand on the pending list, signoff/pending, with their figures. The buffer alone misses the architecture's -45 dB THD budget at code 0 (attempts record "Buffer THD Against the -45 dB Budget"), although the filter's THD is met at every corner. The HP pass gain at code 15, met by the first cut, is missed since the transconductor that closes THD and the offset added phase lag at code 15 (attempts record "HP Pass Gain and BP Phase at Code 15"). With vdiba and capbank extracted, the filter loop's phase margin at code 15 fell under 45 deg from the NMOS mirror input pole; the cascode source capacitors of the note "Mirror Input Pole at Code 15" restored it at every corner and brought the BP phase at code 15 back within its row (attempts record "Loop Phase Margin at Code 15"). The model (its own document) and the planted faults (document "Planted Faults") are built, and their rows are judged at every corner. The tune_dac fault short_msb_legs is not caught, because f0 at code 15 stays above its row with the fault planted, and it stands on the pending list as a miss (document "Planted Faults").
 
-The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row read -23.5 mV (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes, before the offset run at code 0 was added.
+The review of the drawn filter adds one open row, overload_recovery (R22, record "Overload Recovery"). Two further limits were found outside the rows in this work, and both are closed. Four of the offset run's 40 mismatch samples took their operating point from ngspice's transient fallback, whose state is not settled. The searches now start with gmin stepping, and the offset bench reruns a sample that still falls back from the fallback's state and checks the QF gates (design failure note "Offset Samples in the Transient Fallback"). With every sample settled the offset row was missed at -25.8 mV; the output mirror of vdiba is now 1.4u/14u and the Chebyshev 3 dB setting takes 16 half fingers, and the row read -23.5 mV (design failure note "Offset Row With Settled Samples"). The whole CI run on a clean clone took 33.8 minutes on 8 cores, over the 30 minutes that CI is allowed; with the searches started by gmin stepping it took 21.5 minutes. CI's run of the revision that added the offset run at code 0 took 66 minutes, over those 30 minutes.

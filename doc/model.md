@@ -45,11 +45,11 @@ Each VDIBA is simulated with its own DAC legs from one tune_dac, in a fixture th
 | Wire loads | C | the top level's cparasitic loads at the corner | 10 kHz |
 | DAC currents | itail, ibuf | tune_dac into copies of the vdiba diodes | every code at each Q setting |
 
-The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's mirror loop lifts gm by 3.0 to 3.3 % and lags it by 2.1 to 2.7 degrees at f0, and the buffer gain lags by 1.3 degrees there (tt parameter file). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the block tables of the vdiba before its cascode source capacitors, a trial outside the repository).
+The transconductance and the buffer gain carry their measured frequency responses rather than fitted poles. At code 15 and tt the transconductor's response lifts gm by 5.6 to 7.9 % and leads it by 0.6 to 1.0 degrees at f0, and the buffer gain lags by 1.4 degrees there (tt parameter file of the model records). One degree of lag at f0 moves Q by about 3 %. With the buffer gain taken flat, the f0 error at code 15 grew to 1.5 % and the Q error to 3.8 % (tt, the block tables of the vdiba before its cascode source capacitors, a trial outside the repository).
 
 Codes 0, 8 and 15 are measured at the default Q setting. Between them each figure is interpolated in the logarithm of its DAC current, the transconductor's figures in that VDIBA's itail and the buffer's and z node's figures in its ibuf, from the DAC run at all 16 codes of all four settings. The codes in between are not compared with the filter.
 
-The operating point of the fixtures takes about 5 s a code from scratch. Each code's analyses therefore start from the nodes of its own operating point (.nodeset), which finds the same point again in a few Newton steps, and the bench stops when z or w moves by more than 2 mV between the two. The simulations of a whole run took 70 to 126 s a corner.
+The operating point of the fixtures takes about 5 s a code from scratch. Each code's analyses therefore start from the nodes of its own operating point (.nodeset), which finds the same point again in a few Newton steps, and the bench stops when z or w moves by more than 2 mV between the two. The simulations of a whole run took 60 to 100 s a corner in the runs of the model records.
 
 The model leaves out the 20 fF between z1 and z2 in the extracted capbank (0.25 % of Cf2), the feedforward from the inputs to w inside vdiba (under 2 mV/V at 100 kHz in the fixture), and mismatch.
 
@@ -65,26 +65,27 @@ Some settings put a tail outside the currents of codes 0 to 15 at the default se
 | 2 (1 0, 1 dB Chebyshev) | 1.300 | 0.786 | VDIBA1 at code 15, VDIBA2 at code 0 |
 | 3 (1 1, 3 dB Chebyshev) | 1.600 | 0.571 | VDIBA1 at code 15, VDIBA2 at code 0 |
 
-The blocks could instead be measured at those currents, by four more fixture runs (settings 1 and 3 at codes 0 and 15). That would add about 80 s a corner, some 40 % of a model bench, to every corner of CI and to every corner of the fault that reruns the model row. The extrapolation was kept, and it was checked against the whole filter at tt instead (below). The DAC run itself takes 45 s at tt for its 64 operating points.
+The blocks could instead be measured at those currents, by four more fixture runs (settings 1 and 3 at codes 0 and 15). That would add about 30 s a corner, some 35 % of a model bench (7 s a code in the run of the model records at tt), to every corner of CI and to every corner of the fault that reruns the model row. The extrapolation was kept, and it was checked against the whole filter at tt instead (below). The DAC run itself took 22 s at tt for its 64 operating points in that run.
 
-The model's f0 and Q at each setting are listed below (model bench of the sign-off run at tt, vdiba and capbank extracted, tune_dac schematic). The same run prints them as f0_model_qS_codeC_khz and q_model_qS_codeC.
+The model's f0 and Q at each setting are listed below (tt parameter file of the model records, vdiba and capbank extracted, tune_dac schematic). The model bench prints them as f0_model_qS_codeC_khz and q_model_qS_codeC.
 
 | Setting (q1 q0) | Response | Nominal Q | f0, code 0 | Q, code 0 | f0, code 15 | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | Bessel | 0.577 | 16.20 kHz | 0.562 | 119.29 kHz | 0.628 |
-| 0 (0 0) | Butterworth, default | 0.707 | 16.60 kHz | 0.693 | 123.84 kHz | 0.774 |
-| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 16.94 kHz | 0.902 | 128.06 kHz | 1.014 |
-| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 16.21 kHz | 1.190 | 123.93 kHz | 1.355 |
+| 1 (0 1) | Bessel | 0.577 | 16.79 kHz | 0.555 | 133.90 kHz | 0.594 |
+| 0 (0 0) | Butterworth, default | 0.707 | 17.20 kHz | 0.685 | 138.10 kHz | 0.717 |
+| 2 (1 0) | Chebyshev, 1 dB ripple | 0.956 | 17.55 kHz | 0.892 | 141.89 kHz | 0.902 |
+| 3 (1 1) | Chebyshev, 3 dB ripple | 1.305 | 16.76 kHz | 1.178 | 136.04 kHz | 1.158 |
 
-The model was compared with the whole filter at the other settings by the sweep that `make datasheet` runs, `signoff sim signoff/biquad.toml lp_ac noise thd power --corner tt --at qset=0,1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the tt parameter file of the model records. The errors of the model are listed below.
+The model was compared with the whole filter at each setting by the sweep that `make datasheet` runs, `signoff sim signoff/biquad.toml lp_ac noise thd power --corner tt --at qset=0,1,2,3` (vdiba and capbank extracted, tune_dac schematic), against the model of the tt parameter file of the model records. The errors of the model are listed below.
 
 | Setting (q1 q0) | f0 error, code 0 | f0 error, code 8 | f0 error, code 15 | Q error, code 0 | Q error, code 8 | Q error, code 15 |
 |---|---|---|---|---|---|---|
-| 1 (0 1) | +0.10 % | -1.12 % | -0.25 % | +0.19 % | +1.42 % | -0.07 % |
-| 2 (1 0) | -0.27 % | -0.49 % | -0.04 % | +0.60 % | +1.09 % | -0.27 % |
-| 3 (1 1) | -0.18 % | -0.41 % | +0.20 % | +0.03 % | +2.06 % | -0.34 % |
+| 0 (0 0) | -0.22 % | -0.40 % | -0.09 % | +0.88 % | +0.94 % | +0.46 % |
+| 1 (0 1) | +0.17 % | -2.45 % | -0.49 % | +0.07 % | +4.47 % | +0.93 % |
+| 2 (1 0) | -0.36 % | +0.21 % | +0.46 % | +1.29 % | +2.40 % | -1.04 % |
+| 3 (1 1) | -0.42 % | +0.81 % | +0.47 % | +0.69 % | +4.44 % | -2.21 % |
 
-The extrapolated ends (codes 0 and 15) agree as well as the default setting does. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of 0.4 to 2.1 % is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.561 to 0.629 at the Bessel setting, 0.896 to 1.016 at the 1 dB Chebyshev setting and 1.189 to 1.360 at the 3 dB Chebyshev setting over the three codes (same sweep).
+At the extrapolated ends (codes 0 and 15) f0 agrees within 0.5 %, as at the default setting, and Q within 2.2 %. Code 8 agrees less well, because at the other settings its tails fall between the measured codes and are interpolated, while at the default setting code 8 is measured. Its error of up to 2.5 % in f0 and 4.5 % in Q is the only comparison of the interpolation between measured codes with the filter. The filter gave Q of 0.555 to 0.589 at the Bessel setting, 0.869 to 0.912 at the 1 dB Chebyshev setting and 1.130 to 1.184 at the 3 dB Chebyshev setting over the three codes (same sweep).
 
 ## 4 Agreement
 
@@ -98,20 +99,20 @@ Every figure below comes from the model bench of the sign-off run at each corner
 | ff_hot | 0.33 % | 0.85 % | 312 uVrms | 304 uVrms | met |
 | ff_hot_lowv | 0.29 % | 0.97 % | 298 uVrms | 291 uVrms | met |
 
-The model reads f0 within 0.43 % at every corner and code, Q within 0.97 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it. That record and the figures below that come from it were made on the previous revision, before the transconductor change of this one, and were not rerun; the table above is of this revision.
+The model reads f0 within 0.43 % at every corner and code, Q within 0.97 %, and the noise about 2 % high. The per-code figures of each corner, with the block figures behind them, are in the record Model f0 and Q Against Code, generated by `make model_records`, and its parameter files are beside it. That record and the figures below that come from it are of this revision.
 
-At code 8, tt, the model splits the 294 uVrms of LP output noise as below (tt parameter file of the model records). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
+At code 8, tt, the model splits the 279 uVrms of LP output noise as below (tt parameter file of the model records). The two buffers set most of it, although the architecture's noise budget (section 4) expected the transconductors to lead.
 
 | Source | Noise, 100 Hz to 200 kHz |
 |---|---|
-| VDIBA1 buffer | 214 uVrms |
-| VDIBA2 buffer | 179 uVrms |
-| VDIBA2 transconductor | 59 uVrms |
-| VDIBA1 transconductor | 54 uVrms |
-| vcm pin | 50 uVrms |
+| VDIBA1 buffer | 209 uVrms |
+| VDIBA2 buffer | 165 uVrms |
+| vcm pin | 51 uVrms |
+| VDIBA2 transconductor | 48 uVrms |
+| VDIBA1 transconductor | 46 uVrms |
 | 10 kOhm source | 4 uVrms |
 
-The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted), on the revision before the Q setting and the larger mirror capacitors. That comparison was not repeated for this revision. The model's figures come from the tt parameter file, read on the modes bench's sweep in the same way, and are listed below.
+The BP and HP responses were compared once, at tt, with `signoff sim signoff/biquad.toml modes --corner tt` (vdiba and capbank extracted), on the revision before the Q setting and the larger mirror capacitors. That comparison was not repeated for this revision. The model's figures come from the tt parameter file of that revision, read on the modes bench's sweep in the same way, and are listed below.
 
 | Figure | Code 0, model | Code 0, filter | Code 15, model | Code 15, filter |
 |---|---|---|---|---|

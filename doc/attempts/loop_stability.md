@@ -22,7 +22,7 @@ The stability bench gives the margins below, before the change (CI run) and afte
 | ff_hot | 55.0 deg | 42.03 deg | 56.3 deg | 49.15 deg | 215.8 kHz |
 | ff_hot_lowv | 57.5 deg | 46.65 deg | 58.9 deg | 52.98 deg | 179.0 kHz |
 
-The code 0 figures before the change at ss_cold, ss_hot and ff_hot_lowv are the model's (ss_cold, ss_hot and ff_hot_lowv parameter files), because that CI run printed only the worst code of each corner.
+The code 0 figures before the change at ss_cold, ss_hot and ff_hot_lowv are the model's (ss_cold, ss_hot and ff_hot_lowv parameter files of that revision), because that CI run printed only the worst code of each corner.
 
 ## 3 Other Rows
 

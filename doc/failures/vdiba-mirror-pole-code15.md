@@ -2,7 +2,7 @@
 
 With vdiba and capbank extracted, the filter loop's phase margin at code 15 was 44.87 deg at tt, 44.98 deg at ss_cold and 42.03 deg at ff_hot, against the 45 deg limit, while code 0 kept 55 to 59 deg (CI run of signoff/biquad.toml). Q at code 15 reached 0.849 at ff_hot from the same lag.
 
-The cause is the NMOS mirror of each transconductor. The model's measured transconductance response (ff_hot parameter file of the model records) lags by 13.1 deg in VDIBA1 and 10.9 deg in VDIBA2 at the loop's 215 kHz crossover at code 15, against 2.7 and 2.0 deg at the 30 kHz crossover of code 0. The out buffer's pole takes 11 to 12 deg at both codes, so it does not set the difference. The mirrors run at W/L of 0.1 in strong inversion, where their gm grows only as the root of the tail current while the crossover grows in proportion to it, and at code 15 the crossover lies about a sixth of the way to the mirror's pole pair.
+The cause is the NMOS mirror of each transconductor. The model's measured transconductance response (ff_hot parameter file of the model records of that revision) lags by 13.1 deg in VDIBA1 and 10.9 deg in VDIBA2 at the loop's 215 kHz crossover at code 15, against 2.7 and 2.0 deg at the 30 kHz crossover of code 0. The out buffer's pole takes 11 to 12 deg at both codes, so it does not set the difference. The mirrors run at W/L of 0.1 in strong inversion, where their gm grows only as the root of the tail current while the crossover grows in proportion to it, and at code 15 the crossover lies about a sixth of the way to the mirror's pole pair.
 
 The node was found by adding 20 fF at each internal node of both VDIBAs in turn, in a copy of the stability deck at ff_hot and code 15 (extracted netlists, runs outside the repository). The margin moved as listed below.
 

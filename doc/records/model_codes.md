@@ -10,41 +10,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 16.60 | 0.693 | 16.63 | 0.690 | -0.18 |
-| 1 | 24.36 | 0.703 | | | |
-| 2 | 31.98 | 0.709 | | | |
-| 3 | 39.53 | 0.715 | | | |
-| 4 | 47.01 | 0.719 | | | |
-| 5 | 54.46 | 0.723 | | | |
-| 6 | 61.87 | 0.726 | | | |
-| 7 | 69.26 | 0.728 | | | |
-| 8 | 76.59 | 0.730 | 76.91 | 0.726 | -0.41 |
-| 9 | 83.56 | 0.737 | | | |
-| 10 | 90.45 | 0.744 | | | |
-| 11 | 97.29 | 0.749 | | | |
-| 12 | 104.01 | 0.756 | | | |
-| 13 | 110.66 | 0.763 | | | |
-| 14 | 117.26 | 0.769 | | | |
-| 15 | 123.84 | 0.774 | 124.12 | 0.775 | -0.22 |
+| 0 | 17.20 | 0.685 | 17.24 | 0.679 | -0.22 |
+| 1 | 25.50 | 0.692 | | | |
+| 2 | 33.80 | 0.696 | | | |
+| 3 | 42.12 | 0.699 | | | |
+| 4 | 50.42 | 0.700 | | | |
+| 5 | 58.73 | 0.701 | | | |
+| 6 | 67.01 | 0.698 | | | |
+| 7 | 75.37 | 0.693 | | | |
+| 8 | 83.85 | 0.683 | 84.19 | 0.677 | -0.40 |
+| 9 | 91.88 | 0.689 | | | |
+| 10 | 99.80 | 0.693 | | | |
+| 11 | 107.63 | 0.700 | | | |
+| 12 | 115.36 | 0.705 | | | |
+| 13 | 123.03 | 0.709 | | | |
+| 14 | 130.59 | 0.713 | | | |
+| 15 | 138.10 | 0.717 | 138.22 | 0.713 | -0.09 |
 
-The largest f0 error is 0.41 % and the largest Q error 0.59 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 294 uVrms from the model and 289 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.40 % and the largest Q error 0.94 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 279 uVrms from the model and 273 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 16.60 | 0.693 | 76.59 | 0.730 | 123.84 | 0.774 |
-| 1 | 16.20 | 0.562 | 73.72 | 0.597 | 119.29 | 0.628 |
-| 2 | 16.94 | 0.902 | 78.51 | 0.956 | 128.06 | 1.014 |
-| 3 | 16.21 | 1.190 | 75.33 | 1.280 | 123.93 | 1.355 |
+| 0 | 17.20 | 0.685 | 83.85 | 0.683 | 138.10 | 0.717 |
+| 1 | 16.79 | 0.555 | 80.38 | 0.580 | 133.90 | 0.594 |
+| 2 | 17.55 | 0.892 | 85.77 | 0.890 | 141.89 | 0.902 |
+| 3 | 16.76 | 1.178 | 82.18 | 1.180 | 136.04 | 1.158 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.912 | 1.263 | 1.1939 | 267 | 430 | 641 | 157 |
-| 8 | 4.297 | 5.911 | 1.1714 | 365 | 106 | 2782 | 744 |
-| 15 | 7.099 | 9.710 | 1.1684 | 448 | 66 | 4226 | 1216 |
+| 0 | 0.935 | 1.298 | 1.2104 | 305 | 772 | 595 | 151 |
+| 8 | 4.466 | 6.168 | 1.1767 | 403 | 211 | 2618 | 714 |
+| 15 | 7.425 | 10.203 | 1.1716 | 488 | 135 | 3995 | 1168 |
 
 capbank gives Cf1 = 16.044 pF and Cf2 = 8.022 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -54,41 +54,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 18.69 | 0.690 | 18.73 | 0.686 | -0.21 |
-| 1 | 27.57 | 0.701 | | | |
-| 2 | 36.34 | 0.708 | | | |
-| 3 | 45.06 | 0.714 | | | |
-| 4 | 53.72 | 0.718 | | | |
-| 5 | 62.40 | 0.721 | | | |
-| 6 | 71.05 | 0.725 | | | |
-| 7 | 79.73 | 0.726 | | | |
-| 8 | 88.33 | 0.729 | 88.67 | 0.724 | -0.38 |
-| 9 | 96.55 | 0.736 | | | |
-| 10 | 104.66 | 0.743 | | | |
-| 11 | 112.70 | 0.751 | | | |
-| 12 | 120.67 | 0.758 | | | |
-| 13 | 128.57 | 0.765 | | | |
-| 14 | 136.34 | 0.773 | | | |
-| 15 | 144.07 | 0.781 | 144.44 | 0.779 | -0.26 |
+| 0 | 21.09 | 0.694 | 21.14 | 0.687 | -0.25 |
+| 1 | 31.34 | 0.704 | | | |
+| 2 | 41.59 | 0.711 | | | |
+| 3 | 51.87 | 0.716 | | | |
+| 4 | 62.12 | 0.719 | | | |
+| 5 | 72.40 | 0.721 | | | |
+| 6 | 82.69 | 0.719 | | | |
+| 7 | 93.12 | 0.714 | | | |
+| 8 | 103.67 | 0.705 | 104.05 | 0.700 | -0.37 |
+| 9 | 113.57 | 0.714 | | | |
+| 10 | 123.30 | 0.721 | | | |
+| 11 | 132.90 | 0.729 | | | |
+| 12 | 142.34 | 0.737 | | | |
+| 13 | 151.69 | 0.743 | | | |
+| 14 | 160.90 | 0.749 | | | |
+| 15 | 169.98 | 0.756 | 170.02 | 0.753 | -0.02 |
 
-The largest f0 error is 0.38 % and the largest Q error 0.72 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 259 uVrms from the model and 254 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.37 % and the largest Q error 0.96 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 243 uVrms from the model and 237 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 18.69 | 0.690 | 88.33 | 0.729 | 144.07 | 0.781 |
-| 1 | 18.23 | 0.558 | 84.90 | 0.595 | 138.64 | 0.630 |
-| 2 | 19.09 | 0.901 | 90.57 | 0.961 | 149.20 | 1.030 |
-| 3 | 18.25 | 1.194 | 86.82 | 1.293 | 144.32 | 1.389 |
+| 0 | 21.09 | 0.694 | 103.67 | 0.705 | 169.98 | 0.756 |
+| 1 | 20.54 | 0.559 | 98.89 | 0.596 | 164.44 | 0.621 |
+| 2 | 21.55 | 0.909 | 106.29 | 0.928 | 175.17 | 0.965 |
+| 3 | 20.60 | 1.209 | 102.01 | 1.249 | 168.57 | 1.257 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.897 | 1.246 | 1.2332 | 261 | 307 | 768 | 182 |
-| 8 | 4.314 | 5.964 | 1.2127 | 360 | 79 | 3276 | 855 |
-| 15 | 7.185 | 9.878 | 1.2110 | 448 | 50 | 4899 | 1388 |
+| 0 | 1.004 | 1.398 | 1.2513 | 290 | 698 | 713 | 175 |
+| 8 | 4.881 | 6.758 | 1.2177 | 390 | 175 | 3090 | 827 |
+| 15 | 8.146 | 11.204 | 1.2135 | 477 | 110 | 4668 | 1348 |
 
 capbank gives Cf1 = 14.446 pF and Cf2 = 7.224 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -98,41 +98,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 12.52 | 0.679 | 12.55 | 0.675 | -0.20 |
-| 1 | 18.45 | 0.686 | | | |
-| 2 | 24.30 | 0.692 | | | |
-| 3 | 30.11 | 0.696 | | | |
-| 4 | 35.88 | 0.700 | | | |
-| 5 | 41.64 | 0.702 | | | |
-| 6 | 47.37 | 0.705 | | | |
-| 7 | 53.10 | 0.706 | | | |
-| 8 | 58.79 | 0.708 | 59.02 | 0.703 | -0.38 |
-| 9 | 64.20 | 0.714 | | | |
-| 10 | 69.52 | 0.721 | | | |
-| 11 | 74.81 | 0.727 | | | |
-| 12 | 80.05 | 0.733 | | | |
-| 13 | 85.20 | 0.741 | | | |
-| 14 | 90.31 | 0.747 | | | |
-| 15 | 95.41 | 0.753 | 95.58 | 0.752 | -0.18 |
+| 0 | 12.60 | 0.667 | 12.63 | 0.662 | -0.27 |
+| 1 | 18.73 | 0.672 | | | |
+| 2 | 24.86 | 0.674 | | | |
+| 3 | 31.02 | 0.675 | | | |
+| 4 | 37.18 | 0.676 | | | |
+| 5 | 43.36 | 0.674 | | | |
+| 6 | 49.55 | 0.670 | | | |
+| 7 | 55.81 | 0.665 | | | |
+| 8 | 62.16 | 0.655 | 62.42 | 0.649 | -0.43 |
+| 9 | 68.19 | 0.659 | | | |
+| 10 | 74.14 | 0.663 | | | |
+| 11 | 80.03 | 0.667 | | | |
+| 12 | 85.86 | 0.671 | | | |
+| 13 | 91.64 | 0.675 | | | |
+| 14 | 97.37 | 0.677 | | | |
+| 15 | 103.04 | 0.680 | 103.19 | 0.677 | -0.14 |
 
-The largest f0 error is 0.38 % and the largest Q error 0.67 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 322 uVrms from the model and 317 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.43 % and the largest Q error 0.87 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 310 uVrms from the model and 303 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 12.52 | 0.679 | 58.79 | 0.708 | 95.41 | 0.753 |
-| 1 | 12.23 | 0.552 | 56.66 | 0.580 | 92.11 | 0.612 |
-| 2 | 12.77 | 0.880 | 60.11 | 0.924 | 98.49 | 0.979 |
-| 3 | 12.20 | 1.158 | 57.51 | 1.231 | 95.12 | 1.294 |
+| 0 | 12.60 | 0.667 | 62.16 | 0.655 | 103.04 | 0.680 |
+| 1 | 12.32 | 0.542 | 59.84 | 0.555 | 100.58 | 0.563 |
+| 2 | 12.83 | 0.865 | 63.25 | 0.848 | 105.17 | 0.855 |
+| 3 | 12.23 | 1.136 | 60.34 | 1.119 | 100.24 | 1.093 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.794 | 1.103 | 1.1279 | 270 | 396 | 554 | 137 |
-| 8 | 3.800 | 5.246 | 1.1050 | 366 | 97 | 2439 | 648 |
-| 15 | 6.310 | 8.598 | 1.1019 | 447 | 54 | 3737 | 1057 |
+| 0 | 0.792 | 1.100 | 1.1424 | 314 | 688 | 517 | 131 |
+| 8 | 3.818 | 5.287 | 1.1093 | 412 | 192 | 2304 | 626 |
+| 15 | 6.376 | 8.783 | 1.1039 | 496 | 118 | 3561 | 1026 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -142,41 +142,41 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 17.64 | 0.715 | 17.70 | 0.713 | -0.31 |
-| 1 | 25.50 | 0.725 | | | |
-| 2 | 33.15 | 0.733 | | | |
-| 3 | 40.65 | 0.738 | | | |
-| 4 | 48.06 | 0.743 | | | |
-| 5 | 55.38 | 0.746 | | | |
-| 6 | 62.67 | 0.748 | | | |
-| 7 | 69.90 | 0.750 | | | |
-| 8 | 77.12 | 0.751 | 77.35 | 0.748 | -0.30 |
-| 9 | 84.00 | 0.758 | | | |
-| 10 | 90.81 | 0.766 | | | |
-| 11 | 97.56 | 0.772 | | | |
-| 12 | 104.19 | 0.780 | | | |
-| 13 | 110.74 | 0.787 | | | |
-| 14 | 117.24 | 0.794 | | | |
-| 15 | 123.70 | 0.799 | 123.87 | 0.801 | -0.14 |
+| 0 | 17.49 | 0.706 | 17.55 | 0.701 | -0.33 |
+| 1 | 25.52 | 0.714 | | | |
+| 2 | 33.45 | 0.720 | | | |
+| 3 | 41.32 | 0.722 | | | |
+| 4 | 49.17 | 0.723 | | | |
+| 5 | 57.00 | 0.722 | | | |
+| 6 | 64.84 | 0.717 | | | |
+| 7 | 72.78 | 0.710 | | | |
+| 8 | 80.87 | 0.699 | 81.11 | 0.693 | -0.30 |
+| 9 | 88.55 | 0.705 | | | |
+| 10 | 96.11 | 0.711 | | | |
+| 11 | 103.55 | 0.717 | | | |
+| 12 | 110.92 | 0.724 | | | |
+| 13 | 118.18 | 0.728 | | | |
+| 14 | 125.37 | 0.732 | | | |
+| 15 | 132.41 | 0.737 | 132.51 | 0.732 | -0.08 |
 
-The largest f0 error is 0.31 % and the largest Q error 0.39 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 326 uVrms from the model and 320 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.33 % and the largest Q error 0.85 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 312 uVrms from the model and 304 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 17.64 | 0.715 | 77.12 | 0.751 | 123.70 | 0.799 |
-| 1 | 17.18 | 0.580 | 73.92 | 0.615 | 118.86 | 0.648 |
-| 2 | 18.05 | 0.931 | 79.24 | 0.988 | 128.25 | 1.052 |
-| 3 | 17.32 | 1.231 | 76.20 | 1.333 | 124.41 | 1.416 |
+| 0 | 17.49 | 0.706 | 80.87 | 0.699 | 132.41 | 0.737 |
+| 1 | 17.02 | 0.573 | 77.08 | 0.594 | 128.27 | 0.610 |
+| 2 | 17.90 | 0.919 | 82.86 | 0.913 | 136.29 | 0.930 |
+| 3 | 17.16 | 1.215 | 79.45 | 1.218 | 130.84 | 1.195 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.877 | 1.217 | 1.2008 | 266 | 408 | 583 | 144 |
-| 8 | 4.100 | 5.629 | 1.1262 | 367 | 105 | 2486 | 675 |
-| 15 | 6.752 | 9.223 | 1.1177 | 457 | 59 | 3785 | 1103 |
+| 0 | 0.860 | 1.200 | 1.2171 | 308 | 767 | 541 | 138 |
+| 8 | 4.086 | 5.629 | 1.1313 | 411 | 207 | 2334 | 646 |
+| 15 | 6.768 | 9.288 | 1.1209 | 508 | 121 | 3577 | 1056 |
 
 capbank gives Cf1 = 14.453 pF and Cf2 = 7.227 pF, with 116 fF and 99 fF more on z1 and z2.
 
@@ -186,40 +186,40 @@ The model's parameters come from `signoff sim signoff/biquad.toml model --corner
 
 | Code | Model f0 (kHz) | Model Q | Filter f0 (kHz) | Filter Q | f0 error (%) |
 |---|---|---|---|---|---|
-| 0 | 14.55 | 0.693 | 14.59 | 0.690 | -0.26 |
-| 1 | 21.05 | 0.701 | | | |
-| 2 | 27.36 | 0.707 | | | |
-| 3 | 33.56 | 0.711 | | | |
-| 4 | 39.67 | 0.714 | | | |
-| 5 | 45.72 | 0.717 | | | |
-| 6 | 51.72 | 0.718 | | | |
-| 7 | 57.68 | 0.720 | | | |
-| 8 | 63.61 | 0.720 | 63.77 | 0.716 | -0.26 |
-| 9 | 69.29 | 0.726 | | | |
-| 10 | 74.92 | 0.732 | | | |
-| 11 | 80.49 | 0.737 | | | |
-| 12 | 85.97 | 0.743 | | | |
-| 13 | 91.40 | 0.749 | | | |
-| 14 | 96.80 | 0.754 | | | |
-| 15 | 102.11 | 0.759 | 102.28 | 0.758 | -0.16 |
+| 0 | 14.46 | 0.681 | 14.50 | 0.676 | -0.29 |
+| 1 | 21.11 | 0.687 | | | |
+| 2 | 27.67 | 0.690 | | | |
+| 3 | 34.17 | 0.691 | | | |
+| 4 | 40.64 | 0.690 | | | |
+| 5 | 47.11 | 0.687 | | | |
+| 6 | 53.59 | 0.682 | | | |
+| 7 | 60.14 | 0.673 | | | |
+| 8 | 66.83 | 0.663 | 67.02 | 0.657 | -0.27 |
+| 9 | 73.17 | 0.667 | | | |
+| 10 | 79.41 | 0.670 | | | |
+| 11 | 85.62 | 0.675 | | | |
+| 12 | 91.75 | 0.679 | | | |
+| 13 | 97.79 | 0.681 | | | |
+| 14 | 103.75 | 0.685 | | | |
+| 15 | 109.67 | 0.688 | 109.84 | 0.683 | -0.15 |
 
-The largest f0 error is 0.26 % and the largest Q error 0.49 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 311 uVrms from the model and 305 uVrms from the filter's .noise in the same run.
+The largest f0 error is 0.29 % and the largest Q error 0.97 %. The LP output noise from 100 Hz to 200 kHz at code 8 is 298 uVrms from the model and 291 uVrms from the filter's .noise in the same run.
 
 The model's f0 and Q at each Q setting (q1 q0 read as a number) are listed below. The blocks were run at the default setting only, and the whole filter was not run at the other settings.
 
 | Setting | f0, code 0 (kHz) | Q, code 0 | f0, code 8 (kHz) | Q, code 8 | f0, code 15 (kHz) | Q, code 15 |
 |---|---|---|---|---|---|---|
-| 0 | 14.55 | 0.693 | 63.61 | 0.720 | 102.11 | 0.759 |
-| 1 | 14.21 | 0.565 | 61.27 | 0.591 | 98.68 | 0.617 |
-| 2 | 14.85 | 0.896 | 65.08 | 0.939 | 105.30 | 0.988 |
-| 3 | 14.22 | 1.174 | 62.39 | 1.248 | 101.74 | 1.308 |
+| 0 | 14.46 | 0.681 | 66.83 | 0.663 | 109.67 | 0.688 |
+| 1 | 14.12 | 0.555 | 64.09 | 0.564 | 107.01 | 0.572 |
+| 2 | 14.76 | 0.879 | 68.05 | 0.858 | 111.95 | 0.862 |
+| 3 | 14.11 | 1.150 | 64.93 | 1.131 | 106.82 | 1.098 |
 
 The blocks' figures at the measured codes are listed below. The buffer poles hold each buffer's own capacitance and its load in the filter.
 
 | Code | gm1 (uS) | gm2 (uS) | beta2 | Cp2 (fF) | ro2 (MOhm) | w1 pole (kHz) | out pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.878 | 1.216 | 1.1937 | 272 | 409 | 573 | 142 |
-| 8 | 4.094 | 5.620 | 1.1194 | 375 | 100 | 2441 | 666 |
-| 15 | 6.741 | 9.201 | 1.1106 | 471 | 51 | 3709 | 1088 |
+| 0 | 0.862 | 1.200 | 1.2102 | 319 | 684 | 534 | 137 |
+| 8 | 4.076 | 5.613 | 1.1242 | 430 | 181 | 2303 | 641 |
+| 15 | 6.748 | 9.255 | 1.1134 | 542 | 99 | 3524 | 1047 |
 
 capbank gives Cf1 = 17.641 pF and Cf2 = 8.821 pF, with 116 fF and 99 fF more on z1 and z2.
