@@ -341,6 +341,6 @@ The items below are still open in sign-off. They stand on its pending list, are 
 
 The offset row is held at code 8, and the project row offset_code0 holds the same figure at code 0, where the transconductor's mirrors carry their least current. They read -18.7 mV and -21.6 mV at 3 sigma of 40 samples (offset runs of the sign-off at tt, extracted vdiba and capbank, schematic tune_dac; design failure note "Offset at Code 0").
 
-Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). In the sign-off the QF-level follower's run, the headroom run and the bulk run at ff_hot each have an operating point that converged only by ngspice's transient fallback. Their figures (82.7 deg and 165.7 mV at worst, and 0.44 % at ff_hot, same runs) were not read again from a settled search.
+Rows met with little room are Q at q1 q0 = 11 at -14.7 % against -15 % (ff_hot_lowv), the offset at code 0 at -21.6 mV against 25 mV, the HP gain at code 0 at -2.98 dB against -3 dB (ff_hot) and the mirror peaking at q1 q0 = 01 and 11 at 1.31 dB against 1.5 dB (ff_hot), all from the runs of the sign-off (extracted vdiba and capbank, schematic tune_dac). In the sign-off the QF-level follower's run at ss_cold, the headroom run, the bulk run at ff_hot and vdiba's own vdiba_gm run at tt, ss_cold and ff_hot each have an operating point that converged only by ngspice's transient fallback. Their figures were not read again from a settled search: the follower's margin and the headroom are 82.7 deg and 165.7 mV at worst, the bulk current 0.44 % of the tail at ff_hot, and the Gm span 7.86 to 8.08 at those three corners (same runs, vdiba extracted, tune_dac schematic).
 
 The crossed and skewed corners of doc/crossings.md (`make crossings`) were run on the revision before the Q setting and the larger mirror capacitors and were not rerun for that revision or this one. There they missed only the THD budget of one buffer, at every crossing, as at the corners of sign-off, and Q at code 15 was at most 0.777 (ff, 1.08 V, 85 C, low MIM capacitance).
